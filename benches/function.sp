@@ -3,6 +3,8 @@ crest-stack function bench
 .include $ROOT/cells/crest.spice
 .include $ROOT/benches/harness.inc
 
+xdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest
+
 .control
 set num_threads=1
 

@@ -2,10 +2,11 @@
 
 .param vset=1.65 enable=1 code=0
 
-* supplies and reference current
+* supplies, and the reference current from a rail of its own so that i(vsup) is the macro's
 vsup vdd 0 {vdd}
 vlog vlogic 0 {vlogic}
-iref vdd iref 10u
+vrefsup refsup 0 {vdd}
+iref refsup iref 10u
 
 * input through 1 kOhm
 vin vs 0 {vset}
@@ -26,8 +27,6 @@ rt3 t3s trim3 1k
 rt2 t2s trim2 1k
 rt1 t1s trim1 1k
 rt0 t0s trim0 1k
-
-xdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest
 
 * 10 pF load, six MIM plates of 28.72 um
 xcl1 out 0 sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72

@@ -64,7 +64,7 @@ xpoa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 xpob g0 oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpps v0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * always-on weak pull-up keeps the pass device off once the OTA stops
-xppu g0 vmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xppu g0 vmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcm0 g0 v0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xr0a v0 v0d vss sky130_fd_pr__res_high_po w=0.35 l=98
 xr0b v0d vss vss sky130_fd_pr__res_high_po w=0.35 l=196

@@ -3,7 +3,7 @@
 .subckt trimdac vss iref fl fr vcd sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0
 
 * reference diode, 10 uA from iref; 167 x the unit density gives about 60 nA a unit
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=70 l=20 ad=20.3 as=20.3 pd=140.6 ps=140.6
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=83.5 l=20 ad=24.21 as=24.21 pd=167.6 ps=167.6
 
 * cascodes on their own tap hold the switch nodes near 0.8 V
 xcasl fl vcd bl bl sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -98,7 +98,7 @@ xu0_0 a0 iref vss dac_unit
 
 .ends trimdac
 
-* one unit sink, W/L 0.021 in strong inversion for a unit sigma(dI/I) near 2 %
+* one unit sink, W/L 0.025, 20 um long for matching (a shorter W=0.42 device at L=20 has no valid ss model bin)
 .subckt dac_unit d g s
-xm d g s s sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm d g s s sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends dac_unit

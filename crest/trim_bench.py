@@ -11,6 +11,7 @@ from pathlib import Path
 from crest import trim
 
 LIBRARY = "/usr/local/lib/libngspice.so"
+TOP_CELL = "cells/crest.spice"
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
@@ -27,7 +28,7 @@ LOAD_SIDE_UM = 28.72
 RESTORE_TOLERANCE = 50e-6
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
-               "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VLOGIC", "SIGNOFF_SEED")
+               "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VLOGIC")
 
 ERROR_LINE = re.compile(r"error|abort|interrupt|cannot recover", re.IGNORECASE)
 TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
@@ -197,11 +198,12 @@ def code_bits(code):
     return [(pattern >> bit) & 1 for bit in range(trim.BITS)]
 
 
-def write_deck(path, header, netlist, vlogic):
+def write_deck(path, header, netlist, vlogic, top):
     lines = [
         "* crest trim bench",
         f".include {header}",
         f".include {netlist}",
+        f".include {top}",
         "",
         f"vsupply vdd 0 {TRIM_VDD}",
         f"vrail vlogic 0 {vlogic}",
@@ -271,6 +273,9 @@ def settings():
     if missing:
         raise BenchError(f"missing environment: {', '.join(missing)}")
     values = {name: os.environ[name] for name in ENVIRONMENT}
+
+    # A run without mismatch has no seed
+    values["SIGNOFF_SEED"] = os.environ.get("SIGNOFF_SEED") or "none"
     for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VLOGIC"):
         try:
             number = float(values[name])
@@ -289,6 +294,11 @@ def settings():
             raise BenchError(f"{name} path {path} contains white space, which ngspice can't include")
         values[name] = path
     values["SIGNOFF_DIR"] = Path(values["SIGNOFF_DIR"]).resolve()
+
+    # The top cell only wires the listed blocks, so it is not in the sign-off netlist
+    values["TOP"] = Path(TOP_CELL).resolve()
+    if not values["TOP"].is_file():
+        raise BenchError(f"top cell {values['TOP']} not found")
     return values
 
 
@@ -296,7 +306,8 @@ def run(values):
     folder = values["SIGNOFF_DIR"]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "trim.sp"
-    write_deck(deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_VLOGIC"])
+    write_deck(deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_VLOGIC"],
+               values["TOP"])
     print(f"trim bench: corner {values['SIGNOFF_CORNER']} ({values['SIGNOFF_VDD']:g} V, "
           f"{values['SIGNOFF_TEMP']:g} C), seed {values['SIGNOFF_SEED']}, deck {deck}", flush=True)
 

@@ -1,0 +1,29 @@
+# crest-stack build and checks
+
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all logic gmid test signoff typical clean
+
+all: logic
+
+logic: build/logic/trim_ctrl.spice
+
+build/logic/trim_ctrl.spice: rtl/trim_ctrl.sv synth/trim_ctrl.ys crest/logic_netlist.py
+	yosys -q synth/trim_ctrl.ys
+	$(PYTHON) -m crest.logic_netlist build/logic/trim_ctrl.v $@
+
+gmid:
+	$(PYTHON) -m crest.gmid --out build/gmid
+
+test: logic
+	$(PYTHON) -m pytest -q
+
+typical: logic
+	signoff sim signoff/crest.toml function --corner tt
+
+signoff: logic
+	signoff run signoff/crest.toml
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,13 @@
+module trim_ctrl(en, trim, ena, enb, sel, selb);
+  input en;
+  input [5:0] trim;
+  output ena;
+  output enb;
+  output [5:0] sel;
+  output [5:0] selb;
+  assign ena = en;
+  sky130_fd_sc_hd__clkinv_1 _00_ (
+    .A(en),
+    .Y(enb)
+  );
+endmodule
