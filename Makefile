@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic gmid test signoff typical clean
+.PHONY: all logic gmid dac test signoff typical clean
 
 all: logic
 
@@ -27,3 +27,7 @@ signoff: logic
 
 clean:
 	rm -rf build spec
+
+dac:
+	$(PYTHON) -m crest.dac_netlist cells/trimdac.spice
+include mk/blocks.mk

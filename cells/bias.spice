@@ -25,58 +25,68 @@ xmdp dis ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 xmdn dis ena vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkill vbn dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ground switch of the tap diodes; open when disabled so the taps can relax to vmid
-xngsw gsw ena vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
+* Each tap below has a weak PMOS from vmid, on while ena is low. With the bias stopped it feeds
+* a fraction of a uA into the tap's diodes, so the tap stays near its running level instead of
+* collapsing, and an enable edge never passes through a low tap. vcp3 relaxes to vcn2 instead, so X
+* falls to about 2.3 V once the load stops and the output kick at a disable edge stays within 1.95 V
+* of it.
 * vct, tail cascode gate: about 0.15 V of tail-sink VDS above the cascode VGS
 xpts at vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xptc xt vmid at at sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xptd vct vss xt xt sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xntd vct vct gsw gsw sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xptr vct ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xntd vct vct vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xptr vct ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * vcnm, fold mirror cascode gate: VGS of the mirror plus about 0.2 V
 xpms am vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpmc xm vmid am am sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpmd vcnm vss xm xm sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xnmd vcnm vcnm gsw gsw sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpmr vcnm ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnmd vcnm vcnm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpmr vcnm ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * vcn2, stage-2 NMOS cascode gate: two diodes, so the CS drain sits one VGS up
 xp2s a2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp2c vcn2 vmid a2 a2 sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn2u vcn2 vcn2 n2m n2m sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2l n2m n2m gsw gsw sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2r vcn2 ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn2l n2m n2m vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2r vcn2 ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* vcd, DAC cascode gate: switch node B near 0.8 V
+* vcd, DAC cascode gate: switch node B near 0.5 V
 xpds ad vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpdc vcd vmid ad ad sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xndu vcd vcd ndm ndm sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xndl ndm ndm gsw gsw sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdr vcd ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpdc xd vmid ad ad sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpdd vcd vss xd xd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xndd vcd vcd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdr vcd ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* V0 regulator, 1.5 x vlogic: the ground reference of the fold node and of X
-xnot ot vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnoa oa v0d ot ot sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnob g0 vlogic ot ot sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpoa oa oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpob g0 oa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpps v0 g0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* always-on weak pull-up keeps the pass device off once the OTA stops
-xppu g0 vmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcm0 g0 v0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xr0a v0 v0d vss sky130_fd_pr__res_high_po w=0.35 l=98
-xr0b v0d vss vss sky130_fd_pr__res_high_po w=0.35 l=196
+* V0 = 0.6 vdd + 0.4 vlogic less 60 mV of load, the ground reference of the fold node and of X
+* (2.42 to 2.86 V over the corners). The resistor from vlogic to vss draws more than the divider
+* feeds in, so the logic rail only sources.
+xr0a vdd v0 vss sky130_fd_pr__res_high_po w=0.35 l=196
+xr0b v0 vlogic vss sky130_fd_pr__res_high_po w=0.35 l=293
+xr0c vlogic vss vss sky130_fd_pr__res_high_po w=0.35 l=293
 
 * vcp1: V0 less a tracking-cascode replica VGS and a fold-cascode replica VSG, so F = V0 - VGS3
 xm3rep vdd v0 f0 f0 sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xpc1rep vcp1 vcp1 f0 f0 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnc1 vcp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc1r vcp1 ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpc1r vcp1 ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* vcp3: V0 less a stage-2 cascode replica VSG; the replica runs 1.4 times denser than xmpc, which
+* puts X within about 30 mV of V0. Its 0.5 uA is the V0 load above.
+xpc3rep vcp3 vcp3 v0 v0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnc3c vcp3 vmid n3 n3 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnc3 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpc3r vcp3 ena vcn2 vcn2 sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* vcp3: V0 less a stage-2 cascode replica VSG, so X = V0
-xpc3rep vcp3 vcp3 v0 v0 sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnc3 vcp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc3r vcp3 ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* decouple the cascode taps, 1 pF each: each drives the gate of a wide cascode whose source
+* swings at the enable edges and in slewing, and the coupled kick would collapse the stack
+xcct vct vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xccm vcnm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc2 vcn2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xccd vcd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc1 vcp1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc3 vcp3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* hold the control nodes against the ena edges
+xcdis dis vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xckick kick vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends bias

@@ -2,8 +2,13 @@
 
 .subckt stage1 vdd vss in inn fl fr o1 vbn vbp vct vcp1 vcnm
 
+* The tail's gate follows vbn through 0.5 us, so at an enable edge the fold sources are on before
+* the pair draws current; otherwise the pair empties F and the fold sources see most of vdd.
+xrtn vbn vbnt vss sky130_fd_pr__res_high_po w=0.35 l=490
+xctn vbnt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * tail, 40 uA; the cascode holds the sink near 0.15 V VDS and takes the rise of s when disabled
-xmt t vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmt t vbnt vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmtc s vct t t sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
 * input pair at the density of the bias reference device, gm/ID about 16, gm1 about 320 uS
@@ -14,21 +19,26 @@ xm1b db inn s s sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.
 xm3a fr in da da sky130_fd_pr__nfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.6 ps=480.6
 xm3b fl inn db db sky130_fd_pr__nfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.6 ps=480.6
 
-* fold sources, 30 uA each
-xpsl fl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpsr fr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* fold sources, 50 uA each; more than the whole tail, so a full slew never empties a fold node
+xpsl fl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xpsr fr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
-* fold cascodes; vcp1 places F at V0 - VGS3
-xpc1l yl vcp1 fl fl sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpc1r yr vcp1 fr fr sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* fold-node capacitors, 0.4 pF each: they hold F against the Cgd of the tracking cascode
+* when the input steps 1.3 V in 1 ns, so the fold sources stay under 1.95 V
+xcfl fl vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcfr fr vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* fold cascodes at the density of their bias replica; vcp1 places F at V0 - VGS3
+xpc1l yl vcp1 fl fl sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xpc1r yr vcp1 fr fr sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * second cascodes, gate on vss: y sits one VSG above ground and splits F - o1
-xpc2l ml vss yl yl sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpc2r o1 vss yr yr sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpc2l ml vss yl yl sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpc2r o1 vss yr yr sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* low-voltage cascoded mirror, 10 uA a side
-xncl ml vcnm sl sl sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xncr o1 vcnm sr sr sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnml sl ml vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnmr sr ml vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* low-voltage cascoded mirror, 30 uA a side
+xncl ml vcnm sl sl sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xncr o1 vcnm sr sr sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xnml sl ml vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xnmr sr ml vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 .ends stage1
