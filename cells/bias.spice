@@ -1,6 +1,6 @@
 * crest-stack bias
 
-.subckt bias vdd vss vlogic vmid ena vbn vbp vct vcnm vcn2 vcd vcp1 vcp3
+.subckt bias vdd vss vlogic vmid ena dis vbn vbp vct vcn2 vcd vcp1 vcp3
 
 * beta-multiplier core, 10 uA a branch at tt
 * xn1 sets the current density of the input pair (gm/ID about 18, 1.25 uA/um)
@@ -10,7 +10,10 @@ xp1c x1 vmid a1 a1 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=
 xp1d vbn vss x1 x1 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn2c vbp vmid b2 b2 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* two cascodes: with the core stopped vbp rises to within a few hundred mV of vdd, and the upper
+* one, gate on V0, keeps b3 near 2.3 V so neither sees more than about 1.1 V
+xn2c2 vbp v0 b3 b3 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn2c b3 vmid b2 b2 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * K = 4, gm(xn1) = 1/Rs with Rs about 6.7 kOhm
 xn2 b2 vbn r2 r2 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrs r2 vss vss sky130_fd_pr__res_high_po w=0.35 l=6.5
@@ -25,38 +28,33 @@ xmdp dis ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 xmdn dis ena vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkill vbn dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Each tap below has a weak PMOS from vmid, on while ena is low. With the bias stopped it feeds
-* a fraction of a uA into the tap's diodes, so the tap stays near its running level instead of
-* collapsing, and an enable edge never passes through a low tap. vcp3 relaxes to vcn2 instead, so X
-* falls to about 2.3 V once the load stops and the output kick at a disable edge stays within 1.95 V
-* of it.
+* Each tap below has a weak PMOS from vmid that is always on. It feeds a fraction of a uA into the
+* tap, so a tap stays near its running level with the bias stopped, during a supply ramp and through
+* the enable edges, instead of collapsing onto a leakage-defined level. vcp3 relaxes to vcn2 through
+* a switch on ena instead, so X falls to about 2.3 V once the load stops and the output kick at a
+* disable edge stays within 1.95 V of it.
 * vct, tail cascode gate: about 0.15 V of tail-sink VDS above the cascode VGS
 xpts at vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xptc xt vmid at at sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xptd vct vss xt xt sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xntd vct vct vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xptr vct ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* vcnm, fold mirror cascode gate: VGS of the mirror plus about 0.2 V
-xpms am vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpmc xm vmid am am sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xpmd vcnm vss xm xm sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xnmd vcnm vcnm vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpmr vcnm ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xptr vct vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * vcn2, stage-2 NMOS cascode gate: two diodes, so the CS drain sits one VGS up
 xp2s a2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp2c vcn2 vmid a2 a2 sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn2u vcn2 vcn2 n2m n2m sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2l n2m n2m vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2r vcn2 ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* a resistor from vmid rather than the weak PMOS: in a supply ramp vcn2 must follow vmid from the
+* start, or the stage-2 NMOS cascode stays off while the load lifts out to vdd
+xr2r vmid vcn2 vss sky130_fd_pr__res_high_po w=0.35 l=196
 
 * vcd, DAC cascode gate: switch node B near 0.5 V
 xpds ad vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpdc xd vmid ad ad sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpdd vcd vss xd xd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xndd vcd vcd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpdr vcd ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdr vcd vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * V0 = 0.6 vdd + 0.4 vlogic less 60 mV of load, the ground reference of the fold node and of X
 * (2.42 to 2.86 V over the corners). The resistor from vlogic to vss draws more than the divider
@@ -66,10 +64,12 @@ xr0b v0 vlogic vss sky130_fd_pr__res_high_po w=0.35 l=293
 xr0c vlogic vss vss sky130_fd_pr__res_high_po w=0.35 l=293
 
 * vcp1: V0 less a tracking-cascode replica VGS and a fold-cascode replica VSG, so F = V0 - VGS3
-xm3rep vdd v0 f0 f0 sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* the diode above the replica keeps its VDS under 1.95 V when vlogic is lost and V0 falls to 0.6 vdd
+xm3c vdd vdd m3d m3d sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3rep m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xpc1rep vcp1 vcp1 f0 f0 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnc1 vcp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc1r vcp1 ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpc1r vcp1 vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * vcp3: V0 less a stage-2 cascode replica VSG; the replica runs 1.4 times denser than xmpc, which
 * puts X within about 30 mV of V0. Its 0.5 uA is the V0 load above.
 xpc3rep vcp3 vcp3 v0 v0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,7 +80,6 @@ xpc3r vcp3 ena vcn2 vcn2 sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 * decouple the cascode taps, 1 pF each: each drives the gate of a wide cascode whose source
 * swings at the enable edges and in slewing, and the coupled kick would collapse the stack
 xcct vct vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xccm vcnm vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc2 vcn2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xccd vcd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc1 vcp1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

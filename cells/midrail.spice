@@ -2,17 +2,16 @@
 
 .subckt midrail vdd vss vmid
 
-* divider string, about 1.5 uA at 3.3 V
-xrtop vdd na vss sky130_fd_pr__res_high_po w=0.35 l=490
-* level-shift diodes, sized for equal drops (strong-inversion NMOS, weak-inversion PMOS)
-* so that their midpoint sits at vdd/2
-xmnd na na nm nm sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpd nb nb nm nm sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrbot nb vss vss sky130_fd_pr__res_high_po w=0.35 l=490
+* divider with two diodes in the middle: na = vdd/2 + VGS, about 1.1 uA at 3.3 V
+xrtop vdd na vss sky130_fd_pr__res_high_po w=0.35 l=980
+xmd1 na na n1 n1 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd2 n1 n1 nm nm sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbot nm vss vss sky130_fd_pr__res_high_po w=0.35 l=980
 
-* push-pull follower, 4:1 on the diodes so about 6 uA flows at rest
-xmno vdd na vmid vmid sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xmpo vss nb vmid vmid sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* follower at 5x the diode width takes one VGS back off, so vmid = vdd/2 at every corner;
+* the resistor below sinks the fold bleeds' current and the park current
+xmno vdd na vmid vmid sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrsink vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=196
 
 * decoupling, against the logic edges that couple in through the gates on vmid
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

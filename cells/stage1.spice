@@ -1,11 +1,13 @@
 * crest-stack first stage
 
-.subckt stage1 vdd vss in inn fl fr o1 vbn vbp vct vcp1 vcnm
+.subckt stage1 vdd vss in inn fl fr o1 vbn vbp vct vcp1 vmid dis
 
 * The tail's gate follows vbn through 0.5 us, so at an enable edge the fold sources are on before
-* the pair draws current; otherwise the pair empties F and the fold sources see most of vdd.
+* the pair draws current; otherwise the pair empties F and the fold sources see most of vdd. At a
+* disable edge dis stops the tail at once, for the same reason.
 xrtn vbn vbnt vss sky130_fd_pr__res_high_po w=0.35 l=490
 xctn vbnt vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xtoff vbnt dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail, 40 uA; the cascode holds the sink near 0.15 V VDS and takes the rise of s when disabled
 xmt t vbnt vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -28,17 +30,26 @@ xpsr fr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps
 xcfl fl vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcfr fr vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
+* fold-node bleeds, 250 kOhm to vmid: with the fold sources off (disabled, or in a supply ramp)
+* they hold F near vmid instead of on leakage, fast enough to follow a 10 us ramp through the
+* fold-node capacitance; running, both draw the same 2 uA
+xrbl fl vmid vss sky130_fd_pr__res_high_po w=0.35 l=245
+xrbr fr vmid vss sky130_fd_pr__res_high_po w=0.35 l=245
+
 * fold cascodes at the density of their bias replica; vcp1 places F at V0 - VGS3
 xpc1l yl vcp1 fl fl sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xpc1r yr vcp1 fr fr sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * second cascodes, gate on vss: y sits one VSG above ground and splits F - o1
-xpc2l ml vss yl yl sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpc2l mt vss yl yl sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xpc2r o1 vss yr yr sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* low-voltage cascoded mirror, 30 uA a side
-xncl ml vcnm sl sl sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xncr o1 vcnm sr sr sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* self-biased low-voltage cascode mirror, 30 uA a side: the 0.2 V across xrm biases the cascodes
+* from the mirror's own current, so the input node never floats while the fold conducts
+* (a separate cascode tap lags the fold current in a supply ramp and lets ml rise to vdd)
+xrm mt ml vss sky130_fd_pr__res_high_po w=0.69 l=12.5
+xncl ml mt sl sl sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xncr o1 mt sr sr sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xnml sl ml vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xnmr sr ml vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 .ends stage1
