@@ -31,3 +31,4 @@ clean:
 dac:
 	$(PYTHON) -m crest.dac_netlist cells/trimdac.spice
 include mk/blocks.mk
+include mk/plots.mk

@@ -35,6 +35,10 @@ xcfr fr vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * fold-node capacitance; running, both draw the same 2 uA
 xrbl fl vmid vss sky130_fd_pr__res_high_po w=0.35 l=245
 xrbr fr vmid vss sky130_fd_pr__res_high_po w=0.35 l=245
+* weak pull-ups lift that resting level to about vmid + 0.15 V, so the fold sources keep margin while
+* F lags vmid at the end of a supply ramp
+xpul fl vmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpur fr vmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * fold cascodes at the density of their bias replica; vcp1 places F at V0 - VGS3
 xpc1l yl vcp1 fl fl sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
