@@ -11,8 +11,8 @@ xctl vlogic vss en trim5 trim4 trim3 trim2 trim1 trim0 ena enb sel5 sel4 sel3 se
 + selb5 selb4 selb3 selb2 selb1 selb0 trim_ctrl
 xbias vdd vss vlogic vmid ena dis vbn vbp vct vcn2 vcd vcp1 vcp3 bias
 xs1 vdd vss in inn fl fr o1 vbn vbp vct vcp1 vmid dis stage1
-xs2 vdd vss o1 out vmid ena vbp vcn2 vcp3 stage2
-xdac vss iref fl fr vcd vmid dis sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0 trimdac
+xs2 vdd vss vlogic o1 out vmid ena vbp vcn2 vcp3 stage2
+xdac vss iref fl fr vcd vcn2 dis sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0 trimdac
 
 * wire estimates, 0.1 fF/um of metal 2 over the planned routes
 cwin in vss 20f

@@ -48,6 +48,11 @@ xpc1r yr vcp1 fr fr sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 
 xpc2l mt vss yl yl sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xpc2r o1 vss yr yr sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
+* cascode-midpoint bleeds, 1 MOhm to vmid: disabled, they rest y near 1 V instead of on leakage, so the
+* fold cascodes do not see F - y near 2 V while F rises at an enable edge
+xryl yl vmid vss sky130_fd_pr__res_high_po w=0.35 l=980
+xryr yr vmid vss sky130_fd_pr__res_high_po w=0.35 l=980
+
 * self-biased low-voltage cascode mirror, 30 uA a side: the 0.2 V across xrm biases the cascodes
 * from the mirror's own current, so the input node never floats while the fold conducts
 * (a separate cascode tap lags the fold current in a supply ramp and lets ml rise to vdd)
