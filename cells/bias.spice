@@ -18,10 +18,11 @@ xn2c b3 vmid b2 b2 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 p
 xn2 b2 vbn r2 r2 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrs r2 vss vss sky130_fd_pr__res_high_po w=0.35 l=6.5
 
-* start-up: kicks vbn from vmid while the core is off and dis is low; every node of it stays
-* within vmid, so the ena edges never reach it directly
-xmst vmid kick vbn vbn sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmku kick dis vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start-up: kicks vbn from vlogic while the core is off and dis is low, early in a supply ramp
+* because vlogic rises with vdd; every node of it stays within vlogic, and its current comes from the
+* logic rail rather than from vmid
+xmst vlogic kick vbn vbn sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmku kick dis vlogic vlogic sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmkd kick vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * disable: vmid-level inverter of ena with a second pull-up on vlogic. A falling vlogic rail stops

@@ -21,8 +21,9 @@ xcc2 cz out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcc3 cz out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcc4 cz out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* park resistor, 1 MOhm to vmid
-xrpark out vmid vss sky130_fd_pr__res_high_po w=0.35 l=980
+* park resistor, 200 kOhm to vmid: with 18 pF on out, out must follow vmid through a 10 us
+* supply ramp closely enough that X - out stays under 1.95 V when the load starts near the ramp's end
+xrpark out vmid vss sky130_fd_pr__res_high_po w=0.35 l=196
 
 * o1 clamp, driven like dis in the bias, so a lost vlogic rail closes it; the weak pull-ups make it
 * slow against the park time constant
