@@ -1,0 +1,105 @@
+crest-stack design review
+=========================
+
+The plan of crest-stack was reviewed before design work, and a second review of the plan followed. Each finding that held for the plan is kept below with its failing case, its severity, the fix that is built or the reason for none, and the test or run that covers it. A finding marked *pending* waits for a part that is not built yet, and that part stands on the pending list (``signoff/pending``).
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At code 0 the 32-unit bit faces the other 31 units. A unit sigma that leaves the 31/32 carry at more than 1 LSB makes the trim non-monotonic on some samples, and one sample in 60 misses 1.0 mV after trim.
+     - breaks the trimmed-offset rows
+     - Every unit is its own instance of W = 1 um, L = 20 um (sigma(dI/I) about 1.6 %). The model will use each bit's measured current.
+     - trim rows on 20 samples a corner (covered); the carry DNL print of ``benches/blocks/dac.sp`` (covered); model row (pending)
+   * - DR-2
+     - Stopping the search at the last code that kept its sign leaves up to 1 LSB, which with supply drift passes 1.0 mV.
+     - breaks offset_trimmed_supply
+     - After six signed decisions ``crest/trim.py`` reads the neighbouring code across the last sign change and keeps the smaller error.
+     - ``tests/test_trim.py``, injected offsets at several LSB positions and both signs (covered)
+   * - DR-3
+     - A DAC cascode on the tail's gate line leaves the switch node at 0.15 to 0.55 V, so the cascode sees F minus that, up to 2.5 V at fast.
+     - breaks stress_enabled
+     - The DAC has its own tap vcd (switch node near 0.5 V) and a second cascode a side on vcn2, so a switch node pulled to 0 V at an enable edge leaves at most about 1.3 V on the lower cascode.
+     - stress_on at codes -32 and +31 and stress_off enable edges, every corner at 3.6 V (covered)
+   * - DR-4
+     - A diode stack from vdd cannot feed the tracking-cascode gates over the whole input and supply range.
+     - breaks stress_enabled or gain
+     - Each tracking cascode has its gate on its own pair transistor's gate. 15 times the pair's W/L keeps VDS1 at 0.11 V or more.
+     - gain rows at every corner and stress_on at 1.0 and 2.3 V (covered); VDS1 print of ``benches/blocks/stage1.sp`` at ss -40 C and ff 125 C (covered)
+   * - DR-5
+     - With D following the pair, a fixed fold node leaves about 0.2 V of window.
+     - eats the stress margin
+     - F = V0 - VGS3 from a replica of the tracking cascode, so F - D = V0 - in.
+     - stress_on at 1.0 and 2.3 V (covered); window table of ``benches/blocks/stage1.sp`` (covered)
+   * - DR-6
+     - At in = 1.0 V, ss, -40 C the pair source sits near 0.3 V, so the tail sink and its cascode share very little.
+     - eats gain and function margin
+     - vct from a diode replica holds the sink at 0.11 to 0.15 V. This is just under the 0.15 V window of the plan, and the gain and function rows at slow are met with it.
+     - gain and function rows at the slow corner (covered)
+   * - DR-7
+     - gm1 of 200 uS or more with a small Cc puts the UGF outside its range and the output pole too close.
+     - eats phase margin
+     - Cc = 8.3 pF of MIM with a nulling resistor, UGF 4.7 to 6.9 MHz.
+     - loop and step rows at every corner (covered)
+   * - DR-8
+     - A park resistor of 100 kOhm or less loads the midrail beyond its budget.
+     - pulls vmid off vdd/2
+     - The park resistor is 200 kOhm, because out must follow vmid through the supply ramp (see the design notes). The midrail sources through its follower and sinks through a 200 kOhm resistor, and vmid stays within -43 to +67 mV of vdd/2 with 5 uA injected.
+     - stress_off, ramp and supply rows (covered)
+   * - DR-9
+     - A signed or single-input trimmed-offset figure reads easier than the specification.
+     - rows easier than the specification
+     - The trim bench prints the largest abs(out - in) over 1.0, 1.65 and 2.3 V and the supply (and temperature) grid.
+     - ``tests/test_trim.py``, negative and positive worst readings in both orders (covered)
+   * - DR-10
+     - A fast o1 clamp at the disable edge kicks out down through Cc, and the stage-2 PMOS cascode then sees more than 1.95 V at slow.
+     - breaks stress_disabled
+     - The clamp is slow, X bleeds to vmid once the load stops, and vcp3 relaxes to vcn2 while disabled.
+     - stress_off, both enable edges with out at 1.0 and 2.3 V, every corner at 3.6 V (covered)
+   * - DR-11
+     - With vlogic absent every logic output is 0 V, and a floating en leaves ena half on.
+     - stress unchecked in a reachable state
+     - The disable inverters run on vmid, pull up on a low ena or a low vlogic, and stop the bias. en and trim[5:0] have weak pull-downs.
+     - stress_off with vlogic falling to 0 V and returning and with en floating (covered); ``tests/test_trim_ctrl.py`` floating-pin and lost-rail cases (covered)
+   * - DR-12
+     - The whole verification may exceed the CI time on a 2-core machine.
+     - CI may time out
+     - The trim search reads DC operating points in one ngspice process a sample.
+     - the CI time recorded in the README (covered for 8 cores); a timed 2-core run (pending)
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The start-up row compares out with its own final value, which is vmid if the bias never restarts after an enable edge, so a buffer that cannot be re-enabled would pass.
+     - a dead buffer passes startup
+     - The startup bench counts a run as failed (ready time set to the run length) unless out ends within 5 mV of in. It runs the supply ramp and an enable edge from the settled disabled operating point, each at in = 1.0 and 2.3 V. The start-up circuit senses vbn, which is held at 0 V while disabled, and not a relaxed tap.
+     - startup row at every corner (covered)
+   * - R2-2
+     - Nothing in the plan holds V0 and X inside their absolute windows over supply, process and temperature.
+     - stress or headroom at crossed corners
+     - V0 = 0.6 vdd + 0.4 vlogic from a divider, and X = V0 through a replica. This holds at the three corners; the crossed corners are not all run yet.
+     - stress_on and the ramp at every corner (covered); window table of ``benches/blocks/stage1.sp`` at ss 125 C and ff -40 C (run, crossings pending)
+   * - R2-3
+     - 50 us of disabled state ends before nodes that only leakage sets have settled, so the measured disabled stress is not the settled one.
+     - stress_disabled reads low
+     - stress_off also runs 100 us transients from the disabled operating point at in = 1.0 and 2.3 V and prints the drift of the pair source over them. Bleeds on the fold nodes, the cascode midpoints y and X, and always-on keep-alives on the taps give every such node a DC path.
+     - stress_off at every corner (covered)

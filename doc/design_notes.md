@@ -1,0 +1,55 @@
+# crest-stack design notes
+
+These notes keep each design failure met while the first cut was brought up, with its cause and the fix that is in the cells now. Figures come from `signoff sim signoff/crest.toml BENCH --corner CORNER` runs of the schematic, unless a note says otherwise.
+
+## Departures from the plan
+
+The architecture is followed except where a run showed that a number in it could not hold. Each departure below keeps every limit of the specification.
+
+| Item | Plan | Built | Reason |
+|---|---|---|---|
+| V0 generator | a ground-referenced 2.45 to 2.8 V, generator not specified | V0 = 0.6 vdd + 0.4 vlogic from a res_high_po divider, less 60 mV of replica load (2.42 to 2.86 V over the corners) | An amplifier that scales vlogic cannot be stacked once vlogic is lost: its pass device and input pair saw 3.6 to 3.8 V in the disabled runs. A passive mix needs no amplifier and stays defined in every state. A resistor from vlogic to vss draws more than the divider feeds in, so the logic rail only sources current. |
+| X (stage-2 cascode midpoint) | 2.45 to 2.6 V | X = V0 through a replica of the stage-2 cascode (2.58 to 2.88 V) | X and F share V0. At 3.6 V with out at 1.0 V the cascode sees X - 1.0 V, which stays under 1.95 V. |
+| DAC cascodes | one cascode a side on its own tap vcd | two a side: the lower on vcd (switch node near 0.5 V), the upper on vcn2 | At an enable edge the switches connect the switch node to a unit drain at 0 V, and a single cascode then sees all of F (2.3 V). |
+| Fold mirror | low-voltage cascode mirror with a cascode tap | self-biased low-voltage cascode mirror (0.2 V across a res_high_po in the input branch) | A separate cascode tap lags the fold current in a supply ramp, and the mirror input rose to vdd (2.2 V on the mirror gates). |
+| Fold sources | not given | 50 uA each against a 40 uA tail | A full slew must never empty a fold node. With 30 uA sources the 2.3 to 1.0 V step took the fold sources to 3.24 V. |
+| Park resistor | 1 MOhm or more | 200 kOhm to vmid | out must follow vmid through the 10 us supply ramp. With 1 MOhm and 18 pF on out it lagged by about 1 V, and the stage-2 cascode saw 2.25 V when the load started. The midrail sources and sinks the 3 uA this takes. |
+| Midrail | res_high_po divider with a stacked follower | divider with two NMOS diodes, an NMOS follower and a 200 kOhm sink resistor | An NMOS and a PMOS level shift do not track: vmid fell to 1.68 V at ff 125 C and 3.6 V. With two diodes of the follower's own type, vmid stays within -43 to +67 mV of vdd/2 at every corner and crossing with 0 to 5 uA injected. |
+
+## Failures met and their fixes
+
+**Fold sources overstressed by the input step.** stress_on gave 3.24 V on the fold sources at the falling 2.3 to 1.0 V edge. The 40 uA tail was larger than the 30 uA fold sources, so the whole tail current emptied one fold node. The fold sources now carry 50 uA.
+
+**Input edge coupled into the fold nodes.** With 50 uA sources the fold sources still reached 2.06 V 1 ns after the falling edge. The gate-drain capacitance of the 240 um tracking cascode carries the 1.3 V edge onto F. A 0.4 pF MIM capacitor on each fold node holds F (stress_on 1.89 V at tt).
+
+**No valid model bin at the slow corner.** The whole buffer did not converge at ss, -40 C. BSIM4 stopped on a negative Pclm for nfet W = 0.42 um, L = 20 um (the DAC unit) and for pfet W = 0.42 um, L = 20 um. The unit is now W = 1 um, L = 20 um, and the long PMOS devices are W = 0.5 um.
+
+**V0 amplifier overstressed when disabled.** The first V0 came from an OTA that scaled vlogic by 1.5. With vlogic lost, V0 fell to 0 V and the pass device saw 3.6 to 3.8 V, and the OTA's pair saw 3.6 V gate to drain. It was replaced by the passive V0 in the table above.
+
+**Out-dependent X network parked out at 2.34 V.** A resistor network from vdd, out and vss set the stage-2 cascode gate. Its 1 MOhm from out fought the park resistor, so the disabled output sat at 2.34 V instead of vmid. X now follows V0.
+
+**Taps collapsed at the enable edge.** Each tap's diodes hung from a common ground switch that opened while disabled. At the enable edge the switch closed before the bias ran, every tap fell towards 0 V, and the stage-2 cascode saw 2.9 V. The switch is gone. Each diode tap has an always-on weak PMOS from vmid that keeps it near its running level, and a 1 pF decoupling capacitor, because the wide cascodes couple their source swings into the tap.
+
+**DAC cascode at the enable edge.** The switch node fell to 0 V when the switches closed onto the unit drains, and the single DAC cascode saw 2.32 V. The DAC has a second cascode a side, gate on vcn2.
+
+**Fold mirror input rose to vdd in the supply ramp.** With the mirror cascode on its own tap, the fold current flowed before the tap came up, and the mirror gates reached 2.2 V. The mirror is now self-biased.
+
+**Fold nodes on leakage.** In a disabled supply ramp the fold nodes lagged and the fold sources saw 3.0 V. A 250 kOhm bleed to vmid and a weak pull-up from vdd on each fold node, a 1 MOhm bleed on each cascode midpoint y and a 300 kOhm bleed on X give every such node a DC path, as the disabled-state review case asks.
+
+**DAC pulled the fold nodes down while the bias was stopped.** iref flows whenever the tester drives it, so with the switches closed and the fold sources off the units drew F down to 1.3 V. dis now pulls vcd to vss, which stops the DAC current while the bias is stopped. A first attempt shunted iref to vss instead. That left every switch node floating, and ngspice then showed the switch nodes drifting to 4.5 V at the next enable edge, so it was dropped.
+
+**Tail ran on after the disable edge.** The tail gate follows vbn through 0.5 us so that the fold sources start first at an enable edge. At a disable edge the same delay let the pair empty F (2.5 V on the fold sources at fast). dis now pulls the tail gate down directly.
+
+**Lost vlogic with the bias still running.** When vlogic falls, the unpowered logic holds ena near 0.45 V, so the bias kept running while V0, which follows vlogic, pulled F down (1.96 V on the fold sources at slow). The disable inverters have a second pull-up on vlogic. A series pull-down on vlogic was tried first, and its internal node took the ena edge onto a gate-drain (2.0 V), so the pull-down stays on ena alone.
+
+**Start-up drew vmid down.** The start-up kick took its current from vmid, which dipped by up to 0.2 V at each enable edge, and the kick node swung outside the vmid domain at the ena edges. The kick now comes from vlogic and is switched by dis, so the core also starts earlier in a supply ramp.
+
+**Output kick at the disable edge.** When the clamp pulls o1 to vss, Cc kicks out down by about 0.35 V. At slow the stage-2 cascode then saw 2.05 V. The X bleed brings X down once the load stops, and vcp3 relaxes to vcn2 while disabled (stress_off 1.94 V at slow).
+
+**Output lagged vmid in the enabled ramp.** With a 1 MOhm park resistor out lagged vmid by about 1 V at the end of the ramp, and the stage-2 cascode saw 2.25 V when the load started. The park resistor is now 200 kOhm.
+
+## Known misses
+
+The input noise at 10 kHz is 118 to 132 nV/rtHz against the 30 nV/rtHz stretch row. It is flicker noise of the 16 um2 input pair, the mirror and the fold sources, and it needs a pair of several hundred um2.
+
+The tail sink runs at 0.11 to 0.15 V VDS at tt and slow, just under the 0.15 V window of the plan. The gain and function rows at the slow corner are met with it.
