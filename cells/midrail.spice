@@ -13,6 +13,9 @@ xrbot nm vss vss sky130_fd_pr__res_high_po w=0.35 l=980
 xmno vdd na vmid vmid sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrsink vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=196
 
-* decoupling, against the logic edges that couple in through the gates on vmid
-xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* decoupling, 3 pF: the park current steps by several uA when out is kicked at a disable edge,
+* and the follower alone lets vmid dip by 0.15 V
+xcmid1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcmid2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcmid3 vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends midrail
