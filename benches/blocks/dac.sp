@@ -6,8 +6,9 @@
 iref 0 iref 10u
 vfl fl 0 2.2
 vfr fr 0 2.2
-vcd vcd 0 1.38
-vmid vmid 0 {vdd / 2}
+vcd vcd 0 1.05
+vcn2 vcn2 0 1.5
+vdis dis 0 0
 
 * code in offset binary, set by alter below
 vsel5 sel5 0 0
@@ -23,7 +24,7 @@ vselb2 selb2 0 1.8
 vselb1 selb1 0 1.8
 vselb0 selb0 0 1.8
 
-xdac 0 iref fl fr vcd vmid sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0 trimdac
+xdac 0 iref fl fr vcd vcn2 dis sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0 trimdac
 
 .control
 set num_threads=1
@@ -136,7 +137,7 @@ else
   echo "monotonic no, smallest step $&shown LSB"
 end
 
-echo "switch nodes in V at codes 0 and 63, window 0.6 to 1.0 V, * marks a miss"
+echo "switch nodes in V at codes 0 and 63, window 0.3 to 1.0 V, * marks a miss"
 let misses = 0
 let index = 0
 foreach node bl br a0 a1 a2 a3 a4 a5
@@ -165,7 +166,7 @@ foreach node bl br a0 a1 a2 a3 a4 a5
       end
     end
     echo -n "$&fraction"
-    if (value < 0.6) | (value > 1.0)
+    if (value < 0.3) | (value > 1.0)
       echo -n "*  "
       let misses = misses + 1
     else

@@ -45,7 +45,7 @@ For a mismatch sample, you add `.param MC_MM_SWITCH=1` and `.option seed=N` afte
 
 ## Trim DAC (dac.sp)
 
-The DAC is driven from ideal sources: 10 uA into iref, fl and fr held at 2.2 V, vcd at 1.38 V, vmid at vdd / 2, and sel/selb at 1.8 V and 0. The code u runs from 0 to 63 in offset binary (sel_k is bit k of u) and is set with `alter`, one operating point a code. The bench reads I(fr) - I(fl) from the currents of the two sources.
+The DAC is driven from ideal sources: 10 uA into iref, fl and fr held at 2.2 V, vcd at 1.05 V, vcn2 at 1.5 V, dis low, and sel/selb at 1.8 V and 0. The code u runs from 0 to 63 in offset binary (sel_k is bit k of u) and is set with `alter`, one operating point a code. The bench reads I(fr) - I(fl) from the currents of the two sources.
 
 | Line | Meaning |
 |---|---|
@@ -53,7 +53,7 @@ The DAC is driven from ideal sources: 10 uA into iref, fl and fr held at 2.2 V, 
 | carry u to u+1 DNL | step / LSB - 1 at every odd u, where more than one bit changes |
 | worst carry DNL | largest magnitude over the carries, with its sign and carry |
 | monotonic | whether every one of the 63 steps is positive, with the smallest step in LSB |
-| switch nodes | bl, br and a0 to a5 at codes 0 and 63 in V, against a window of 0.6 to 1.0 V |
+| switch nodes | bl, br and a0 to a5 at codes 0 and 63 in V, against a window of 0.3 to 1.0 V |
 
 `make blocks` also reads the 20 mismatch samples and writes `build/blocks/dac_mismatch.log`. It gives the worst carry DNL over the samples, the mean and sigma of the 31 to 32 carry, and the unit sigma this implies. The 31 to 32 carry exchanges all 63 units, so its sigma in LSB is sqrt(63) times the unit sigma(dI/I). The summary fails when all samples give the same carry, because mismatch is then not active.
 
