@@ -74,7 +74,7 @@ Findings of the first review
      - The whole verification may exceed the CI time on a 2-core machine.
      - CI may time out
      - The trim search reads DC operating points in one ngspice process a sample.
-     - the CI time recorded in the README (covered for 8 cores); a timed 2-core run (pending)
+     - the CI times recorded in the README: 270 s on 8 cores and 702 s on 2 cores (covered)
 
 Cases of the second review
 --------------------------
@@ -96,8 +96,8 @@ Cases of the second review
    * - R2-2
      - Nothing in the plan holds V0 and X inside their absolute windows over supply, process and temperature.
      - stress or headroom at crossed corners
-     - V0 = 0.6 vdd + 0.4 vlogic from a divider, and X = V0 through a replica. This holds at the three corners; the crossed corners are not all run yet.
-     - stress_on and the ramp at every corner (covered); window table of ``benches/blocks/stage1.sp`` at ss 125 C and ff -40 C (run, crossings pending)
+     - V0 = 0.6 vdd + 0.4 vlogic from a divider, and X = V0 through a replica. This holds at the three corners. At the crossings the block bench still misses: at ss, 125 C, 3.0 V the tracking cascodes keep only 0.13 V (F - D at in = 2.3 V), and at ff, -40 C, 3.6 V X is 2.91 V and F - D reaches 1.85 V at in = 1.0 V, both still under 1.95 V.
+     - stress_on and the ramp at every corner (covered); window table of ``benches/blocks/stage1.sp`` at ss 125 C and ff -40 C (run; the crossings stay open on the pending list)
    * - R2-3
      - 50 us of disabled state ends before nodes that only leakage sets have settled, so the measured disabled stress is not the settled one.
      - stress_disabled reads low
