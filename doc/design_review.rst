@@ -1,7 +1,7 @@
 crest-stack design review
 =========================
 
-The plan of crest-stack was reviewed before design work, and a second review of the plan followed. Each finding that held for the plan is kept below with its failing case, its severity, the fix that is built or the reason for none, and the test or run that covers it. A finding marked *pending* waits for a part that is not built yet, and that part stands on the pending list (``signoff/pending``).
+The findings below come from two reviews of the plan, made by reading the plan and the specification with no simulation. Each finding that held for the plan is kept with its failing case, its severity, the fix that is built or the reason for none, and the test or run that covers it. A finding marked *pending* waits for a part that is not built yet, and that part stands on the pending list (``signoff/pending``).
 
 Findings of the first review
 ----------------------------
