@@ -15,6 +15,7 @@ The architecture is followed except where a run showed that a number in it could
 | Fold sources | not given | 50 uA each against a 40 uA tail | A full slew must never empty a fold node. With 30 uA sources the 2.3 to 1.0 V step took the fold sources to 3.24 V. |
 | Park resistor | 1 MOhm or more | 200 kOhm to vmid | out must follow vmid through the 10 us supply ramp. With 1 MOhm and 18 pF on out it lagged by about 1 V, and the stage-2 cascode saw 2.25 V when the load started. The midrail sources and sinks the 3 uA this takes. |
 | Midrail | res_high_po divider with a stacked follower | divider with two NMOS diodes, an NMOS follower and a 200 kOhm sink resistor | An NMOS and a PMOS level shift do not track: vmid fell to 1.68 V at ff 125 C and 3.6 V. With two diodes of the follower's own type, vmid stays within -43 to +67 mV of vdd/2 at every corner and crossing with 0 to 5 uA injected. |
+| Logic devices | nfet_01v8 and pfet_01v8 only | the sky130_fd_sc_hd cells of trim_ctrl keep the kit's own pfet_01v8_hvt | The cells are used as the kit draws them. pfet_01v8_hvt is the same thin oxide at a higher threshold, and the stress rows cover it like every other device. |
 
 ## Failures met and their fixes
 
