@@ -12,6 +12,7 @@ from crest import trim
 
 LIBRARY = "/usr/local/lib/libngspice.so"
 TOP_CELL = "cells/crest.spice"
+HARNESS = "benches/harness.inc"
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
@@ -19,10 +20,6 @@ TRIM_VIN = 1.65
 INPUTS = (1.0, 1.65, 2.3)
 SUPPLIES = (3.0, 3.3, 3.6)
 TEMPERATURES = (-40.0, 27.0, 125.0)
-
-# Six 28.72 um squares of MIM give 10.0 pF, inside the kit's 2 to 30 um range
-LOAD_CAPS = 6
-LOAD_SIDE_UM = 28.72
 
 # Untrimmed code 0 read again at the end must match its first reading
 RESTORE_TOLERANCE = 50e-6
@@ -198,29 +195,15 @@ def code_bits(code):
     return [(pattern >> bit) & 1 for bit in range(trim.BITS)]
 
 
-def write_deck(path, header, netlist, vlogic, top):
+def write_deck(path, header, netlist, top, harness):
     lines = [
         "* crest trim bench",
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
+        f".include {harness}",
         "",
-        f"vsupply vdd 0 {TRIM_VDD}",
-        f"vrail vlogic 0 {vlogic}",
-        f"vset set 0 {TRIM_VIN}",
-        "rset set in 1k",
-        "iref vdd iref 10u",
-        f"ven en_drive 0 {vlogic}",
-        "ren en_drive en 1k",
-    ]
-    for bit in reversed(range(trim.BITS)):
-        lines.append(f"vtrim{bit} trim{bit}_drive 0 0")
-        lines.append(f"rtrim{bit} trim{bit}_drive trim{bit} 1k")
-    for index in range(LOAD_CAPS):
-        lines.append(f"xload{index} out 0 sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}")
-    lines += [
-        "",
-        "Xdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest",
+        "xdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest",
         "",
         ".control",
         "set num_threads=1",
@@ -239,12 +222,12 @@ class Bench:
 
     def set_code(self, code):
         for bit, level in enumerate(code_bits(code)):
-            self.spice.alter(f"vtrim{bit}", self.vlogic if level else 0.0)
+            self.spice.alter(f"vt{bit}", self.vlogic if level else 0.0)
         self.code = code
 
     def read(self, vin, vdd):
-        self.spice.alter("vset", vin)
-        self.spice.alter("vsupply", vdd)
+        self.spice.alter("vin", vin)
+        self.spice.alter("vsup", vdd)
         start = time.perf_counter()
         out = self.spice.op("v(out)")
         self.times.append(time.perf_counter() - start)
@@ -295,10 +278,12 @@ def settings():
         values[name] = path
     values["SIGNOFF_DIR"] = Path(values["SIGNOFF_DIR"]).resolve()
 
-    # The top cell only wires the listed blocks, so it is not in the sign-off netlist
-    values["TOP"] = Path(TOP_CELL).resolve()
-    if not values["TOP"].is_file():
-        raise BenchError(f"top cell {values['TOP']} not found")
+    # The top cell only wires the listed blocks, so it is not in the sign-off netlist, and the
+    # pins are driven by the same harness as the decks
+    for name, path in (("TOP", TOP_CELL), ("HARNESS", HARNESS)):
+        values[name] = Path(path).resolve()
+        if not values[name].is_file():
+            raise BenchError(f"{path} not found")
     return values
 
 
@@ -306,8 +291,8 @@ def run(values):
     folder = values["SIGNOFF_DIR"]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "trim.sp"
-    write_deck(deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["SIGNOFF_VLOGIC"],
-               values["TOP"])
+    write_deck(deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["TOP"],
+               values["HARNESS"])
     print(f"trim bench: corner {values['SIGNOFF_CORNER']} ({values['SIGNOFF_VDD']:g} V, "
           f"{values['SIGNOFF_TEMP']:g} C), seed {values['SIGNOFF_SEED']}, deck {deck}", flush=True)
 

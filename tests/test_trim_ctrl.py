@@ -235,24 +235,15 @@ def run_case(name, tmp_path, env=None):
     return result, target
 
 
-def test_garbled_netlist_fails(tmp_path):
-    result, target = run_case("trim_ctrl_garbled.v", tmp_path)
+@pytest.mark.parametrize("case, message", [
+    ("trim_ctrl_garbled.v", "cannot read the pins"),
+    ("trim_ctrl_unknown_cell.v", "sky130_fd_sc_hd__nokit_1"),
+    ("trim_ctrl_open_pin.v", "pin B"),
+])
+def test_bad_netlist_fails(case, message, tmp_path):
+    result, target = run_case(case, tmp_path)
     assert result.returncode != 0
-    assert "cannot read the pins" in result.stderr
-    assert not target.exists()
-
-
-def test_unknown_cell_fails(tmp_path):
-    result, target = run_case("trim_ctrl_unknown_cell.v", tmp_path)
-    assert result.returncode != 0
-    assert "sky130_fd_sc_hd__nokit_1" in result.stderr
-    assert not target.exists()
-
-
-def test_open_pin_fails(tmp_path):
-    result, target = run_case("trim_ctrl_open_pin.v", tmp_path)
-    assert result.returncode != 0
-    assert "pin B" in result.stderr
+    assert message in result.stderr
     assert not target.exists()
 
 
