@@ -47,6 +47,10 @@ The architecture is followed except where a run showed that a number in it could
 
 **Output kick at the disable edge.** When the clamp pulls o1 to vss, Cc kicks out down by about 0.35 V. At slow the stage-2 cascode then saw 2.05 V. The X bleed brings X down once the load stops, and vcp3 relaxes to vcn2 while disabled (stress_off 1.94 V at slow).
 
+**Delaying the stage-2 load.** Two ways of starting the stage-2 load after the first stage were tried against the output overshoot at the enable edge and in the ramp. An RC delay on the load's gate also delayed its turn-off, so at a disable edge the clamped output stage let the load lift out, and the NMOS cascode saw 2.14 V. A load bias that followed the tail gate still let X jump to V0 as soon as any current flowed, with out held near the CS drain (2.18 V on the PMOS cascode at slow). Both were dropped. The start-up from vlogic and the 200 kOhm park resistor below fix the cause, which was a late bias and a lagging output.
+
+**Relaxing vcp1 to vcn2.** vcp1 was once relaxed to vcn2, like vcp3, to lower F before the disable kick. The fold nodes then rested near 1.4 V while disabled, and the fold sources saw 2.2 V with vlogic lost. vcp1 relaxes to vmid.
+
 **Output lagged vmid in the enabled ramp.** With a 1 MOhm park resistor out lagged vmid by about 1 V at the end of the ramp, and the stage-2 cascode saw 2.25 V when the load started. The park resistor is now 200 kOhm.
 
 ## Known misses
