@@ -29,6 +29,6 @@ clean:
 	rm -rf build spec
 
 dac:
-	$(PYTHON) -m crest.dac_netlist cells/trimdac.spice
+	$(PYTHON) -m crest.dac_netlist cells/crest_trimdac.spice
 include mk/blocks.mk
 include mk/plots.mk

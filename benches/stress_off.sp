@@ -31,13 +31,13 @@ alter ren = 1k
 alter @ven[pwl] = [ 0 0 1 0 ]
 alter @vin[pwl] = [ 0 1.0 1 1.0 ]
 tran 200n 100u 0 1u
-let drift = abs(v(xdut.xloop.xs1.s)[length(v(xdut.xloop.xs1.s)) - 1] - v(xdut.xloop.xs1.s)[0]) * 1000
+let drift = abs(v(xdut.xloop.xcore.s)[length(v(xdut.xloop.xcore.s)) - 1] - v(xdut.xloop.xcore.s)[0]) * 1000
 echo "disabled at in 1.0 V: pair source drifts $&drift mV over 100 us from the operating point"
 write stress_disabled_low.raw
 destroy all
 alter @vin[pwl] = [ 0 2.3 1 2.3 ]
 tran 200n 100u 0 1u
-let drift = abs(v(xdut.xloop.xs1.s)[length(v(xdut.xloop.xs1.s)) - 1] - v(xdut.xloop.xs1.s)[0]) * 1000
+let drift = abs(v(xdut.xloop.xcore.s)[length(v(xdut.xloop.xcore.s)) - 1] - v(xdut.xloop.xcore.s)[0]) * 1000
 echo "disabled at in 2.3 V: pair source drifts $&drift mV over 100 us from the operating point"
 write stress_disabled_high.raw
 .endc

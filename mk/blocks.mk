@@ -16,7 +16,7 @@ blocks_corner_ff_cold := ff -40 3.6 1.89
 BLOCKS_DAC_LOGS := $(patsubst %,$(BLOCKS_DIR)/dac_%.log,tt ss ff)
 BLOCKS_SAMPLE_LOGS := $(patsubst %,$(BLOCKS_DIR)/dac_tt_seed%.log,$(BLOCKS_SEEDS))
 BLOCKS_STAGE1_LOGS := $(patsubst %,$(BLOCKS_DIR)/stage1_%.log,tt ss ff ss_hot ff_cold)
-BLOCKS_CELLS := $(patsubst %,cells/%.spice,midrail bias stage1 stage2 trimdac crest)
+BLOCKS_CELLS := $(patsubst %,cells/%.spice,crest_midrail crest_bias crest_core crest_stage2 crest_trimdac crest)
 
 # Write a top deck for one run and run it from BLOCKS_DIR: $(1) bench, $(2) corner, $(3) run name, $(4) seed or empty.
 # The .lib line goes in the top deck, because ngspice expands $PDK_ROOT there but not in an included file.
@@ -79,10 +79,10 @@ blocks: $(BLOCKS_DAC_LOGS) $(BLOCKS_SAMPLE_LOGS) $(BLOCKS_STAGE1_LOGS)
 		|| { cat $(BLOCKS_DIR)/dac_mismatch.log; rm -f $(BLOCKS_DIR)/dac_mismatch.log; exit 1; }
 	@cat $(BLOCKS_DIR)/dac_mismatch.log
 
-$(BLOCKS_DAC_LOGS): $(BLOCKS_DIR)/dac_%.log: benches/blocks/dac.sp cells/trimdac.spice
+$(BLOCKS_DAC_LOGS): $(BLOCKS_DIR)/dac_%.log: benches/blocks/dac.sp cells/crest_trimdac.spice
 	$(call blocks_run,dac,$*,$*,)
 
-$(BLOCKS_SAMPLE_LOGS): $(BLOCKS_DIR)/dac_tt_seed%.log: benches/blocks/dac.sp cells/trimdac.spice
+$(BLOCKS_SAMPLE_LOGS): $(BLOCKS_DIR)/dac_tt_seed%.log: benches/blocks/dac.sp cells/crest_trimdac.spice
 	$(call blocks_run,dac,tt,tt_seed$*,$*)
 
 $(BLOCKS_STAGE1_LOGS): $(BLOCKS_DIR)/stage1_%.log: benches/blocks/stage1.sp benches/harness.inc $(BLOCKS_CELLS) build/logic/trim_ctrl.spice

@@ -1,6 +1,6 @@
 // Trim decoder
 
-module trim_ctrl (
+module crest_trim_ctrl (
     input  logic       en,
     input  logic [5:0] trim,
     output logic       ena,

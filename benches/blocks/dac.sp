@@ -1,6 +1,6 @@
 * crest-stack trim DAC bench
 
-.include $ROOT/cells/trimdac.spice
+.include $ROOT/cells/crest_trimdac.spice
 
 * reference, fold nodes and cascode gates held by sources
 iref 0 iref 10u
@@ -24,7 +24,7 @@ vselb2 selb2 0 1.8
 vselb1 selb1 0 1.8
 vselb0 selb0 0 1.8
 
-xdac 0 iref fl fr vcd vcn2 dis sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0 trimdac
+xdac 0 iref fl fr vcd vcn2 dis sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0 crest_trimdac
 
 .control
 set num_threads=1

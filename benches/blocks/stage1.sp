@@ -1,10 +1,9 @@
 * crest-stack stage-1 stack bench
 
-.include $ROOT/cells/midrail.spice
-.include $ROOT/cells/bias.spice
-.include $ROOT/cells/stage1.spice
-.include $ROOT/cells/stage2.spice
-.include $ROOT/cells/trimdac.spice
+.include $ROOT/cells/crest_midrail.spice
+.include $ROOT/cells/crest_bias.spice
+.include $ROOT/cells/crest_core.spice
+.include $ROOT/cells/crest_stage2.spice
 .include $ROOT/cells/crest.spice
 .include $ROOT/build/logic/trim_ctrl.spice
 
@@ -38,16 +37,16 @@ end
 * gather the stack nodes
 let vin = v(in)
 let out = v(out)
-let vds1a = v(xdut.xloop.xs1.da) - v(xdut.xloop.xs1.s)
-let vds1b = v(xdut.xloop.xs1.db) - v(xdut.xloop.xs1.s)
-let tail = v(xdut.xloop.xs1.t)
-let pairsource = v(xdut.xloop.xs1.s)
-let fl = v(xdut.xloop.fl)
-let fr = v(xdut.xloop.fr)
-let vds3a = v(xdut.xloop.fr) - v(xdut.xloop.xs1.da)
-let vds3b = v(xdut.xloop.fl) - v(xdut.xloop.xs1.db)
-let yl = v(xdut.xloop.xs1.yl)
-let yr = v(xdut.xloop.xs1.yr)
+let vds1a = v(xdut.xloop.xcore.da) - v(xdut.xloop.xcore.s)
+let vds1b = v(xdut.xloop.xcore.db) - v(xdut.xloop.xcore.s)
+let tail = v(xdut.xloop.xcore.t)
+let pairsource = v(xdut.xloop.xcore.s)
+let fl = v(xdut.xloop.xcore.fl)
+let fr = v(xdut.xloop.xcore.fr)
+let vds3a = v(xdut.xloop.xcore.fr) - v(xdut.xloop.xcore.da)
+let vds3b = v(xdut.xloop.xcore.fl) - v(xdut.xloop.xcore.db)
+let yl = v(xdut.xloop.xcore.yl)
+let yr = v(xdut.xloop.xcore.yr)
 let o1 = v(xdut.xloop.o1)
 let x = v(xdut.xloop.xs2.x)
 let cs = v(xdut.xloop.xs2.cs)

@@ -1,10 +1,9 @@
 * crest-stack step curve
 
-.include $ROOT/cells/midrail.spice
-.include $ROOT/cells/bias.spice
-.include $ROOT/cells/stage1.spice
-.include $ROOT/cells/stage2.spice
-.include $ROOT/cells/trimdac.spice
+.include $ROOT/cells/crest_midrail.spice
+.include $ROOT/cells/crest_bias.spice
+.include $ROOT/cells/crest_core.spice
+.include $ROOT/cells/crest_stage2.spice
 .include $ROOT/cells/crest.spice
 .include $ROOT/build/logic/trim_ctrl.spice
 .include $ROOT/benches/harness.inc

@@ -1,4 +1,4 @@
-module trim_ctrl(en, trim, ena, enb, sel, selb);
+module crest_trim_ctrl(en, trim, ena, enb, sel, selb);
   input en;
   input [5:0] trim;
   output ena;

@@ -1,6 +1,6 @@
 * crest-stack mid-rail generator
 
-.subckt midrail vdd vss vmid
+.subckt crest_midrail vdd vss vmid
 
 * divider with two diodes in the middle: na = vdd/2 + VGS, about 1.1 uA at 3.3 V
 xrtop vdd na vss sky130_fd_pr__res_high_po w=0.35 l=980
@@ -18,4 +18,4 @@ xrsink vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=196
 xcmid1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcmid2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcmid3 vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-.ends midrail
+.ends crest_midrail

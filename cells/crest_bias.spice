@@ -1,6 +1,6 @@
 * crest-stack bias
 
-.subckt bias vdd vss vlogic vmid ena dis vbn vbp vct vcn2 vcd vcp1 vcp3
+.subckt crest_bias vdd vss vlogic vmid ena dis vbn vbp vct vcn2 vcd vcp1 vcp3
 
 * beta-multiplier core, 10 uA a branch at tt
 * xn1 sets the current density of the input pair (gm/ID about 18, 1.25 uA/um)
@@ -94,4 +94,4 @@ xcc3 vcp3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * hold the control nodes against the ena edges
 xcdis dis vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xckick kick vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-.ends bias
+.ends crest_bias

@@ -1,6 +1,9 @@
-* crest-stack first stage
+* crest-stack drawn core: first stage and trim DAC
 
-.subckt stage1 vdd vss in inn fl fr o1 vbn vbp vct vcp1 vmid dis
+.include crest_trimdac.spice
+
+.subckt crest_core vdd vss in inn o1 vbn vbp vct vcp1 vmid dis iref vcd vcn2
++ sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0
 
 * The tail's gate follows vbn through 0.5 us, so at an enable edge the fold sources are on before
 * the pair draws current; otherwise the pair empties F and the fold sources see most of vdd. At a
@@ -61,4 +64,11 @@ xncl ml mt sl sl sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60
 xncr o1 mt sr sr sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xnml sl ml vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xnmr sr ml vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
-.ends stage1
+* trim DAC into the fold nodes
+xdac vss iref fl fr vcd vcn2 dis sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0
++ crest_trimdac
+
+* wire estimates
+cwfl fl vss 15f
+cwfr fr vss 15f
+.ends crest_core

@@ -1,6 +1,6 @@
 * crest-stack second stage
 
-.subckt stage2 vdd vss vlogic o1 out vmid ena vbp vcn2 vcp3
+.subckt crest_stage2 vdd vss vlogic o1 out vmid ena vbp vcn2 vcp3
 
 * common source, 120 uA, gm/ID about 10 for an output pole near 3 x UGF
 xmcs cs o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -32,4 +32,4 @@ xmiq dis2 vlogic vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.121
 xmin dis2 ena vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcdis2 dis2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcl o1 dis2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends stage2
+.ends crest_stage2
