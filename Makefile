@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic gmid dac test signoff typical clean
+.PHONY: all logic gmid dac test signoff typical clean mismatch
 
 all: logic
 
@@ -24,6 +24,10 @@ typical: logic
 
 signoff: logic
 	signoff run signoff/crest.toml
+
+# mismatch record, outside CI: 200 untrimmed and 60 trimmed samples at tt
+mismatch: logic
+	$(PYTHON) -m crest.mismatch --untrimmed 200 --trim 60
 
 clean:
 	rm -rf build spec
