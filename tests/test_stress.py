@@ -48,7 +48,7 @@ def benches(tmp_path_factory):
 
     # Run both device orders side by side, one thread each
     runs = {}
-    for order in ("forward", "reverse"):
+    for order in ("forward", "reverse", "extracted"):
         folder = tmp_path_factory.mktemp(order)
         shutil.copy(CASES / "stress_bench.sp", folder / "run.sp")
         shutil.copy(CASES / f"stress_cells_{order}.spice", folder / "cells.spice")
@@ -80,6 +80,16 @@ def test_device_order(benches):
         start = lines.index("stress: worst 2 of 2 devices")
         lists.append([line.split()[1:4] for line in lines[start + 1:start + 3]])
     assert lists[0] == lists[1] == [["1.7000", "V", "vgs"], ["1.2000", "V", "vgs"]]
+
+
+def test_extracted_form(benches):
+    result = measure(folder=benches["extracted"])
+    assert abs(figure(result) - 1.7) < 1e-3
+    lines = result.stdout.splitlines()
+    assert "stress: 2 MOSFETs in 1 subcircuit definitions, 0 other PDK devices and 1 model file skipped" in lines
+    start = lines.index("stress: worst 2 of 2 devices")
+    worst = [line.split()[1:5] for line in lines[start + 1:start + 3]]
+    assert worst == [["1.7000", "V", "vgs", "xdut.x0"], ["1.2000", "V", "vgs", "xdut.x1"]]
 
 
 def test_ascii_matches_binary(benches):
