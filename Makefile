@@ -22,8 +22,10 @@ test: logic
 typical: logic
 	signoff sim signoff/crest.toml function --corner tt
 
-signoff: logic
+signoff: logic layout
 	signoff run signoff/crest.toml
+	signoff run signoff/crest_schematic.toml
+	signoff run signoff/crest_core.toml
 
 # mismatch record, outside CI: 200 untrimmed and 60 trimmed samples at tt
 mismatch: logic
