@@ -68,7 +68,4 @@ xnmr sr ml vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=
 xdac vss iref fl fr vcd vcn2 dis sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0
 + crest_trimdac
 
-* wire estimates
-cwfl fl vss 15f
-cwfr fr vss 15f
 .ends crest_core
