@@ -29,10 +29,10 @@ DEVICES = {
     "xcaur": dict(kind="n", w=2, l=0.5, fingers=1, d="fr", g="vcn2", s="cr"),
 }
 
-# Matched groups: fingers per side (pair: per side and row, in units of two fingers)
+# Matched groups: fingers per side over all rows (pair: per side and row, in units of two fingers)
 PAIR = dict(w=4, l=1, units=1, d=("da", "db"), g=("in", "inn"), s="s")
-FOLD_SOURCES = dict(kind="p", w=10, l=1, fingers=5, d=("fl", "fr"), g="vbp", s="vdd")
-MIRROR = dict(kind="n", w=15, l=4, fingers=1, d=("sl", "sr"), g="ml", s="vss")
+FOLD_SOURCES = dict(kind="p", w=10, l=1, fingers=5, rows=1, d=("fl", "fr"), g="vbp", s="vdd")
+MIRROR = dict(kind="n", w=15, l=4, fingers=1, rows=1, d=("sl", "sr"), g="ml", s="vss")
 
 # Trim DAC: switch pair per bit, unit array with reference units and a ring of dummies
 SWITCH = dict(w=0.42, l=0.15, d=("bl", "br"), g=("selb{}", "sel{}"), s="a{}")
@@ -50,6 +50,10 @@ RESISTORS = [
 
 # MIM capacitors (cap_mim_m3_1): name, top plate, side; bottom plates on vss
 MIMS = [("xctn", "vbnt", 22), ("xcfl", "fl", 14), ("xcfr", "fr", 14)]
+
+# Channel order from the core outwards; a quiet net sits between the two sides of each pair
+TRUNK_ORDER = ["vss", "fl", "vdd", "fr", "vmid", "yl", "vbnt", "yr", "iref", "da", "vcd", "db", "ml",
+               "in", "s", "inn", "mt", "sl", "t", "sr", "o1"]
 
 # Nets labelled in the top cell
 LABELS = ["vdd", "vss", "in", "inn", "o1", "vbn", "vbp", "vct", "vcp1", "vmid", "dis", "iref",
@@ -274,10 +278,10 @@ def simple(name):
                 gates=[spec["g"]] * spec["fingers"])
 
 
-def interdigitated(spec):
-    """Two devices with a common source, fingers in the order A B B A A B B A ..."""
-    count = 2 * spec["fingers"]
-    order = [((k + 1) // 2) % 2 for k in range(count)]
+def interdigitated(spec, row):
+    """One row of two devices with a common source, fingers in the order A B B A A B B A ..."""
+    count = 2 * spec["fingers"] // spec["rows"]
+    order = [((k + 1) // 2 + row) % 2 for k in range(count)]
     strips = [spec["s"] if j % 2 else spec["d"][order[min(j, count - 1)]] for j in range(count + 1)]
     return dict(kind=spec["kind"], w=spec["w"], l=spec["l"], strips=strips, gates=[spec["g"]] * count)
 
@@ -439,16 +443,16 @@ def dac_array(y):
         else:
             tracks[k] = {net: snap(start + 0.5 + (n + 0.5) * TRACK_PITCH) for n, net in enumerate(drain_nets)}
             cursor += 1.0 + len(drain_nets) * TRACK_PITCH
-            # substrate tap within latch-up reach of the drain ends, tied through li at the left end
+            # substrate tap within latch-up reach of the drain ends, tied to the dummy gate lines below it
             mid = snap((start + cursor) / 2)
             rect("tap", 0, mid - TAP_W / 2, x_end, mid + TAP_W / 2)
             rect("psdm", -0.125, mid - TAP_W / 2 - 0.125, x_end + 0.125, mid + TAP_W / 2 + 0.125)
             for cx in cut_positions(0.12, x_end - 0.12, 0.17, 0.17):
                 square("licon", cx, mid, 0.17)
             rect("li", 0.04, mid - 0.085, x_end - 0.04, mid + 0.085)
-            square("mcon", 0.205, mid, 0.17)
-            rect("met1", 0, mid - 0.145, 0.335, mid + 0.145)
-            dac_bars.append((snap(mid - 0.145), snap(mid + 0.145)))
+            for px in (0.165, x_end - 0.165):
+                square("mcon", px, mid, 0.17)
+                metal_line(px, row_y[k - 1] + SD + 0.5 - 0.145, mid + 0.145)
         band_y.append((start, cursor))
         if k < rows:
             row_y.append(cursor)
@@ -681,18 +685,26 @@ def build():
     # substrate NMOS: tail sink, mirror, switches that stop the tail and the DAC
     y = max(y, dn[3] + DNWELL_RING + 1.0)
     n_up = {"vss"}
-    p5 = place_stripe(y, [(("substrate",), [
-        ("tap", "n", "vss", True), ("mos", simple("xmt"), n_up), ("mos", interdigitated(MIRROR), n_up),
-        ("mos", simple("xtoff"), n_up), ("mos", simple("xoff"), n_up), ("tap", "n", "vss", True)])])
-    y = p5.y1 + STRIPE_GAP
+    tap = ("tap", "n", "vss", True)
+    for row in range(MIRROR["rows"]):
+        items = [tap, ("mos", interdigitated(MIRROR, row), n_up), tap]
+        if row == 0:
+            items[2:2] = [tap, ("mos", simple("xmt"), n_up), ("mos", simple("xtoff"), n_up),
+                          ("mos", simple("xoff"), n_up)]
+        y = place_stripe(y, [(("substrate",), items)]).y1 + STRIPE_GAP
 
     # PMOS: fold sources and pull-ups in the vdd well, cascodes in wells on their sources
     y = max(y, dn[3] + DNWELL_TO_NWELL + WELL_MARGIN - BAND_MARGIN - 4 * TRACK_PITCH)
     tap = ("tap", "p", "vdd", True)
-    q1 = place_stripe(y, [(("nwell", "vdd"), [
-        tap, ("mos", simple("xpul"), {"vdd"}), tap, ("mos", interdigitated(FOLD_SOURCES), {"vdd"}),
-        tap, ("mos", simple("xpur"), {"vdd"}), tap])])
-    y = q1.y1 + STRIPE_GAP
+    for row in range(FOLD_SOURCES["rows"]):
+        items = [tap, ("mos", interdigitated(FOLD_SOURCES, row), {"vdd"}), tap]
+        if row == 0:
+            items[:0] = [tap, ("mos", simple("xpul"), {"vdd"})]
+            items += [("mos", simple("xpur"), {"vdd"}), tap]
+        stripe = place_stripe(y, [(("nwell", "vdd"), items)])
+        if row == 0:
+            q1 = stripe
+        y = stripe.y1 + STRIPE_GAP
     groups = []
     for name in ("xpc1l", "xpc1r", "xpc2l", "xpc2r"):
         spec = DEVICES[name]
@@ -712,8 +724,9 @@ def build():
         extra_trunk_points[net].append(ty)
     for low, high in dac_bars:
         extra_trunk_points["vss"].append((low + high) / 2)
-    trunk_nets = sorted(n for n in set(nets_tracks) | set(extra_trunk_points)
-                        if len(nets_tracks[n]) + len(extra_trunk_points[n]) > 1)
+    trunk_nets = sorted((n for n in set(nets_tracks) | set(extra_trunk_points)
+                         if len(nets_tracks[n]) + len(extra_trunk_points[n]) > 1),
+                        key=lambda n: (TRUNK_ORDER.index(n) if n in TRUNK_ORDER else len(TRUNK_ORDER), n))
     trunk_x = {net: snap(-CHANNEL_GAP - k * TRUNK_PITCH) for k, net in enumerate(trunk_nets)}
     for (net, ty), xs in hits.items():
         x0 = trunk_x[net] - 0.2 if net in trunk_x else min(xs) - 0.2
