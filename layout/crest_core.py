@@ -1,6 +1,7 @@
 """crest_core layout"""
 
 import math
+import os
 import sys
 from collections import defaultdict
 
@@ -78,6 +79,7 @@ DNWELL_HOLE = 1.03
 DNWELL_RING = 0.4
 DNWELL_TO_NWELL = 4.5
 TAP_W = 0.41
+TAP_REACH = 25.0     # longest diffusion between two body taps (latch-up rules allow 15 um to a tap)
 TRUNK_W = 0.4
 TRUNK_PITCH = 0.8
 CHANNEL_GAP = 2.0
@@ -298,10 +300,26 @@ def pair_row(row):
     return dict(kind="n", w=PAIR["w"], l=PAIR["l"], strips=strips, gates=gates)
 
 
+def split(dev, body):
+    """Cut a row longer than TAP_REACH at the body strip nearest its middle, or at a drain strip
+    where long fingers leave no body strip to cut at; the cut strip is drawn on both sides of the tap."""
+    strips, gates = dev["strips"], dev["gates"]
+    if len(gates) * (dev["l"] + SD) + SD <= TAP_REACH or len(gates) < 2:
+        return [dev]
+    cuts = [j for j in range(1, len(strips) - 1) if strips[j] == body] or list(range(1, len(strips) - 1))
+    j = min(cuts, key=lambda j: abs(j - (len(strips) - 1) / 2))
+    return (split(dict(dev, strips=strips[:j + 1], gates=gates[:j]), body)
+            + split(dict(dev, strips=strips[j:], gates=gates[j:]), body))
+
+
 def tapped(kind, net, up, *devices):
-    """Devices of one well or pocket with a body tap at both ends."""
+    """Devices of one well, pocket or substrate row with body taps at both ends and between."""
     tap = ("tap", kind, net, up)
-    return [tap] + [("mos", dev, dev_up) for dev, dev_up in devices] + [tap]
+    items = [tap]
+    for dev, dev_up in devices:
+        for part in split(dev, net):
+            items += [("mos", part, dev_up), tap]
+    return items
 
 
 # Group placement: items are ("mos", device, up) or ("tap", kind, net, up)
@@ -685,22 +703,19 @@ def build():
     # substrate NMOS: tail sink, mirror, switches that stop the tail and the DAC
     y = max(y, dn[3] + DNWELL_RING + 1.0)
     n_up = {"vss"}
-    tap = ("tap", "n", "vss", True)
     for row in range(MIRROR["rows"]):
-        items = [tap, ("mos", interdigitated(MIRROR, row), n_up), tap]
+        devices = [(interdigitated(MIRROR, row), n_up)]
         if row == 0:
-            items[2:2] = [tap, ("mos", simple("xmt"), n_up), ("mos", simple("xtoff"), n_up),
-                          ("mos", simple("xoff"), n_up)]
-        y = place_stripe(y, [(("substrate",), items)]).y1 + STRIPE_GAP
+            devices += [(simple(name), n_up) for name in ("xmt", "xtoff", "xoff")]
+        y = place_stripe(y, [(("substrate",), tapped("n", "vss", True, *devices))]).y1 + STRIPE_GAP
 
     # PMOS: fold sources and pull-ups in the vdd well, cascodes in wells on their sources
     y = max(y, dn[3] + DNWELL_TO_NWELL + WELL_MARGIN - BAND_MARGIN - 4 * TRACK_PITCH)
-    tap = ("tap", "p", "vdd", True)
     for row in range(FOLD_SOURCES["rows"]):
-        items = [tap, ("mos", interdigitated(FOLD_SOURCES, row), {"vdd"}), tap]
+        devices = [(interdigitated(FOLD_SOURCES, row), {"vdd"})]
         if row == 0:
-            items[:0] = [tap, ("mos", simple("xpul"), {"vdd"})]
-            items += [("mos", simple("xpur"), {"vdd"}), tap]
+            devices = [(simple("xpul"), {"vdd"})] + devices + [(simple("xpur"), {"vdd"})]
+        items = tapped("p", "vdd", True, *devices)
         stripe = place_stripe(y, [(("nwell", "vdd"), items)])
         if row == 0:
             q1 = stripe
@@ -785,6 +800,7 @@ def finish(path):
         label.origin = (snap(label.origin[0] + dx), snap(label.origin[1] + dy))
     library = gdstk.Library("crest_core", unit=1e-6, precision=5e-9)
     library.add(cell)
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     library.write_gds(path)
     print(f"crest_core: {x1 - x0:.2f} x {y1 - y0:.2f} um written to {path}")
 
