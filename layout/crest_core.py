@@ -398,23 +398,31 @@ def dac_slots(rows, columns):
             mirror = (rows - 1 - slot[0], columns - 1 - slot[1])
             seen |= {slot, mirror}
             pairs.append((slot, mirror))
+    # odd counts meet at the centre; a lone one takes the largest group along, whose last unit then
+    # lands with a spare slot at the edge
     odd = [g for g in groups if groups[g] % 2]
+    if len(odd) % 2:
+        odd.append(max((g for g in groups if g not in odd), key=lambda g: groups[g]))
     net = {}
     queue = list(pairs)
     while odd:
-        first = odd.pop(0)
-        second = odd.pop(0) if odd else SPARE
+        first, second = odd.pop(0), odd.pop(0)
         slot, mirror = queue.pop(0)
         net[slot], net[mirror] = first, second
-        for g in (first, second):
-            if g in left:
-                left[g] -= 1
+        left[first] -= 1
+        left[second] -= 1
     for slot, mirror in queue:
         ready = [g for g in left if left[g] >= 2]
-        choice = max(ready, key=lambda g: (left[g] / total[g], total[g])) if ready else SPARE
-        net[slot] = net[mirror] = choice
         if ready:
+            choice = max(ready, key=lambda g: (left[g] / total[g], total[g]))
+            net[slot] = net[mirror] = choice
             left[choice] -= 2
+            continue
+        single = [g for g in left if left[g] == 1]
+        net[slot] = single[0] if single else SPARE
+        net[mirror] = SPARE
+        if single:
+            left[single[0]] -= 1
     return net
 
 
