@@ -137,7 +137,6 @@ def via3(x, y):
 # Stripes: a row of devices between two bands of met2 tracks
 class Stripe:
     def __init__(self, y, height, bottom, top):
-        self.bottom, self.top = bottom, top
         self.diff_y = snap(y + len(bottom) * TRACK_PITCH + BAND_MARGIN)
         self.height = height
         top_y = self.diff_y + height + BAND_MARGIN
@@ -554,7 +553,9 @@ def dac_array(y):
                 metal_line(mx, drain_y - 0.145, track + 0.16)
             else:
                 metal_line(mx, track - 0.16, drain_y + 0.145)
-    return top, x_end
+    spare = sum(net == SPARE for net in slots.values())
+    print(f"crest_core: unit array of {active_rows} x {columns} slots, {spare} spare, in a ring of dummies")
+    return top
 
 
 dac_bars = []
@@ -573,7 +574,7 @@ def resistor_field(y):
     body = stripe.diff_y + head
     x = 0.635
     previous_wide = False
-    for index, (name, a, b, w, total, count) in enumerate(RESISTORS):
+    for index, (_, a, b, w, total, count) in enumerate(RESISTORS):
         length = total / count
         wide = w > 0.5
         if index:
@@ -587,7 +588,6 @@ def resistor_field(y):
             resistor_segment(x, body, w, length)
         # join in metal, alternately at the bottom and top heads
         for k in range(count - 1):
-            hy = body - 2.05 if k % 2 == 0 else body + length + 2.05
             ylow, yhigh = (body - 2.05, body + 0.055) if k % 2 == 0 else (body + length - 0.055, body + length + 2.05)
             half = 0.295 if wide else 0.125
             rect("met1", xs[k] - half, ylow, xs[k + 1] + half, yhigh)
@@ -600,7 +600,8 @@ def resistor_field(y):
     x_end = x + 0.635
     rect("rpm", 0, body - head, x_end, body + segment + head)
     rect("psdm", 0.635 - 0.455, body - 2.19, x_end - 0.635 + 0.455, body + segment + 2.19)
-    return stripe, x_end, body, segment
+    print(f"crest_core: {sum(r[5] for r in RESISTORS)} resistor segments of up to {segment:g} um")
+    return stripe, body
 
 
 def resistor_segment(x, y, w, length):
@@ -624,12 +625,12 @@ def resistor_segment(x, y, w, length):
             rect("met1", x - m1_half, y - 2.05, x + m1_half, y + 0.055)
 
 
-def mim_stack(x0, y0, width):
+def mim_stack(x0, y0):
     """MIMs above each other on one vss bottom plate; met4 straps run to the channel."""
     straps = []
     y = y0
     plate_x1 = x0 + max(size for _, _, size in MIMS) + 0.4
-    for name, net, size in MIMS:
+    for _, net, size in MIMS:
         cx0, cy0 = x0 + 0.2, y + 0.2
         rect("capm", cx0, cy0, cx0 + size, cy0 + size)
         rect("met4", cx0 + 0.2, cy0 + 0.2, cx0 + size - 0.2, cy0 + size - 0.2)
@@ -645,18 +646,16 @@ def mim_stack(x0, y0, width):
     for vx in cut_positions(x0 + 0.3, plate_x1 - 0.3, 0.2, 0.2):
         via3(vx, vy)
     straps.append(("vss", vy, plate_x1))
-    return straps, plate_y1
+    return straps
 
 
 # Assembly
 def build():
     y = 0.0
-    res, res_x1, body, segment = resistor_field(y)
+    res, body = resistor_field(y)
     y = res.y1 + STRIPE_GAP
-    straps, mim_top = mim_stack(0.2, body - 2.0, res_x1)
-
-    dac_top, dac_x1 = dac_array(y)
-    y = dac_top + STRIPE_GAP
+    straps = mim_stack(0.2, body - 2.0)
+    y = dac_array(y) + STRIPE_GAP
 
     # pockets: DAC switches and cascodes
     groups = [(("ring",), [("tap", "p", "vdd", False)])]
@@ -676,7 +675,6 @@ def build():
     y = p1.y1 + STRIPE_GAP
 
     # pair rows with their tracking cascodes
-    rows = []
     for row, name in ((0, "xm3a"), (1, "xm3b")):
         cascode = simple(name)
         spec = DEVICES[name]
@@ -685,7 +683,6 @@ def build():
             (("hole", PAIR["s"]), tapped("n", PAIR["s"], True, (pair_row(row), pair_up))),
             (("hole", spec["s"]), tapped("n", spec["s"], False, (cascode, pair_up))),
         ])
-        rows.append(stripe)
         y = stripe.y1 + STRIPE_GAP
 
     # tail cascode and mirror cascodes
@@ -699,8 +696,7 @@ def build():
     # deep n-well over every pocket, its n-well ring, and the holes
     pocket_boxes = {net: bounding(boxes, HOLE_MARGIN) for net, boxes in holes.items()}
     dn = bounding(list(pocket_boxes.values()), DNWELL_HOLE)
-    dn = (min(dn[0], min(b[0] for b in ring_taps) - 1.0), dn[1],
-          dn[2], dn[3])
+    dn = (min(dn[0], min(b[0] for b in ring_taps) - 1.0),) + dn[1:]
     rect("dnwell", *dn)
     ring = gdstk.rectangle((dn[0] - DNWELL_RING, dn[1] - DNWELL_RING),
                            (dn[2] + DNWELL_RING, dn[3] + DNWELL_RING))
@@ -733,7 +729,7 @@ def build():
         spec = DEVICES[name]
         up = {spec["s"]} if name.startswith("xpc1") else {spec["d"]}
         groups.append((("nwell", spec["s"]), tapped("p", spec["s"], spec["s"] in up, (simple(name), up))))
-    q2 = place_stripe(y, groups)
+    place_stripe(y, groups)
     for net, boxes in wells.items():
         rect("nwell", *bounding(boxes, WELL_MARGIN))
     if q1.diff_y - WELL_MARGIN < dn[3] + DNWELL_TO_NWELL:
@@ -769,6 +765,8 @@ def build():
     for net, x in trunk_x.items():
         points = nets_tracks[net] + extra_trunk_points[net]
         rect("met3", x - TRUNK_W / 2, min(points) - 0.3, x + TRUNK_W / 2, max(points) + 0.3)
+    print(f"crest_core: {len(holes)} p-well pockets in one deep n-well, {len(wells)} PMOS wells, "
+          f"{len(trunk_x)} trunks")
 
     # labels on the first track of each net
     for net in LABELS:
@@ -776,7 +774,7 @@ def build():
         if not spots:
             raise SystemExit(f"crest_core: no track to label {net}")
         ty, x = spots[0]
-        x = trunk_x.get(net, x + 0.2) + 0.3 if net in trunk_x else x
+        x = trunk_x[net] + 0.3 if net in trunk_x else x
         labels.append((net, x, ty))
 
 
