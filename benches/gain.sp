@@ -37,9 +37,11 @@ foreach level 1.0 1.65 2.3
     echo "check: loop phase more than 5 deg off the real axis at 0.1 mHz"
     set failed = 1
   end
+  * fail on a negative loop gain, because a positive feedback loop then rules the DC point
   let sign = vecmin(real(loop))
   if sign < 0
     echo "check: loop gain is negative at DC for vset $level"
+    set failed = 1
   end
   set gains = ( $gains $&gain )
   echo "check: loop gain at vset $level is $&gain dB"
