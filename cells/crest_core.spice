@@ -2,7 +2,7 @@
 
 .include crest_trimdac.spice
 
-.subckt crest_core vdd vss in inn o1 vbn vbp vct vcp1 vmid dis iref vcd vcn2
+.subckt crest_core vdd vss in inn o1 vbn vbp vct vcp1 vcp2 vmid dis iref vcd vcn2
 + sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0
 
 * The tail's gate follows vbn through 0.5 us, so at an enable edge the fold sources are on before
@@ -47,9 +47,9 @@ xpur fr vmid vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 xpc1l yl vcp1 fl fl sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xpc1r yr vcp1 fr fr sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
-* second cascodes, gate on vss: y sits one VSG above ground and splits F - o1
-xpc2l mt vss yl yl sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpc2r o1 vss yr yr sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* second cascodes: y sits one VSG above vcp2 and splits F - o1
+xpc2l mt vcp2 yl yl sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xpc2r o1 vcp2 yr yr sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * cascode-midpoint bleeds, 1 MOhm to vmid: disabled, they rest y near 1 V instead of on leakage, so the
 * fold cascodes do not see F - y near 2 V while F rises at an enable edge

@@ -1,14 +1,14 @@
 * crest-stack second stage
 
-.subckt crest_stage2 vdd vss vlogic o1 out vmid ena vbp vcn2 vcp3
+.subckt crest_stage2 vdd vss vlogic o1 out vmid ena vbp vcn3 vcp3
 
 * common source, 120 uA, gm/ID about 10 for an output pole near 3 x UGF
 xmcs cs o1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmcn out vcn2 cs cs sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmcn out vcn3 cs cs sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * cascoded load, 12x the bias branch; X sits at V0
 xmps x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
-xmpc out vcp3 x x sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
+xmpc out vcp3 x x sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.6 ps=480.6
 
 * X bleed, 300 kOhm to vmid: it brings X down once the load stops at a disable edge, before the
 * output kick through Cc reaches the cascode
