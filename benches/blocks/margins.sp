@@ -26,10 +26,10 @@ echo "margins: operating points at $heading, $temp C"
 * Keep the labels in the order of the devices. ngspice lowers their case.
 set n = msky130_fd_pr__nfet_01v8
 set p = msky130_fd_pr__pfet_01v8
-set devices = ( xcore.xm1a.$n xcore.xm1b.$n xcore.xm3a.$n xcore.xm3b.$n xcore.xmt.$n xcore.xmtc.$n )
-set devices = ( $devices xcore.xpsl.$p xcore.xpsr.$p xcore.xpc1l.$p xcore.xpc1r.$p xcore.xpc2l.$p xcore.xpc2r.$p )
-set devices = ( $devices xcore.xncl.$n xcore.xncr.$n xcore.xnml.$n xcore.xnmr.$n )
-set devices = ( $devices xs2.xmcs.$n xs2.xmcn.$n xs2.xmps.$p xs2.xmpc.$p )
+set devices = ( xcore.xm1a_0.$n xcore.xm1b_0.$n xcore.xm3a_0.$n xcore.xm3b_0.$n xcore.xmt_0.$n xcore.xmtc_0.$n )
+set devices = ( $devices xcore.xpsl_0.$p xcore.xpsr_0.$p xcore.xpc1l_0.$p xcore.xpc1r_0.$p xcore.xpc2l_0.$p xcore.xpc2r_0.$p )
+set devices = ( $devices xcore.xncl_0.$n xcore.xncr_0.$n xcore.xnml_0.$n xcore.xnmr_0.$n )
+set devices = ( $devices xs2.xmcs.$n xs2.xmcn_0.$n xs2.xmps_0.$p xs2.xmpc_0.$p )
 set names = ( xm1a xm1b xm3a xm3b xmt xmtc xpsl xpsr xpc1l xpc1r xpc2l xpc2r xncl xncr xnml xnmr xmcs xmcn xmps xmpc )
 set labels = ( "pair" "pair" "tracking cascode" "tracking cascode" "tail sink" "tail cascode" "fold source" "fold source" "fold cascode" "fold cascode" "fold second cascode" "fold second cascode" "mirror cascode" "mirror cascode" "mirror" "mirror" "stage-2 cs" "stage-2 cascode" "stage-2 load" "stage-2 load cascode" )
 let margin = vector(40) * 0
