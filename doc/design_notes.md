@@ -53,8 +53,54 @@ The architecture is followed except where a run showed that a number in it could
 
 **Output lagged vmid in the enabled ramp.** With a 1 MOhm park resistor out lagged vmid by about 1 V at the end of the ramp, and the stage-2 cascode saw 2.25 V when the load started. The park resistor is now 200 kOhm.
 
+## Signal-path taps and margins
+
+The stage-2 NMOS cascode (xmcn) has its own gate tap, vcn3, and vcn2 now drives only the DAC's upper cascodes. vcn3 is a diode at the cascode's current density on a wide, weakly inverted diode, fed from vmid through a resistor like vcn2, so it sits 0.12 to 0.2 V under vcn2 and keeps the CS drain at 0.59 to 0.72 V. The fold second cascodes (xpc2l, xpc2r) have their gates on vcp2, 2.5 uA into 120 kOhm (0.34 to 0.49 V). The resistor also holds vcp2 near vss while the bias is stopped, where the gate sat before. Both taps have 1 pF of MIM decoupling.
+
+You print VDS - VDSAT of every signal-path device at in 1.0 and 2.3 V with `make margins`. It reads the corners from signoff/crest.limits.toml, adds the crossings (ss and ff at both ends of temperature, vdd and vlogic, and tt at 125 C and 3.0 V), and ends with the worst margin of each device. The models are the process sections of the combined library, so resistors and capacitors are nominal in these runs.
+
+| Device | Before | After | Cause of what is left |
+|---|---|---|---|
+| xmcn (stage-2 cascode) | 81 mV at tt, in 1.0 V | 224 mV or more | |
+| xpc2l (fold second cascode) | 61 mV at tt | 440 mV or more | |
+| xnml, xnmr (mirror) | 89 mV at tt | 100 mV or more | xrm raised from 12.5 to 24 um, cascodes 120 um wide |
+| xmt (tail sink) | 58 mV at tt | about 100 mV | vct raised by a narrower tap diode (xntd W 0.55) |
+| xm1a, xm1b (pair) | 34 mV at tt | under 100 mV at every corner | see below |
+| xm3a, xm3b at slow, in 2.3 V | 84 mV | 84 mV | F - D = V0 - vin is 0.12 V at 3.0 V |
+| xmpc at slow, in 2.3 V | 39 mV | 39 mV | X is tied to V0 (2.42 V at 3.0 V), which leaves 0.12 V over out |
+
+The tail sink could not simply be widened, because it mirrors the bias reference xn1: 128/1 instead of 32/1 made the tail 160 uA, more than both fold sources, and the operating point collapsed. Its margin comes from the higher vct instead.
+
+The pair runs in weak inversion, where BSIM4 gives a VDSAT of 80 to 130 mV, so it needs 0.18 to 0.23 V of VDS. Its VDS is VGS1 - VGS3, and even a tracking cascode of 960 um gives only about 0.15 V at tt, because the two nfet_01v8 devices share one threshold. The tracking cascodes were widened to 480 um, which is as far as the fold-node coupling allows. The miss is left for the plan: it needs a pair of higher threshold or another cascode bias.
+
+## X and the output cascode replica
+
+With the old 0.42 um replica (L 0.6) X ran up to 70 mV above V0 at -40 C. The cause is the narrow-width shift of the PMOS threshold: at the same current density and L 0.5, a 0.42 um device has a VSG 94 to 125 mV lower than a 10 um finger, and the gap moves with temperature. The replica is now 2 um wide at L 0.5, like xmpc, and runs at 1.5 uA/um against 0.5 uA/um in xmpc (now 240 um). Its 3 uA would pull V0 down by 0.36 V on the old divider, so the V0 divider is six times stiffer (20 kOhm seen from V0), which keeps V0 where it was. X then sits 34 mV under V0 at -40 C and 77 mV under it at 125 C.
+
+| Condition (in 1.0 V, code 0) | V0 | X | X - out |
+|---|---|---|---|
+| ss, -40 C, 3.6 V, vlogic 1.89 V | 2.862 V | 2.828 V | 1.83 V |
+| ff, -40 C, 3.6 V, vlogic 1.89 V | 2.858 V | 2.823 V | 1.82 V |
+| ff, 125 C, 3.6 V, vlogic 1.89 V | 2.829 V | 2.752 V | 1.75 V |
+
+The stress_enabled_cold row at slow reads 1.944 V, but its worst device is a trim_ctrl cell (x_11_, VDS at the 10 us code edge). The worst analog device there is 1.89 V (the vlogic-domain disable devices), and xmpc is not among the eight worst.
+
+## Noise sizing
+
+Input noise at 10 kHz is flicker noise of the pair, the fold sources and the mirror. The noise bench prints its three largest contributors, summed over their fingers, as `check:` lines, with the share of the power left outside its list. Three sizings were tried. Each figure comes from `signoff sim signoff/crest.toml noise --corner tt` and `loop`.
+
+| Attempt | Pair | Fold sources | Mirror | Other changes | Noise at tt | Phase margin tt, slow, fast | Outcome |
+|---|---|---|---|---|---|---|---|
+| 1 | 64/4 | 200/4 | 60/16 | none | 34.2 nV/rtHz | 67.1 deg at tt | misses the row |
+| 2 | 96/6 | 300/6 | 60/16 | xm3 480, mirror cascodes 120, xrm 24, xrz 6 | 28.6 nV/rtHz | 64.7, 68.4, 60.9 deg | meets the row, stress not run |
+| 3 | 128/6 | 560/8 | 60/16 | as 2, xrz 8 | 29.8 nV/rtHz | 70.0 deg at tt | stress_on 2.25 V at fast, rejected |
+
+In attempt 3 the pair (768 um2 a side) carries about 6 pF of Cgs. At the 1 ns input step the pair source follows the input, and the opposite pair device then draws that charge from its fold node, so the fold sources saw 2.25 V (stress_on, fast, -40 C). A 96/6 pair was not put through stress_on for lack of time, and attempt 2 is not kept for that reason. The design keeps the pair of attempt 1 (64/4, 8 fingers of 8 um a side) with the fold sources and mirror of attempt 3 and 0.8 pF fold-node capacitors. Its noise is in the table of results below.
+
+Two further failures were met while sizing. Fold sources of 400/8 gave 34.7 uA instead of 50 uA, because the bias mirror xp2 has L 1 and the threshold moves with L; 560/8 gives 48.5 uA. A mirror resistor of 40 um with the 60/16 mirror put a pole near 0.5 MHz at the mirror gate and cost 10 deg of phase margin. A larger nulling resistor (xrz 8 um instead of 3 um) places the Miller zero under the output pole and gives the phase margin back.
+
 ## Known misses
 
-The input noise at 10 kHz is 118 to 132 nV/rtHz against the 30 nV/rtHz stretch row. It is flicker noise of the 16 um2 input pair, the mirror and the fold sources, and it needs a pair of several hundred um2.
+The input noise at 10 kHz misses the 30 nV/rtHz stretch row (see the noise sizing above). The pair that would meet it couples the input step into the fold nodes and breaks stress_enabled.
 
-The tail sink runs at 0.11 to 0.15 V VDS at tt and slow, just under the 0.15 V window of the plan. The gain and function rows at the slow corner are met with it.
+The gain row at the slow corner prints `aol_db = failed`, because the DC loop gain is negative there (design review DR-16). The gain bench used to print its magnitude and pass. The cause is the positive loop through the park resistor, vmid and the fold bleeds.
