@@ -54,8 +54,8 @@ xp2s a2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 
 xp2c vcn2 vmid a2 a2 sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn2u vcn2 vcn2 n2m n2m sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2l n2m n2m vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* a resistor from vmid rather than the weak PMOS: in a supply ramp vcn2 must follow vmid from the
-* start, or the stage-2 NMOS cascode stays off while the load lifts out to vdd
+* a resistor from vmid rather than the weak PMOS: in a supply ramp vcn2 and vcn3 must follow vmid
+* from the start, or the stage-2 NMOS cascode stays off while the load lifts out to vdd
 xr2r vmid vcn2 vss sky130_fd_pr__res_high_po w=0.35 l=196
 
 * vcn3, stage-2 NMOS cascode gate: a diode at the cascode's density on a wide, weakly inverted one,
@@ -64,8 +64,9 @@ xp3s a3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 
 xp3c vcn3 vmid a3 a3 sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xn3u vcn3 vcn3 n3m n3m sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xn3l n3m n3m vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* from vmid through a resistor, as vcn2, so the cascode conducts from the start of a supply ramp
-xr3r vmid vcn3 vss sky130_fd_pr__res_high_po w=0.35 l=196
+* from vcn2 through a resistor, so the cascode conducts from the start of a supply ramp; a second
+* resistor from vmid would add its charging current to the vmid lag at the end of the ramp
+xr3r vcn2 vcn3 vss sky130_fd_pr__res_high_po w=0.35 l=196
 
 * vcp2, gate of the fold second cascodes: 2.5 uA into 120 kOhm. The resistor also sets vcp2 near
 * vss while the bias is stopped, where the gate sat before.
@@ -89,21 +90,13 @@ xr0a vdd v0 vss sky130_fd_pr__res_high_po w=0.35 l=33
 xr0b v0 vlogic vss sky130_fd_pr__res_high_po w=0.35 l=49
 xr0c vlogic vss vss sky130_fd_pr__res_high_po w=0.35 l=49
 
-* vcp1: V0 less a tracking-cascode replica VGS and a fold-cascode replica VSG, so F = V0 - VGS3
+* vcp1: V0 less a tracking-cascode replica VGS and a fold-cascode replica VSG. The replica runs at
+* three times the density of xm3a, so F sits about 35 mV under V0 - VGS3, which keeps the tracking
+* cascodes under 1.95 V when F rises at a disable edge with out at 1.0 V.
 * the diode above the replica keeps its VDS under 1.95 V when vlogic is lost and V0 falls to 0.6 vdd
 xm3c vdd vdd m3d m3d sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3rep_0 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3rep_1 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_2 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_3 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_4 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_5 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_6 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_7 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_8 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_9 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_10 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_11 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpc1rep vcp1 vcp1 f0 f0 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnc1 vcp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpc1r vcp1 vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -114,7 +107,7 @@ xpc1r vcp1 vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd
 xpc3rep vcp3 vcp3 v0 v0 sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnc3c vcp3 vmid n3 n3 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnc3 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xpc3r vcp3 ena vcn2 vcn2 sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpc3r vcp3 ena vcn2 vcn2 sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * decouple the cascode taps, 1 pF each: each drives the gate of a wide cascode whose source
 * swings at the enable edges and in slewing, and the coupled kick would collapse the stack
