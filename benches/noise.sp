@@ -75,7 +75,7 @@ set devices = ( xcore.xm1a xcore.xm1b xcore.xm3a xcore.xm3b xcore.xmt xcore.xmtc
 set devices = ( $devices xcore.xpc1l xcore.xpc1r xcore.xpc2l xcore.xpc2r xcore.xncl xcore.xncr xcore.xnml xcore.xnmr )
 set devices = ( $devices xs2.xmcs xs2.xmcn xs2.xmps xs2.xmpc xcore.xpul xcore.xpur )
 set models = ( $n $n $n $n $n $n $p $p $p $p $p $p $n $n $n $n $n $n $p $p $p $p )
-set fingers = ( 8 8 24 24 4 8 13 13 6 6 3 3 3 3 4 4 0 4 12 24 0 0 )
+set fingers = ( 8 8 24 24 4 8 13 13 6 6 3 3 3 3 6 6 0 4 12 24 0 0 )
 let total = onoise_spectrum[30] ^ 2
 let listed = 0
 let first = 0

@@ -91,12 +91,11 @@ xr0b v0 vlogic vss sky130_fd_pr__res_high_po w=0.35 l=49
 xr0c vlogic vss vss sky130_fd_pr__res_high_po w=0.35 l=49
 
 * vcp1: V0 less a tracking-cascode replica VGS and a fold-cascode replica VSG. The replica runs at
-* three times the density of xm3a, so F sits about 35 mV under V0 - VGS3, which keeps the tracking
+* six times the density of xm3a, so F sits about 50 mV under V0 - VGS3, which keeps the tracking
 * cascodes under 1.95 V when F rises at a disable edge with out at 1.0 V.
 * the diode above the replica keeps its VDS under 1.95 V when vlogic is lost and V0 falls to 0.6 vdd
 xm3c vdd vdd m3d m3d sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3rep_0 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm3rep_1 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpc1rep vcp1 vcp1 f0 f0 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnc1 vcp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpc1r vcp1 vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
