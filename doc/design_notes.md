@@ -9,10 +9,11 @@ The architecture is followed except where a run showed that a number in it could
 | Item | Plan | Built | Reason |
 |---|---|---|---|
 | V0 generator | a ground-referenced 2.45 to 2.8 V, generator not specified | V0 = 0.6 vdd + 0.4 vlogic from a res_high_po divider, less 60 mV of replica load (2.42 to 2.86 V over the corners) | An amplifier that scales vlogic cannot be stacked once vlogic is lost: its pass device and input pair saw 3.6 to 3.8 V in the disabled runs. A passive mix needs no amplifier and stays defined in every state. A resistor from vlogic to vss draws more than the divider feeds in, so the logic rail only sources current. |
-| X (stage-2 cascode midpoint) | 2.45 to 2.6 V | X = V0 through a replica of the stage-2 cascode (2.58 to 2.88 V) | X and F share V0. At 3.6 V with out at 1.0 V the cascode sees X - 1.0 V, which stays under 1.95 V. |
+| X (stage-2 cascode midpoint) | 2.45 to 2.6 V | X just under V0, through a 2 um replica of the stage-2 cascode at its L (2.34 to 2.85 V) | X and F share V0. At 3.6 V with out at 1.0 V the cascode sees X - 1.0 V, which stays at 1.85 V or less. |
 | DAC cascodes | one cascode a side on its own tap vcd | two a side: the lower on vcd (switch node near 0.5 V), the upper on vcn2 | At an enable edge the switches connect the switch node to a unit drain at 0 V, and a single cascode then sees all of F (2.3 V). |
 | Fold mirror | low-voltage cascode mirror with a cascode tap | self-biased low-voltage cascode mirror (0.2 V across a res_high_po in the input branch) | A separate cascode tap lags the fold current in a supply ramp, and the mirror input rose to vdd (2.2 V on the mirror gates). |
 | Fold sources | not given | 50 uA each against a 40 uA tail | A full slew must never empty a fold node. With 30 uA sources the 2.3 to 1.0 V step took the fold sources to 3.24 V. |
+| Input pair | about 300 um2 a side | 256 um2 a side (64/4) | A larger pair couples the 1 ns input step into the opposite fold node through its Cgs and the pair source, and the fold sources pass 1.95 V (see the noise sizing). |
 | Park resistor | 1 MOhm or more | 200 kOhm to vmid | out must follow vmid through the 10 us supply ramp. With 1 MOhm and 18 pF on out it lagged by about 1 V, and the stage-2 cascode saw 2.25 V when the load started. The midrail sources and sinks the 3 uA this takes. |
 | Midrail | res_high_po divider with a stacked follower | divider with two NMOS diodes, an NMOS follower and a 200 kOhm sink resistor | An NMOS and a PMOS level shift do not track: vmid fell to 1.68 V at ff 125 C and 3.6 V. With two diodes of the follower's own type, vmid stays within -43 to +67 mV of vdd/2 at every corner and crossing with 0 to 5 uA injected. |
 | Logic devices | nfet_01v8 and pfet_01v8 only | the sky130_fd_sc_hd cells of trim_ctrl keep the kit's own pfet_01v8_hvt | The cells are used as the kit draws them. pfet_01v8_hvt is the same thin oxide at a higher threshold, and the stress rows cover it like every other device. |
@@ -53,29 +54,33 @@ The architecture is followed except where a run showed that a number in it could
 
 **Output lagged vmid in the enabled ramp.** With a 1 MOhm park resistor out lagged vmid by about 1 V at the end of the ramp, and the stage-2 cascode saw 2.25 V when the load started. The park resistor is now 200 kOhm.
 
-## Signal-path taps and margins
+## Signal-path taps
 
-The stage-2 NMOS cascode (xmcn) has its own gate tap, vcn3, and vcn2 now drives only the DAC's upper cascodes. vcn3 is a diode at the cascode's current density on a wide, weakly inverted diode, fed from vmid through a resistor like vcn2, so it sits 0.12 to 0.2 V under vcn2 and keeps the CS drain at 0.59 to 0.72 V. The fold second cascodes (xpc2l, xpc2r) have their gates on vcp2, 2.5 uA into 120 kOhm (0.34 to 0.49 V). The resistor also holds vcp2 near vss while the bias is stopped, where the gate sat before. Both taps have 1 pF of MIM decoupling.
+The stage-2 NMOS cascode (xmcn) has its own gate tap, vcn3, and vcn2 drives only the DAC's upper cascodes. vcn3 is a diode at the cascode's current density on a wide, weakly inverted diode, so it sits 0.12 to 0.2 V under vcn2 and holds the CS drain at 0.59 to 0.72 V. It is fed from vcn2 through 1.1 MOhm, so it follows vmid from the start of a supply ramp. The fold second cascodes (xpc2l, xpc2r) have their gates on vcp2, 2.5 uA into 120 kOhm (0.34 to 0.49 V). The resistor also holds vcp2 near vss while the bias is stopped, where the gate sat before. Both taps have 1 pF of MIM decoupling, and every device of both legs stays under 1.95 V in the stress rows.
 
-You print VDS - VDSAT of every signal-path device at in 1.0 and 2.3 V with `make margins`. It reads the corners from signoff/crest.limits.toml, adds the crossings (ss and ff at both ends of temperature, vdd and vlogic, and tt at 125 C and 3.0 V), and ends with the worst margin of each device. The models are the process sections of the combined library, so resistors and capacitors are nominal in these runs.
+## Saturation margins
 
-| Device | Before | After | Cause of what is left |
+You print VDS - VDSAT of every signal-path device at in 1.0 and 2.3 V with `make margins`. It reads the corners from signoff/crest.limits.toml and adds the crossings (ss and ff at both ends of temperature, vdd and vlogic, and tt at 125 C and 3.0 V), 20 conditions in all. It ends with the worst margin of each device. The models are the process sections of the combined library, so resistors and capacitors are nominal in these runs.
+
+| Device | Before, tt | Now, worst over the 20 conditions | Cause of what is left |
 |---|---|---|---|
-| xmcn (stage-2 cascode) | 81 mV at tt, in 1.0 V | 224 mV or more | |
-| xpc2l (fold second cascode) | 61 mV at tt | 440 mV or more | |
-| xnml, xnmr (mirror) | 89 mV at tt | 100 mV or more | xrm raised from 12.5 to 24 um, cascodes 120 um wide |
-| xmt (tail sink) | 58 mV at tt | about 100 mV | vct raised by a narrower tap diode (xntd W 0.55) |
-| xm1a, xm1b (pair) | 34 mV at tt | under 100 mV at every corner | see below |
-| xm3a, xm3b at slow, in 2.3 V | 84 mV | 84 mV | F - D = V0 - vin is 0.12 V at 3.0 V |
-| xmpc at slow, in 2.3 V | 39 mV | 39 mV | X is tied to V0 (2.42 V at 3.0 V), which leaves 0.12 V over out |
+| xmcn (stage-2 cascode) | 81 mV | 209 mV | |
+| xpc2l (fold second cascode) | 61 mV | 163 mV | |
+| xncl, xncr (mirror cascodes) | 388 mV | 157 mV | |
+| xnml, xnmr (mirror) | 89 mV | 87 mV (ff, -40 C, 3.0 V) | the 0.2 V across xrm is a compromise between the mirror cold and its cascode hot |
+| xmt (tail sink) | 58 mV | 83 mV (ff, -40 C, 3.0 V) | the tail mirrors xn1, so it cannot be widened without raising the tail current; vct is raised instead (xntd W 0.55) |
+| xmtc (tail cascode) | 108 mV | 20 mV (ss, 125 C, 3.6 V) | the higher vct, against the tail sink cold |
+| xm1a, xm1b (pair) | 34 mV | -22 mV (ss, 125 C, 3.0 V, in 2.3 V) | see below |
+| xm3a, xm3b at in 2.3 V | 303 mV | -16 mV (ff, 125 C, 3.0 V) | F - D = V0 - vin is about 0.1 V at 3.0 V, less the 50 mV that the denser F replica takes |
+| xmpc at in 2.3 V | 284 mV | -61 mV (ss, 125 C, 3.0 V) | X is tied to V0 (2.42 V at 3.0 V), which leaves about 0.1 V over out |
 
-The tail sink could not simply be widened, because it mirrors the bias reference xn1: 128/1 instead of 32/1 made the tail 160 uA, more than both fold sources, and the operating point collapsed. Its margin comes from the higher vct instead.
+At the three corners only the pair is under 100 mV at tt (7 mV), and at slow and fast also the tail cascode (86 and 97 mV), the tracking cascodes at slow (66 mV) and xmpc at slow (38 mV).
 
-The pair runs in weak inversion, where BSIM4 gives a VDSAT of 80 to 130 mV, so it needs 0.18 to 0.23 V of VDS. Its VDS is VGS1 - VGS3, and even a tracking cascode of 960 um gives only about 0.15 V at tt, because the two nfet_01v8 devices share one threshold. The tracking cascodes were widened to 480 um, which is as far as the fold-node coupling allows. The miss is left for the plan: it needs a pair of higher threshold or another cascode bias.
+The pair runs in weak inversion, where BSIM4 gives a VDSAT of 80 to 130 mV, so it needs 0.18 to 0.23 V of VDS. Its VDS is VGS1 - VGS3, and the two nfet_01v8 devices share one threshold, so even a 960 um tracking cascode gives only about 0.15 V at tt. A tracking cascode of 480 um gained 25 mV, but its gate-drain coupling of the input step and of the disable edge took the tracking and fold devices over 1.95 V, so the tracking cascodes stay at 240 um. The tail sink could not be widened either: it mirrors the bias reference xn1, and 128/1 in place of 32/1 made the tail 160 uA, more than both fold sources, and the operating point collapsed.
 
 ## X and the output cascode replica
 
-With the old 0.42 um replica (L 0.6) X ran up to 70 mV above V0 at -40 C. The cause is the narrow-width shift of the PMOS threshold: at the same current density and L 0.5, a 0.42 um device has a VSG 94 to 125 mV lower than a 10 um finger, and the gap moves with temperature. The replica is now 2 um wide at L 0.5, like xmpc, and runs at 1.5 uA/um against 0.5 uA/um in xmpc (now 240 um). Its 3 uA would pull V0 down by 0.36 V on the old divider, so the V0 divider is six times stiffer (20 kOhm seen from V0), which keeps V0 where it was. X then sits 34 mV under V0 at -40 C and 77 mV under it at 125 C.
+With the old 0.42 um replica (L 0.6) X ran up to 70 mV above V0 at -40 C. The cause is the narrow-width shift of the PMOS threshold: at the same current density and L 0.5, a 0.42 um device has a VSG 94 to 125 mV lower than a 10 um finger, and the gap moves with temperature. The replica is now 2 um wide at L 0.5, like xmpc, and runs at 1.5 uA/um against 0.5 uA/um in xmpc (now 240 um). Its 3 uA would pull V0 down by 0.36 V on the old divider, so the V0 divider is six times stiffer (20 kOhm seen from V0), which keeps V0 where it was. The divider takes 20.8 uA from vlogic (tt), which still only sources current. X then sits 34 mV under V0 at -40 C and 77 mV under it at 125 C.
 
 | Condition (in 1.0 V, code 0) | V0 | X | X - out |
 |---|---|---|---|
@@ -83,24 +88,56 @@ With the old 0.42 um replica (L 0.6) X ran up to 70 mV above V0 at -40 C. The ca
 | ff, -40 C, 3.6 V, vlogic 1.89 V | 2.858 V | 2.823 V | 1.82 V |
 | ff, 125 C, 3.6 V, vlogic 1.89 V | 2.829 V | 2.752 V | 1.75 V |
 
-The stress_enabled_cold row at slow reads 1.944 V, but its worst device is a trim_ctrl cell (x_11_, VDS at the 10 us code edge). The worst analog device there is 1.89 V (the vlogic-domain disable devices), and xmpc is not among the eight worst.
+stress_enabled_cold reads 1.939 V at slow and 1.917 V at fast, and xmpc is no longer among the worst devices. The vcp3 switch to vcn2 (xpc3r) is now L 4 instead of L 20, because the wider replica held vcp3 at 1.99 V against it while disabled (xpc3r VGD 1.986 V, ramp at fast, disabled).
 
 ## Noise sizing
 
-Input noise at 10 kHz is flicker noise of the pair, the fold sources and the mirror. The noise bench prints its three largest contributors, summed over their fingers, as `check:` lines, with the share of the power left outside its list. Three sizings were tried. Each figure comes from `signoff sim signoff/crest.toml noise --corner tt` and `loop`.
+Input noise at 10 kHz is flicker noise of the pair, the fold sources and the mirror. The noise bench prints its three largest contributors, summed over their fingers, as `check:` lines, with the share of the power left outside its list. Three sizings were tried, each with `signoff sim signoff/crest.toml noise --corner tt` and `loop`, and the third also with the stress rows.
 
-| Attempt | Pair | Fold sources | Mirror | Other changes | Noise at tt | Phase margin tt, slow, fast | Outcome |
+| Attempt | Pair | Fold sources | Mirror | Other changes | Noise at tt | Phase margin | Outcome |
 |---|---|---|---|---|---|---|---|
-| 1 | 64/4 | 200/4 | 60/16 | none | 34.2 nV/rtHz | 67.1 deg at tt | misses the row |
-| 2 | 96/6 | 300/6 | 60/16 | xm3 480, mirror cascodes 120, xrm 24, xrz 6 | 28.6 nV/rtHz | 64.7, 68.4, 60.9 deg | meets the row, stress not run |
-| 3 | 128/6 | 560/8 | 60/16 | as 2, xrz 8 | 29.8 nV/rtHz | 70.0 deg at tt | stress_on 2.25 V at fast, rejected |
+| 1 | 64/4 | 200/4 | 60/16 | none | 34.2 nV/rtHz | 67.1 deg (tt) | misses the row |
+| 2 | 96/6 | 300/6 | 60/16 | tracking cascodes 480, mirror cascodes 120, xrm 24 um, xrz 6 um | 28.6 nV/rtHz | 64.7, 68.4, 60.9 deg (tt, slow, fast) | meets the row, stress not run |
+| 3 | 128/6 | 560/8 | 60/16 | as 2, xrz 8 um | 29.8 nV/rtHz | 70.0 deg (tt) | stress_enabled 2.25 V, stress_disabled 2.40 V, stress_ramp_cold 2.32 V at fast |
 
-In attempt 3 the pair (768 um2 a side) carries about 6 pF of Cgs. At the 1 ns input step the pair source follows the input, and the opposite pair device then draws that charge from its fold node, so the fold sources saw 2.25 V (stress_on, fast, -40 C). A 96/6 pair was not put through stress_on for lack of time, and attempt 2 is not kept for that reason. The design keeps the pair of attempt 1 (64/4, 8 fingers of 8 um a side) with the fold sources and mirror of attempt 3 and 0.8 pF fold-node capacitors. Its noise is in the table of results below.
+Attempt 3 failed three binding rows for two reasons:
 
-Two further failures were met while sizing. Fold sources of 400/8 gave 34.7 uA instead of 50 uA, because the bias mirror xp2 has L 1 and the threshold moves with L; 560/8 gives 48.5 uA. A mirror resistor of 40 um with the 60/16 mirror put a pole near 0.5 MHz at the mirror gate and cost 10 deg of phase margin. A larger nulling resistor (xrz 8 um instead of 3 um) places the Miller zero under the output pole and gives the phase margin back.
+- The pair (768 um2 a side) carries about 6 pF of Cgs. At the 1 ns input step the pair source follows the input, and the opposite pair device then draws that charge from its fold node, so the fold sources saw 2.25 V. A 96/6 pair still gave 2.14 V with 0.8 pF fold-node capacitors and 1.97 V with 2 pF, so attempt 2 cannot be kept either.
+- The fold sources (4480 um2 a side) put about 70 pF on vbp. vbp then lags the bias at every edge: at a disable edge the stage-2 load ran on while o1 was clamped, out rose to vdd and xmcn saw 2.40 V, and in the enabled cold ramp the fold sources started late and saw 2.32 V. Fold sources at L 4 (280 um) still gave 1.98 V (xnc1) at a disable edge, and at L 2 the tracking cascodes reached 1.976 V there.
+
+The kept sizing is the largest that holds every stress row: pair 64/4 (8 fingers of 8 um a side), fold sources 130/2, mirror 48/12 with 14 um of xrm, 2 pF fold-node capacitors and a denser F replica. It gives 45.7 nV/rtHz at tt against 124 nV/rtHz before. The largest contributors are then the fold sources (20 % of the power each) and the pair (17 % each).
+
+Other failures met while sizing:
+
+- Fold sources of 400/8 gave 34.7 uA instead of 50 uA, because the bias mirror xp2 has L 1 and the threshold moves with L. 130/2 gives 52 uA.
+- A 60/16 mirror with 24 um of xrm put a pole near 0.5 MHz at the mirror gate and cost 10 deg of phase margin, and in the enabled cold ramp it let xmpc reach 1.99 V. A larger nulling resistor (xrz 8 um instead of 3 um) places the Miller zero under the output pole and gives the phase margin back (77 to 84 deg now).
+- vcn3 first came from vmid through its own 1.1 MOhm. Its charging current added to the vmid lag at the end of a disabled ramp, and xpul saw 1.958 V (fast). vcn3 is now fed from vcn2.
+
+## Results of this sizing
+
+Every figure comes from `signoff sim signoff/crest.toml BENCH --corner CORNER` on the schematic (untrimmed with `--samples 20`).
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| function error_mv | 0.225 | 0.248 | 0.201 |
+| gain aol_db | 124.6 | failed (negative DC loop gain) | 118.7 |
+| loop pm_deg, ugf_mhz | 80.0, 6.09 | 83.8, 5.31 | 76.5, 6.69 |
+| step settle_ns | 248 | 356 | 144 |
+| supply idd_ua | 290.4 | | |
+| noise en_10k_nv | 45.7 | 42.4 | 51.8 |
+| startup ready_us | 2.02 | 2.71 | 1.83 |
+| untrimmed offset_mv (20 samples) | -1.65 to 2.04, sigma 1.24 | | |
+| stress_on vmax_v (3.6 V; cold) | 1.845; 1.922 | 1.841; 1.939 | 1.922; 1.917 |
+| stress_off vmax_v (3.6 V; cold) | 1.889; 1.956 | 1.904; 1.968 | 1.944; 1.946 |
+| ramp vmax_v (worst of 4; cold) | 1.918; 1.899 | 1.897; 1.895 | 1.941; 1.902 |
+
+The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 138 nA at the three corners) and, with gm1 of 288 uS, an output step of 0.476 mV.
 
 ## Known misses
 
-The input noise at 10 kHz misses the 30 nV/rtHz stretch row (see the noise sizing above). The pair that would meet it couples the input step into the fold nodes and breaks stress_enabled.
-
-The gain row at the slow corner prints `aol_db = failed`, because the DC loop gain is negative there (design review DR-16). The gain bench used to print its magnitude and pass. The cause is the positive loop through the park resistor, vmid and the fold bleeds.
+- Input noise at 10 kHz is 45.7 nV/rtHz at tt against the 30 nV/rtHz stretch row. The pair and fold sources that would meet it break the stress rows, as the noise sizing shows.
+- The gain row at slow prints `aol_db = failed`, because the DC loop gain is negative there (design review DR-16). The gain bench printed its magnitude and passed before. The cause is the positive loop through the park resistor, vmid and the fold bleeds.
+- stress_disabled_cold reads 1.956 V at tt and 1.968 V at slow. Both are trim_ctrl cells at the enable edges (design review DR-18), and the design before this sizing gave 1.952 V and 1.968 V there. The worst analog device at tt is a tracking cascode at 1.946 V, at the disable edge.
+- The 144-unit DAC reference raises the overshoot of the trim_ctrl and2 cells at the code edge of stress_on: at slow, -40 C, an earlier sizing read 1.976 V with 144 units, 1.944 V with 93 units and 1.936 V with the single wide reference device. The same edge reads 1.939 V with the kept sizing.
+- Untrimmed sigma is 1.24 mV on 20 samples, against a design target of 1.2 mV. Mirrors of 32/16, 48/16 and 40/20 gave 1.09 to 1.23 mV, so the difference lies within the spread of a 20-sample estimate.
+- The saturation margins above.
