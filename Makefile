@@ -39,3 +39,4 @@ dac:
 include mk/blocks.mk
 include mk/plots.mk
 include mk/layout.mk
+include mk/margins.mk
