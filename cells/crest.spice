@@ -9,10 +9,10 @@ xloop vdd vss vlogic in out out iref trim5 trim4 trim3 trim2 trim1 trim0 en cres
 xmid vdd vss vmid crest_midrail
 xctl vlogic vss en trim5 trim4 trim3 trim2 trim1 trim0 ena enb sel5 sel4 sel3 sel2 sel1 sel0
 + selb5 selb4 selb3 selb2 selb1 selb0 crest_trim_ctrl
-xbias vdd vss vlogic vmid ena dis vbn vbp vct vcn2 vcd vcp1 vcp3 crest_bias
-xcore vdd vss in inn o1 vbn vbp vct vcp1 vmid dis iref vcd vcn2
+xbias vdd vss vlogic vmid ena dis vbn vbp vct vcn2 vcn3 vcd vcp1 vcp2 vcp3 crest_bias
+xcore vdd vss in inn o1 vbn vbp vct vcp1 vcp2 vmid dis iref vcd vcn2
 + sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0 crest_core
-xs2 vdd vss vlogic o1 out vmid ena vbp vcn2 vcp3 crest_stage2
+xs2 vdd vss vlogic o1 out vmid ena vbp vcn3 vcp3 crest_stage2
 
 * wire estimates, 0.1 fF/um of metal 2 over the planned routes
 cwin in vss 20f

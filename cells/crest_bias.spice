@@ -1,6 +1,6 @@
 * crest-stack bias
 
-.subckt crest_bias vdd vss vlogic vmid ena dis vbn vbp vct vcn2 vcd vcp1 vcp3
+.subckt crest_bias vdd vss vlogic vmid ena dis vbn vbp vct vcn2 vcn3 vcd vcp1 vcp2 vcp3
 
 * beta-multiplier core, 10 uA a branch at tt
 * xn1 sets the current density of the input pair (gm/ID about 18, 1.25 uA/um)
@@ -15,7 +15,10 @@ xp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=2
 xn2c2 vbp v0 b3 b3 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn2c b3 vmid b2 b2 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * K = 4, gm(xn1) = 1/Rs with Rs about 6.7 kOhm
-xn2 b2 vbn r2 r2 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xn2_0 b2 vbn r2 r2 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_1 b2 vbn r2 r2 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_2 b2 vbn r2 r2 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_3 b2 vbn r2 r2 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrs r2 vss vss sky130_fd_pr__res_high_po w=0.35 l=6.5
 
 * start-up: kicks vbn from vlogic while the core is off and dis is low, early in a supply ramp
@@ -43,7 +46,7 @@ xmkill vbn dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xpts at vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xptc xt vmid at at sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xptd vct vss xt xt sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xntd vct vct vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xntd vct vct vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xptr vct vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * vcn2, stage-2 NMOS cascode gate: two diodes, so the CS drain sits one VGS up
@@ -55,6 +58,22 @@ xn2l n2m n2m vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * start, or the stage-2 NMOS cascode stays off while the load lifts out to vdd
 xr2r vmid vcn2 vss sky130_fd_pr__res_high_po w=0.35 l=196
 
+* vcn3, stage-2 NMOS cascode gate: a diode at the cascode's density on a wide, weakly inverted one,
+* about 0.25 V under vcn2, so the cascode keeps its margin at out 1.0 V
+xp3s a3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp3c vcn3 vmid a3 a3 sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xn3u vcn3 vcn3 n3m n3m sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xn3l n3m n3m vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* from vmid through a resistor, as vcn2, so the cascode conducts from the start of a supply ramp
+xr3r vmid vcn3 vss sky130_fd_pr__res_high_po w=0.35 l=196
+
+* vcp2, gate of the fold second cascodes: 2.5 uA into 120 kOhm. The resistor also sets vcp2 near
+* vss while the bias is stopped, where the gate sat before.
+xp4s a4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp4c x4 vmid a4 a4 sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp4d vcp2 vss x4 x4 sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xr4 vcp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=118
+
 * vcd, DAC cascode gate: switch node B near 0.5 V
 xpds ad vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpdc xd vmid ad ad sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -63,24 +82,38 @@ xndd vcd vcd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58
 xpdr vcd vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * V0 = 0.6 vdd + 0.4 vlogic less 60 mV of load, the ground reference of the fold node and of X
-* (2.42 to 2.86 V over the corners). The resistor from vlogic to vss draws more than the divider
-* feeds in, so the logic rail only sources.
-xr0a vdd v0 vss sky130_fd_pr__res_high_po w=0.35 l=196
-xr0b v0 vlogic vss sky130_fd_pr__res_high_po w=0.35 l=293
-xr0c vlogic vss vss sky130_fd_pr__res_high_po w=0.35 l=293
+* (2.42 to 2.86 V over the corners). The divider is stiff (20 kOhm seen from V0), so the 3 uA of the
+* vcp3 replica costs the same 60 mV that 0.5 uA did on the earlier 120 kOhm one. The resistor from
+* vlogic to vss draws more than the divider feeds in, so the logic rail only sources.
+xr0a vdd v0 vss sky130_fd_pr__res_high_po w=0.35 l=33
+xr0b v0 vlogic vss sky130_fd_pr__res_high_po w=0.35 l=49
+xr0c vlogic vss vss sky130_fd_pr__res_high_po w=0.35 l=49
 
 * vcp1: V0 less a tracking-cascode replica VGS and a fold-cascode replica VSG, so F = V0 - VGS3
 * the diode above the replica keeps its VDS under 1.95 V when vlogic is lost and V0 falls to 0.6 vdd
 xm3c vdd vdd m3d m3d sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3rep m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xm3rep_0 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_1 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_2 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_3 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_4 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_5 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_6 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_7 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_8 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_9 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_10 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm3rep_11 m3d v0 f0 f0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpc1rep vcp1 vcp1 f0 f0 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnc1 vcp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpc1r vcp1 vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* vcp3: V0 less a stage-2 cascode replica VSG; the replica runs 1.4 times denser than xmpc, which
-* puts X within about 30 mV of V0. Its 0.5 uA is the V0 load above.
-xpc3rep vcp3 vcp3 v0 v0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnc3c vcp3 vmid n3 n3 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnc3 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.05 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vcp3: V0 less a stage-2 cascode replica VSG. The replica has the L of xmpc and three times its
+* current density, so X sits just under V0 and tracks it over temperature; at 2 um it is also wide
+* enough to escape the narrow-width shift of VSG, which alone lifts X by 0.1 V above V0 with a
+* 0.42 um replica.
+xpc3rep vcp3 vcp3 v0 v0 sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc3c vcp3 vmid n3 n3 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc3 n3 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xpc3r vcp3 ena vcn2 vcn2 sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * decouple the cascode taps, 1 pF each: each drives the gate of a wide cascode whose source
@@ -90,6 +123,8 @@ xcc2 vcn2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xccd vcd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc1 vcp1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc3 vcp3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc3n vcn3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc4 vcp2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * hold the control nodes against the ena edges
 xcdis dis vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
