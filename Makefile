@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic gmid dac test signoff typical clean
+.PHONY: all logic gmid dac test signoff typical clean mismatch
 
 all: logic
 
@@ -22,8 +22,14 @@ test: logic
 typical: logic
 	signoff sim signoff/crest.toml function --corner tt
 
-signoff: logic
+signoff: logic layout
 	signoff run signoff/crest.toml
+	signoff run signoff/crest_schematic.toml
+	signoff run signoff/crest_core.toml
+
+# mismatch record, outside CI: 200 untrimmed and 60 trimmed samples at tt
+mismatch: logic
+	$(PYTHON) -m crest.mismatch --untrimmed 200 --trim 60
 
 clean:
 	rm -rf build spec
