@@ -12,16 +12,16 @@ import gdstk
 DEVICES = {
     "xmt": dict(kind="n", w=8, l=1, fingers=4, d="t", g="vbnt", s="vss"),
     "xmtc": dict(kind="n", w=8, l=0.5, fingers=8, d="s", g="vct", s="t"),
-    "xm3a": dict(kind="n", w=10, l=0.5, fingers=24, d="fr", g="in", s="da"),
-    "xm3b": dict(kind="n", w=10, l=0.5, fingers=24, d="fl", g="inn", s="db"),
+    "xm3a": dict(kind="n", w=10, l=0.5, fingers=48, d="fr", g="in", s="da"),
+    "xm3b": dict(kind="n", w=10, l=0.5, fingers=48, d="fl", g="inn", s="db"),
     "xpul": dict(kind="p", w=0.5, l=20, fingers=1, d="fl", g="vmid", s="vdd"),
     "xpur": dict(kind="p", w=0.5, l=20, fingers=1, d="fr", g="vmid", s="vdd"),
     "xpc1l": dict(kind="p", w=10, l=0.5, fingers=6, d="yl", g="vcp1", s="fl"),
     "xpc1r": dict(kind="p", w=10, l=0.5, fingers=6, d="yr", g="vcp1", s="fr"),
-    "xpc2l": dict(kind="p", w=10, l=1, fingers=3, d="mt", g="vss", s="yl"),
-    "xpc2r": dict(kind="p", w=10, l=1, fingers=3, d="o1", g="vss", s="yr"),
-    "xncl": dict(kind="n", w=10, l=0.5, fingers=3, d="ml", g="mt", s="sl"),
-    "xncr": dict(kind="n", w=10, l=0.5, fingers=3, d="o1", g="mt", s="sr"),
+    "xpc2l": dict(kind="p", w=10, l=1, fingers=3, d="mt", g="vcp2", s="yl"),
+    "xpc2r": dict(kind="p", w=10, l=1, fingers=3, d="o1", g="vcp2", s="yr"),
+    "xncl": dict(kind="n", w=10, l=0.5, fingers=12, d="ml", g="mt", s="sl"),
+    "xncr": dict(kind="n", w=10, l=0.5, fingers=12, d="o1", g="mt", s="sr"),
     "xtoff": dict(kind="n", w=1, l=0.15, fingers=1, d="vbnt", g="dis", s="vss"),
     "xoff": dict(kind="n", w=1, l=0.5, fingers=1, d="vcd", g="dis", s="vss"),
     "xcasl": dict(kind="n", w=2, l=0.5, fingers=1, d="cl", g="vcd", s="bl"),
@@ -31,33 +31,33 @@ DEVICES = {
 }
 
 # Matched groups: fingers per side over all rows (pair: per side and row, in units of two fingers)
-PAIR = dict(w=4, l=1, units=1, d=("da", "db"), g=("in", "inn"), s="s")
-FOLD_SOURCES = dict(kind="p", w=10, l=1, fingers=5, rows=1, d=("fl", "fr"), g="vbp", s="vdd")
-MIRROR = dict(kind="n", w=15, l=4, fingers=1, rows=1, d=("sl", "sr"), g="ml", s="vss")
+PAIR = dict(w=8, l=4, units=2, d=("da", "db"), g=("in", "inn"), s="s")
+FOLD_SOURCES = dict(kind="p", w=10, l=8, fingers=56, rows=4, d=("fl", "fr"), g="vbp", s="vdd")
+MIRROR = dict(kind="n", w=10, l=16, fingers=6, rows=1, d=("sl", "sr"), g="ml", s="vss")
 
 # Trim DAC: switch pair per bit, unit array with reference units and a ring of dummies
 SWITCH = dict(w=0.42, l=0.15, d=("bl", "br"), g=("selb{}", "sel{}"), s="a{}")
-DAC = dict(w=1, l=20, bits=6, reference=93, columns=39, gate="iref", bit="a{}", dummy="vss")
+DAC = dict(w=1, l=20, bits=6, reference=130, columns=194, gate="iref", bit="a{}", dummy="vss")
 
 # Resistors: name, end a, end b, width, length, straight segments joined in metal
 RESISTORS = [
-    ("xrtn", "vbn", "vbnt", 0.35, 490, 10),
-    ("xrbl", "fl", "vmid", 0.35, 245, 5),
-    ("xrbr", "fr", "vmid", 0.35, 245, 5),
-    ("xryl", "yl", "vmid", 0.35, 980, 20),
-    ("xryr", "yr", "vmid", 0.35, 980, 20),
-    ("xrm", "mt", "ml", 0.69, 12.5, 1),
+    ("xrtn", "vbn", "vbnt", 0.35, 490, 40),
+    ("xrbl", "fl", "vmid", 0.35, 245, 20),
+    ("xrbr", "fr", "vmid", 0.35, 245, 20),
+    ("xryl", "yl", "vmid", 0.35, 980, 80),
+    ("xryr", "yr", "vmid", 0.35, 980, 80),
+    ("xrm", "mt", "ml", 0.69, 24, 2),
 ]
 
 # MIM capacitors (cap_mim_m3_1): name, top plate, side; bottom plates on vss
-MIMS = [("xctn", "vbnt", 22), ("xcfl", "fl", 14), ("xcfr", "fr", 14)]
+MIMS = [("xctn", "vbnt", 22), ("xcfl", "fl", 20), ("xcfr", "fr", 20)]
 
 # Channel order from the core outwards; a quiet net sits between the two sides of each pair
 TRUNK_ORDER = ["vss", "fl", "vdd", "fr", "vmid", "yl", "vbnt", "yr", "iref", "da", "vcd", "db", "ml",
                "in", "s", "inn", "mt", "sl", "t", "sr", "o1"]
 
 # Nets labelled in the top cell
-LABELS = ["vdd", "vss", "in", "inn", "o1", "vbn", "vbp", "vct", "vcp1", "vmid", "dis", "iref",
+LABELS = ["vdd", "vss", "in", "inn", "o1", "vbn", "vbp", "vct", "vcp1", "vcp2", "vmid", "dis", "iref",
           "vcd", "vcn2"] + [f"sel{b}" for b in range(6)] + [f"selb{b}" for b in range(6)] + [
           "s", "t", "da", "db", "fl", "fr", "yl", "yr", "mt", "ml", "vbnt"]
 
@@ -657,7 +657,18 @@ def build():
     straps = mim_stack(0.2, body - 2.0)
     y = dac_array(y) + STRIPE_GAP
 
-    # pockets: DAC switches and cascodes
+    # pair rows with their tracking cascodes
+    for row, name in ((0, "xm3a"), (1, "xm3b")):
+        cascode = simple(name)
+        spec = DEVICES[name]
+        pair_up = {PAIR["s"], PAIR["g"][1], spec["d"]}
+        stripe = place_stripe(y, [
+            (("hole", PAIR["s"]), tapped("n", PAIR["s"], True, (pair_row(row), pair_up))),
+            (("hole", spec["s"]), tapped("n", spec["s"], False, (cascode, pair_up))),
+        ])
+        y = stripe.y1 + STRIPE_GAP
+
+    # pockets: DAC switches and cascodes, tail cascode, mirror cascodes
     groups = [(("ring",), [("tap", "p", "vdd", False)])]
     for b in range(DAC["bits"]):
         a = SWITCH["s"].format(b)
@@ -671,27 +682,10 @@ def build():
         spec = DEVICES[name]
         dev = simple(name)
         groups.append((("hole", spec["s"]), tapped("n", spec["s"], True, (dev, {spec["s"], spec["d"]}))))
-    p1 = place_stripe(y, groups)
-    y = p1.y1 + STRIPE_GAP
-
-    # pair rows with their tracking cascodes
-    for row, name in ((0, "xm3a"), (1, "xm3b")):
-        cascode = simple(name)
-        spec = DEVICES[name]
-        pair_up = {PAIR["s"], PAIR["g"][1], spec["d"]}
-        stripe = place_stripe(y, [
-            (("hole", PAIR["s"]), tapped("n", PAIR["s"], True, (pair_row(row), pair_up))),
-            (("hole", spec["s"]), tapped("n", spec["s"], False, (cascode, pair_up))),
-        ])
-        y = stripe.y1 + STRIPE_GAP
-
-    # tail cascode and mirror cascodes
-    groups = [(("ring",), [("tap", "p", "vdd", False)])]
     for name in ("xmtc", "xncl", "xncr"):
         spec = DEVICES[name]
         groups.append((("hole", spec["s"]), tapped("n", spec["s"], False, (simple(name), {spec["d"]}))))
-    p4 = place_stripe(y, groups)
-    y = p4.y1 + STRIPE_GAP
+    y = place_stripe(y, groups).y1 + STRIPE_GAP
 
     # deep n-well over every pocket, its n-well ring, and the holes
     pocket_boxes = {net: bounding(boxes, HOLE_MARGIN) for net, boxes in holes.items()}
@@ -716,15 +710,14 @@ def build():
     # PMOS: fold sources and pull-ups in the vdd well, cascodes in wells on their sources
     y = max(y, dn[3] + DNWELL_TO_NWELL + WELL_MARGIN - BAND_MARGIN - 4 * TRACK_PITCH)
     for row in range(FOLD_SOURCES["rows"]):
-        devices = [(interdigitated(FOLD_SOURCES, row), {"vdd"})]
-        if row == 0:
-            devices = [(simple("xpul"), {"vdd"})] + devices + [(simple("xpur"), {"vdd"})]
-        items = tapped("p", "vdd", True, *devices)
+        items = tapped("p", "vdd", True, (interdigitated(FOLD_SOURCES, row), {"vdd"}))
         stripe = place_stripe(y, [(("nwell", "vdd"), items)])
         if row == 0:
             q1 = stripe
         y = stripe.y1 + STRIPE_GAP
-    groups = []
+    # pull-ups in a vdd well of their own, beside the cascodes
+    pull_ups = [(simple(name), {"vdd"}) for name in ("xpul", "xpur")]
+    groups = [(("nwell", "vdd pull-ups"), tapped("p", "vdd", True, *pull_ups))]
     for name in ("xpc1l", "xpc1r", "xpc2l", "xpc2r"):
         spec = DEVICES[name]
         up = {spec["s"]} if name.startswith("xpc1") else {spec["d"]}
