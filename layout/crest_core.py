@@ -323,7 +323,7 @@ def tapped(kind, net, up, *devices):
 
 # Group placement: items are ("mos", device, up) or ("tap", kind, net, up)
 holes = defaultdict(list)      # pocket net -> boxes
-wells = defaultdict(list)      # n-well net -> boxes
+wells = defaultdict(list)      # n-well name -> boxes
 ring_taps = []                 # n-taps of the deep n-well's own n-well
 
 
