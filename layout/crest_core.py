@@ -12,16 +12,16 @@ import gdstk
 DEVICES = {
     "xmt": dict(kind="n", w=8, l=1, fingers=4, d="t", g="vbnt", s="vss"),
     "xmtc": dict(kind="n", w=8, l=0.5, fingers=8, d="s", g="vct", s="t"),
-    "xm3a": dict(kind="n", w=10, l=0.5, fingers=48, d="fr", g="in", s="da"),
-    "xm3b": dict(kind="n", w=10, l=0.5, fingers=48, d="fl", g="inn", s="db"),
+    "xm3a": dict(kind="n", w=10, l=0.5, fingers=24, d="fr", g="in", s="da"),
+    "xm3b": dict(kind="n", w=10, l=0.5, fingers=24, d="fl", g="inn", s="db"),
     "xpul": dict(kind="p", w=0.5, l=20, fingers=1, d="fl", g="vmid", s="vdd"),
     "xpur": dict(kind="p", w=0.5, l=20, fingers=1, d="fr", g="vmid", s="vdd"),
     "xpc1l": dict(kind="p", w=10, l=0.5, fingers=6, d="yl", g="vcp1", s="fl"),
     "xpc1r": dict(kind="p", w=10, l=0.5, fingers=6, d="yr", g="vcp1", s="fr"),
     "xpc2l": dict(kind="p", w=10, l=1, fingers=3, d="mt", g="vcp2", s="yl"),
     "xpc2r": dict(kind="p", w=10, l=1, fingers=3, d="o1", g="vcp2", s="yr"),
-    "xncl": dict(kind="n", w=10, l=0.5, fingers=12, d="ml", g="mt", s="sl"),
-    "xncr": dict(kind="n", w=10, l=0.5, fingers=12, d="o1", g="mt", s="sr"),
+    "xncl": dict(kind="n", w=10, l=0.5, fingers=3, d="ml", g="mt", s="sl"),
+    "xncr": dict(kind="n", w=10, l=0.5, fingers=3, d="o1", g="mt", s="sr"),
     "xtoff": dict(kind="n", w=1, l=0.15, fingers=1, d="vbnt", g="dis", s="vss"),
     "xoff": dict(kind="n", w=1, l=0.5, fingers=1, d="vcd", g="dis", s="vss"),
     "xcasl": dict(kind="n", w=2, l=0.5, fingers=1, d="cl", g="vcd", s="bl"),
@@ -32,12 +32,14 @@ DEVICES = {
 
 # Matched groups: fingers per side over all rows (pair: per side and row, in units of two fingers)
 PAIR = dict(w=8, l=4, units=2, d=("da", "db"), g=("in", "inn"), s="s")
-FOLD_SOURCES = dict(kind="p", w=10, l=8, fingers=56, rows=4, d=("fl", "fr"), g="vbp", s="vdd")
-MIRROR = dict(kind="n", w=10, l=16, fingers=6, rows=1, d=("sl", "sr"), g="ml", s="vss")
+FOLD_SOURCES = dict(kind="p", w=10, l=2, fingers=13, rows=1, d=("fl", "fr"), g="vbp", s="vdd")
+MIRROR = dict(kind="n", w=8, l=12, fingers=6, rows=1, d=("sl", "sr"), g="ml", s="vss")
 
-# Trim DAC: switch pair per bit, unit array with reference units and a ring of dummies
+# Trim DAC: unit array with reference units and a ring of dummies
+DAC = dict(w=1, l=20, bits=6, reference=144, columns=208, gate="iref", bit="a{}", dummy="vss")
+
+# Steering pair of each bit
 SWITCH = dict(w=0.42, l=0.15, d=("bl", "br"), g=("selb{}", "sel{}"), s="a{}")
-DAC = dict(w=1, l=20, bits=6, reference=130, columns=194, gate="iref", bit="a{}", dummy="vss")
 
 # Resistors: name, end a, end b, width, length, straight segments joined in metal
 RESISTORS = [
@@ -46,11 +48,11 @@ RESISTORS = [
     ("xrbr", "fr", "vmid", 0.35, 245, 20),
     ("xryl", "yl", "vmid", 0.35, 980, 80),
     ("xryr", "yr", "vmid", 0.35, 980, 80),
-    ("xrm", "mt", "ml", 0.69, 24, 2),
+    ("xrm", "mt", "ml", 0.69, 14, 2),
 ]
 
 # MIM capacitors (cap_mim_m3_1): name, top plate, side; bottom plates on vss
-MIMS = [("xctn", "vbnt", 22), ("xcfl", "fl", 20), ("xcfr", "fr", 20)]
+MIMS = [("xctn", "vbnt", 22), ("xcfl", "fl", 32), ("xcfr", "fr", 32)]
 
 # Channel order from the core outwards; a quiet net sits between the two sides of each pair
 TRUNK_ORDER = ["vss", "fl", "vdd", "fr", "vmid", "yl", "vbnt", "yr", "iref", "da", "vcd", "db", "ml",
