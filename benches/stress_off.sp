@@ -9,13 +9,67 @@ xdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest
 
 .control
 set num_threads=1
+set failed = 0
 
-* enable edges with out at 1.0 V, then at 2.3 V, each after 60 us disabled; then vlogic lost for 20 us
-alter @vin[pwl] = [ 0 1.0 75u 1.0 75.001u 2.3 ]
-alter @ven[pwl] = [ 0 $&rail 5u $&rail 5.001u 0 65u 0 65.001u $&rail 80u $&rail 80.001u 0 140u 0 140.001u $&rail 150u $&rail 151u 0 171u 0 172u $&rail ]
-alter @vlog[pwl] = [ 0 $&rail 150u $&rail 151u 0 171u 0 172u $&rail ]
-tran 10n 190u 0 50n
-write stress_edges.raw
+* Each edge is run twice. A coarse run covers the long settled stretches, and a short run of 10 ps
+* steps starts from the operating point of the state before the edge, because a step that fine
+* over the whole 80 us would take hours.
+
+* coarse: disable, 60 us disabled, enable, at in 1.0 V and at 2.3 V
+foreach level 1.0 2.3
+  alter @vin[pwl] = [ 0 $level 1 $level ]
+  alter @ven[pwl] = [ 0 $&rail 5u $&rail 5.001u 0 65u 0 65.001u $&rail ]
+  alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]
+  tran 10n 80u 0 50n
+  let start = abs(v(out)[0] - $level) * 1000
+  echo "coarse, in $level V: out starts $&start mV off in"
+  if start > 20
+    echo "check: enabled operating point off the input at in $level V"
+    set failed = 1
+  end
+  write stress_coarse_edges_{$level}.raw
+  destroy all
+end
+
+* fine: the disable edge from the enabled state, the enable edge from the disabled state
+foreach level 1.0 2.3
+  alter @vin[pwl] = [ 0 $level 1 $level ]
+  alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]
+  alter @ven[pwl] = [ 0 $&rail 5n $&rail 6n 0 ]
+  tran 10p 200n 0 10p
+  write stress_fine_disable_{$level}.raw
+  destroy all
+
+  alter @ven[pwl] = [ 0 0 5n 0 6n $&rail ]
+  tran 10p 200n 0 10p
+  let park = abs(v(out)[0] - v(xdut.xloop.vmid)[0]) * 1000
+  echo "fine, in $level V: out parked $&park mV off vmid before the enable edge"
+  if park > 50
+    echo "check: disabled operating point does not park out at vmid"
+    set failed = 1
+  end
+  write stress_fine_enable_{$level}.raw
+  destroy all
+end
+
+* vlogic lost for 20 us and back, with en tied to the rail and vdd up, in 2.3 V
+alter @vin[pwl] = [ 0 2.3 1 2.3 ]
+alter @ven[pwl] = [ 0 $&rail 5u $&rail 5.2u 0 25u 0 25.2u $&rail ]
+alter @vlog[pwl] = [ 0 $&rail 5u $&rail 5.2u 0 25u 0 25.2u $&rail ]
+tran 10n 45u 0 50n
+write stress_coarse_vlogic.raw
+destroy all
+
+* the same two 200 ns rail edges at 10 ps
+alter @ven[pwl] = [ 0 $&rail 5n $&rail 205n 0 ]
+alter @vlog[pwl] = [ 0 $&rail 5n $&rail 205n 0 ]
+tran 10p 300n 0 10p
+write stress_fine_vlogic_fall.raw
+destroy all
+alter @ven[pwl] = [ 0 0 5n 0 205n $&rail ]
+alter @vlog[pwl] = [ 0 0 5n 0 205n $&rail ]
+tran 10p 300n 0 10p
+write stress_fine_vlogic_rise.raw
 destroy all
 
 * en floating from its own operating point; the pin pull-down must read it as low
@@ -29,16 +83,18 @@ alter ren = 1k
 
 * settled disabled state at in 1.0 and 2.3 V, from the disabled operating point
 alter @ven[pwl] = [ 0 0 1 0 ]
-alter @vin[pwl] = [ 0 1.0 1 1.0 ]
-tran 200n 100u 0 1u
-let drift = abs(v(xdut.xloop.xcore.s)[length(v(xdut.xloop.xcore.s)) - 1] - v(xdut.xloop.xcore.s)[0]) * 1000
-echo "disabled at in 1.0 V: pair source drifts $&drift mV over 100 us from the operating point"
-write stress_disabled_low.raw
-destroy all
-alter @vin[pwl] = [ 0 2.3 1 2.3 ]
-tran 200n 100u 0 1u
-let drift = abs(v(xdut.xloop.xcore.s)[length(v(xdut.xloop.xcore.s)) - 1] - v(xdut.xloop.xcore.s)[0]) * 1000
-echo "disabled at in 2.3 V: pair source drifts $&drift mV over 100 us from the operating point"
-write stress_disabled_high.raw
+foreach level 1.0 2.3
+  alter @vin[pwl] = [ 0 $level 1 $level ]
+  tran 200n 100u 0 1u
+  let drift = abs(v(xdut.xloop.xcore.s)[length(v(xdut.xloop.xcore.s)) - 1] - v(xdut.xloop.xcore.s)[0]) * 1000
+  let vmid = v(xdut.xloop.vmid)[0]
+  echo "disabled at in $level V: vmid $&vmid V, pair source drifts $&drift mV over 100 us"
+  write stress_disabled_{$level}.raw
+  destroy all
+end
+
+if $failed = 1
+  echo "vmax_v = failed"
+end
 .endc
 .end

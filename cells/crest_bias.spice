@@ -92,6 +92,6 @@ xcc1 vcp1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc3 vcp3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * hold the control nodes against the ena edges
-xcdis dis vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xckick kick vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdis dis vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xckick kick vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ends crest_bias

@@ -2,19 +2,25 @@
 
 .subckt crest_midrail vdd vss vmid
 
-* divider with two diodes in the middle: na = vdd/2 + VGS, about 1.1 uA at 3.3 V
+* NMOS level: two diodes centred in the divider, so na = vdd/2 + VGS
 xrtop vdd na vss sky130_fd_pr__res_high_po w=0.35 l=980
-xmd1 na na n1 n1 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd2 n1 n1 nm nm sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd1 na na n1 n1 sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmd2 n1 n1 nm nm sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrbot nm vss vss sky130_fd_pr__res_high_po w=0.35 l=980
 
-* follower at 5x the diode width takes one VGS back off, so vmid = vdd/2 at every corner;
-* the resistor below sinks the fold bleeds' current and the park current
-xmno vdd na vmid vmid sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrsink vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=196
+* PMOS level: the same with two PMOS diodes, so pb = vdd/2 - VSG
+xrpt vdd pt vss sky130_fd_pr__res_high_po w=0.35 l=980
+xmp1 p1 p1 pt pt sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmp2 pb pb p1 p1 sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrpb pb vss vss sky130_fd_pr__res_high_po w=0.35 l=980
 
-* decoupling, 3 pF: the park current steps by several uA when out is kicked at a disable edge,
-* and the follower alone lets vmid dip by 0.15 V
+* push-pull follower, twenty times the diode width: the NMOS sources and the PMOS sinks, each taking
+* its own level shift back off. Both aim at vdd/2, so they share a quiescent current of about twenty
+* times the divider current and neither needs a stack: each sees vdd/2 across it.
+xmno vdd na vmid vmid sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xmpo vss pb vmid vmid sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6
+
+* decoupling, 3 pF, against the park-current step when out is kicked at a disable edge
 xcmid1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcmid2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcmid3 vmid vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -30,6 +30,6 @@ xrpark out vmid vss sky130_fd_pr__res_high_po w=0.35 l=196
 xmip dis2 ena vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmiq dis2 vlogic vmid vmid sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmin dis2 ena vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcdis2 dis2 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcdis2 dis2 vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xmcl o1 dis2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends crest_stage2

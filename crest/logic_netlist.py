@@ -14,6 +14,15 @@ PULLDOWN_L = 15
 PULLDOWN_UA = 3.8
 DIFFUSION = 0.29
 
+RESISTOR = "sky130_fd_pr__res_high_po"
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+FILTER_R_L = 98
+FILTER_R_W = 0.35
+FILTER_KOHM = 100
+FILTER_C_SIDE = 6
+LOAD_C_SIDE = 4
+FILTERED = "_rc"
+
 FET = re.compile(r"sky130_fd_pr__\w*[np]fet\w*", re.I)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -252,6 +261,13 @@ def convert(source, target, kit_path):
     kit, order = read_kit(kit_path)
     print(f"logic_netlist: read {len(kit)} kit cells from {kit_path}")
 
+    # Rename the nets behind the input filters
+    nets = {node for _, _, pins in instances for node in pins.values() if node}
+    for pin in inputs:
+        if pin + FILTERED in nets or pin + FILTERED in ports:
+            raise NetlistError(f"net {pin + FILTERED} already exists, so input {pin} cannot be filtered")
+    filtered = {pin: pin + FILTERED for pin in inputs}
+
     # Connect the cell instances
     lines = []
     for cell, name, pins in instances:
@@ -264,7 +280,7 @@ def convert(source, target, kit_path):
                     raise NetlistError(f"{name}: supply pin {port} connected in the netlist")
                 nodes.append(SUPPLY_PINS[port])
             elif pins.get(port):
-                nodes.append(pins[port])
+                nodes.append(filtered.get(pins[port], pins[port]))
             elif cell == TIE_CELL:
                 # The unused half of a tie cell is left on its own node.
                 nodes.append(f"{name}_{port.lower()}_open")
@@ -283,6 +299,14 @@ def convert(source, target, kit_path):
         f" ad={area} as={area} pd={perimeter} ps={perimeter}"
         for pin in inputs]
 
+    # Filter every input and load every output
+    filters = []
+    for pin in inputs:
+        filters.append(f"Xrin_{pin} {pin} {filtered[pin]} vss {RESISTOR} w={FILTER_R_W} l={FILTER_R_L}")
+        filters.append(f"Xcin_{pin} {filtered[pin]} vss {CAPACITOR} w={FILTER_C_SIDE} l={FILTER_C_SIDE}")
+    outputs = [pin for pin in ports if pin not in inputs]
+    loads = [f"Xcout_{pin} {pin} vss {CAPACITOR} w={LOAD_C_SIDE} l={LOAD_C_SIDE}" for pin in outputs]
+
     needed = used_cells({cell for cell, _, _ in instances}, kit)
     text = [
         f"* {module} transistor netlist",
@@ -294,6 +318,13 @@ def convert(source, target, kit_path):
         "* input pull-downs",
         f"* Each draws about {PULLDOWN_UA} uA with its pin at 1.8 V (tt, 27 C), so a floating pin reads as 0.",
         *pulldowns,
+        "",
+        "* input filters and output loads",
+        f"* Each input reaches the cells through {FILTER_KOHM} kOhm and a {FILTER_C_SIDE} um MIM plate, and each output",
+        f"* carries a {LOAD_C_SIDE} um plate. The cells' own edges overshoot the rail by tens of mV through",
+        "* their gate-drain capacitance, which takes the output devices past 1.95 V at -40 C.",
+        *filters,
+        *loads,
         "",
         "* cells",
         *lines,
@@ -315,7 +346,8 @@ def convert(source, target, kit_path):
     partial = target.with_suffix(target.suffix + ".partial")
     partial.write_text("\n".join(text) + "\n")
     partial.replace(target)
-    print(f"logic_netlist: wrote {target}: {len(instances)} cells of {len(needed)} kinds, {len(pulldowns)} pull-downs")
+    print(f"logic_netlist: wrote {target}: {len(instances)} cells of {len(needed)} kinds, {len(pulldowns)} pull-downs,"
+          f" {len(inputs)} input filters, {len(loads)} output loads")
 
 
 def main(argv):

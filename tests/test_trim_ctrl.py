@@ -184,6 +184,30 @@ def test_file_layout(netlist):
     assert len(re.findall(r"^Xpd_\w+ ", netlist, re.M)) == len(INPUTS)
 
 
+def test_input_filters(netlist):
+    body = netlist.split(".ends crest_trim_ctrl")[0]
+    cells = re.findall(r"^X_\S+ (.*) sky130_fd_sc_hd__\w+$", body, re.M)
+    for pin in INPUTS:
+        print(f"test: checking the filter of {pin}")
+        resistor = re.findall(rf"^Xrin_{pin} {pin} {pin}_rc vss sky130_fd_pr__res_high_po w=\S+ l=\S+$", body, re.M)
+        capacitor = re.findall(rf"^Xcin_{pin} {pin}_rc vss sky130_fd_pr__cap_mim_m3_1 w=\S+ l=\S+$", body, re.M)
+        assert len(resistor) == 1 and len(capacitor) == 1, f"{pin} has no single RC filter"
+
+        # Check no cell sees the pin ahead of its filter
+        for nodes in cells:
+            assert pin not in nodes.split(), f"a cell connects to {pin} ahead of its filter: {nodes}"
+        assert any(f"{pin}_rc" in nodes.split() for nodes in cells), f"no cell reads {pin}_rc"
+
+
+def test_output_loads(netlist):
+    body = netlist.split(".ends crest_trim_ctrl")[0]
+    for pin in OUTPUTS:
+        loads = re.findall(rf"^Xcout_{pin} {pin} vss sky130_fd_pr__cap_mim_m3_1 w=\S+ l=\S+$", body, re.M)
+        assert len(loads) == 1, f"{pin} has no single load capacitor"
+    devices = re.findall(r"^X(?:rin|cin|cout)_\S+ .* (\S+) w=", body, re.M)
+    assert set(devices) == {"sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
+
+
 @pytest.mark.parametrize("code", ENABLED)
 def test_enabled(operating_point, code):
     check_levels(operating_point[f"on{code + 32}"], "", expected(1, code))
@@ -239,6 +263,7 @@ def run_case(name, tmp_path, env=None):
     ("trim_ctrl_garbled.v", "cannot read the pins"),
     ("trim_ctrl_unknown_cell.v", "sky130_fd_sc_hd__nokit_1"),
     ("trim_ctrl_open_pin.v", "pin B"),
+    ("trim_ctrl_filter_clash.v", "en_rc already exists"),
 ])
 def test_bad_netlist_fails(case, message, tmp_path):
     result, target = run_case(case, tmp_path)
