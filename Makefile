@@ -32,3 +32,4 @@ dac:
 	$(PYTHON) -m crest.dac_netlist cells/crest_trimdac.spice
 include mk/blocks.mk
 include mk/plots.mk
+include mk/crossings.mk

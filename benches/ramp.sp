@@ -22,9 +22,10 @@ alter @vrefsup[pwl] = [ 0 0 10u $&top ]
 alter @vin[pwl] = [ 0 0 $&tin $&level ]
 alter @vlog[pwl] = [ 0 0 $&tlog $&rail ]
 alter @ven[pwl] = [ 0 0 $&tlog $&pin ]
-tran 10n 40u 0 50n
+tran 1n 40u 0 2n
 let final = v(out)[length(v(out)) - 1]
-echo "ramp to $&top V, in $&level V, enable $&on: out ends at $&final V"
+let vmid = v(xdut.xloop.vmid)[length(v(out)) - 1]
+echo "ramp to $&top V, in $&level V, enable $&on: out ends at $&final V, vmid at $&vmid V"
 write stress_ramp.raw
 .endc
 .end

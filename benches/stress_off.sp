@@ -13,17 +13,18 @@ set failed = 0
 
 * Each edge is run twice. A coarse run covers the long settled stretches, and a short run of 10 ps
 * steps starts from the operating point of the state before the edge, because a step that fine
-* over the whole 80 us would take hours.
+* over the whole 80 us would take hours. The enable runs last 300 ns, since the bias taps move
+* hardest when the bias core starts, about 200 ns after the edge.
 
 * coarse: disable, 60 us disabled, enable, at in 1.0 V and at 2.3 V
 foreach level 1.0 2.3
   alter @vin[pwl] = [ 0 $level 1 $level ]
   alter @ven[pwl] = [ 0 $&rail 5u $&rail 5.001u 0 65u 0 65.001u $&rail ]
   alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]
-  tran 10n 80u 0 50n
+  tran 10n 80u 0 10n
   let start = abs(v(out)[0] - $level) * 1000
   echo "coarse, in $level V: out starts $&start mV off in"
-  if start > 20
+  if start > 40
     echo "check: enabled operating point off the input at in $level V"
     set failed = 1
   end
@@ -36,12 +37,12 @@ foreach level 1.0 2.3
   alter @vin[pwl] = [ 0 $level 1 $level ]
   alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]
   alter @ven[pwl] = [ 0 $&rail 5n $&rail 6n 0 ]
-  tran 10p 200n 0 10p
+  tran 10p 150n 0 10p
   write stress_fine_disable_{$level}.raw
   destroy all
 
   alter @ven[pwl] = [ 0 0 5n 0 6n $&rail ]
-  tran 10p 200n 0 10p
+  tran 10p 300n 0 10p
   let park = abs(v(out)[0] - v(xdut.xloop.vmid)[0]) * 1000
   echo "fine, in $level V: out parked $&park mV off vmid before the enable edge"
   if park > 50

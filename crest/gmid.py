@@ -9,11 +9,11 @@ import tempfile
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+from crest import corners as limits
 
 DEVICES = ("nfet", "pfet")
-CORNERS = {"tt": ("tt", 27), "ss": ("ss", -40), "ff": ("ff", 125)}
+# Crossings are corners of the locked limits with the temperature swapped
+CROSSINGS = {"slow_hot": ("slow", {"temp": 125}), "fast_cold": ("fast", {"temp": -40})}
 LENGTHS = (0.15, 0.3, 0.5, 1.0, 2.0, 4.0)
 WIDTH = 5.0
 VDS = 0.6
@@ -21,13 +21,25 @@ FIELDS = ("id", "gm", "gds", "vth", "vdsat")
 COLUMNS = ("l_um", "vgs", "id_per_um", "gm_id", "gm_gds", "vth", "vdsat")
 
 
-def deck(device, process, temp):
+def corners():
+    """The locked corners and the crossings above, by name."""
+    try:
+        table = limits.load()
+        for name, (base, conditions) in CROSSINGS.items():
+            table[name] = table[base].at(name, **conditions)
+    except (limits.CornerError, KeyError) as error:
+        sys.exit(f"gmid: cannot read the corners: {error}")
+    return table
+
+
+def deck(device, corner):
     """One deck that sweeps VGS on every length at once, |VDS| fixed."""
     sign = 1 if device == "nfet" else -1
-    lines = [f"gm/ID sweep {device} {process} {temp} C",
-             f".lib {LIB} {process}",
-             f".temp {temp}",
-             f"vg g 0 0"]
+    try:
+        lines = limits.header(corner, f"gm/ID sweep {device} {corner.process} {corner.temp:g} C")
+    except limits.CornerError as error:
+        sys.exit(f"gmid: {error}")
+    lines.append("vg g 0 0")
     saves = []
     diffusion = f"ad={WIDTH * 0.29:.3f} as={WIDTH * 0.29:.3f} pd={2 * WIDTH + 0.58:.2f} ps={2 * WIDTH + 0.58:.2f}"
     for index, length in enumerate(LENGTHS):
@@ -49,19 +61,18 @@ def deck(device, process, temp):
 
 def sweep(device, corner):
     """Run one corner of one device and return rows of COLUMNS."""
-    process, temp = CORNERS[corner]
     with tempfile.TemporaryDirectory() as folder:
         with open(os.path.join(folder, "sweep.sp"), "w") as handle:
-            handle.write(deck(device, process, temp))
+            handle.write(deck(device, corner))
         result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder,
                                 capture_output=True, text=True)
         path = os.path.join(folder, "sweep.txt")
         if result.returncode != 0 or not os.path.exists(path):
-            sys.exit(f"gmid: ngspice failed for {device} {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+            sys.exit(f"gmid: ngspice failed for {device} {corner.name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
         data = np.loadtxt(path, skiprows=1)
 
     if data.ndim != 2 or data.shape[1] != 1 + len(FIELDS) * len(LENGTHS) or not np.all(np.isfinite(data)):
-        sys.exit(f"gmid: unexpected sweep output for {device} {corner}")
+        sys.exit(f"gmid: unexpected sweep output for {device} {corner.name}")
 
     rows = []
     vgs = np.abs(data[:, 0])
@@ -110,10 +121,11 @@ def main():
         return
 
     os.makedirs(args.out, exist_ok=True)
+    table = corners()
     for device in DEVICES:
-        for corner in CORNERS:
-            print(f"gmid: sweeping {device} at {corner}", flush=True)
-            rows = sweep(device, corner)
+        for corner in table:
+            print(f"gmid: sweeping {device} at {table[corner].label}", flush=True)
+            rows = sweep(device, table[corner])
             with open(path_of(device, corner, args.out), "w", newline="") as handle:
                 writer = csv.writer(handle)
                 writer.writerow(COLUMNS)

@@ -5,15 +5,15 @@ import re
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from crest import corners as limits
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "plots"
 IMAGE_DIR = ROOT / "doc" / "img"
-COMBINED = Path("sky130A/libs.tech/combined")
 
 WIDTH_IN = 8.0
 HEIGHT_IN = 5.0
@@ -24,45 +24,19 @@ ERROR_LINE = re.compile(r"\berror\b|\bnan\b|abort|timestep too small|singular ma
 VERSION = re.compile(r"ngspice-(\d+)")
 
 
-@dataclass(frozen=True)
-class Corner:
-    fet: str
-    res: str
-    cap: str
-    rescap: str
-    temp: float
-    vdd: float
-    vlogic: float
-    label: str
+def locked_corners():
+    """tt, slow and fast from the locked limits, where the sign-off takes them too."""
+    try:
+        table = limits.load()
+    except limits.CornerError as error:
+        raise PlotError(str(error)) from None
+    missing = [name for name in COLORS if name not in table]
+    if missing:
+        raise PlotError(f"the locked limits have no corner {', '.join(missing)}")
+    return table
 
 
-CORNERS = {
-    "tt": Corner("tt", "nom", "nom", "res_typical__cap_typical", 27, 3.3, 1.8,
-                 "tt (3.3 V, 27 C)"),
-    "slow": Corner("ss", "high", "high", "res_high__cap_high", -40, 3.0, 1.71,
-                   "slow (ss, high R and C, 3.0 V, -40 C)"),
-    "fast": Corner("ff", "low", "low", "res_low__cap_low", 125, 3.6, 1.89,
-                   "fast (ff, low R and C, 3.6 V, 125 C)"),
-}
 COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
-
-# The combined library has no section with ss or ff FETs and high or low R and C, so the
-# top deck lists the files of its ss or ff section with those of its hh or ll section.
-MODEL_FILES = (
-    "continuous/parameters_fet_{fet}.spice",
-    "continuous/parameters_res_{res}.spice",
-    "continuous/parameters_cap_{cap}.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/{fet}.spice",
-    "corners/{fet}/specialized_cells.spice",
-    "rescap/{rescap}.spice",
-    "rescap/{rescap}__lin.spice",
-)
 
 BENCHES = {
     "transfer": ("tt", "slow", "fast"),
@@ -183,27 +157,12 @@ def simulator(plots):
 
 # Simulation runs
 
-def model_lines(corner):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PlotError("PDK_ROOT is not set")
-    library = Path(root) / COMBINED
-    lines = []
-    for pattern in MODEL_FILES:
-        path = library / pattern.format(fet=corner.fet, res=corner.res, cap=corner.cap,
-                                        rescap=corner.rescap)
-        if not path.is_file():
-            raise PlotError(f"model file {path} is missing")
-        lines.append(f".include {path}")
-    return lines
-
-
 def run(bench, corner_name):
     if bench not in BENCHES:
         raise PlotError(f"unknown bench {bench}, expected one of {', '.join(BENCHES)}")
     if corner_name not in BENCHES[bench]:
         raise PlotError(f"bench {bench} has no run at corner {corner_name}")
-    corner = CORNERS[corner_name]
+    corner = locked_corners()[corner_name]
     deck = ROOT / "benches" / "plots" / f"{bench}.sp"
     if not deck.is_file():
         raise PlotError(f"{deck} is missing")
@@ -217,15 +176,11 @@ def run(bench, corner_name):
     raw.unlink(missing_ok=True)
 
     # write the top deck
-    lines = [f"crest-stack {bench} plot run, {corner_name}",
-             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0",
-             ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += model_lines(corner)
-    lines += [".option reltol=1e-4",
-              f".temp {corner.temp:g}",
-              f".param vdd={corner.vdd:g} vlogic={corner.vlogic:g}",
-              f".include {deck}",
-              ".end"]
+    try:
+        lines = limits.header(corner, f"crest-stack {bench} plot run, {corner_name}")
+    except limits.CornerError as error:
+        raise PlotError(str(error)) from None
+    lines += [f".include {deck}", ".end"]
     (folder / "top.sp").write_text("\n".join(lines) + "\n")
 
     # run ngspice
@@ -265,7 +220,8 @@ def figure(pyplot, rows=1, heights=None):
 
 
 def finish(pyplot, fig, name, corners, version, extra=""):
-    caption = ", ".join(CORNERS[corner].label for corner in corners)
+    table = locked_corners()
+    caption = ", ".join(table[corner].label for corner in corners)
     fig.text(0.01, 0.01, f"{caption}{extra}; schematic, {version}", fontsize=7, color="0.3")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     IMAGE_DIR.mkdir(parents=True, exist_ok=True)

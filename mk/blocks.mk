@@ -5,41 +5,42 @@ blocks_default_goal := $(.DEFAULT_GOAL)
 
 BLOCKS_DIR := build/blocks
 BLOCKS_SEEDS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+PYTHON ?= python3
 
-# process, temperature, vdd and vlogic of each named corner
-blocks_corner_tt := tt 27 3.3 1.8
-blocks_corner_ss := ss -40 3.0 1.71
-blocks_corner_ff := ff 125 3.6 1.89
-blocks_corner_ss_hot := ss 125 3.0 1.71
-blocks_corner_ff_cold := ff -40 3.6 1.89
+# Corners come from signoff/crest.limits.toml; a crossing is a corner with conditions on top.
+BLOCKS_CORNERS := $(shell $(PYTHON) -m crest.corners list)
+blocks_at_slow_hot := slow temp=125
+blocks_at_fast_cold := fast temp=-40
+blocks_at_fast_low := fast vdd=3.0
+blocks_at_slow_low_rc := slow res=low cap=low
+blocks_at_fast_high_rc := fast res=high cap=high
+BLOCKS_CROSSINGS := slow_hot fast_cold fast_low slow_low_rc fast_high_rc
 
-BLOCKS_DAC_LOGS := $(patsubst %,$(BLOCKS_DIR)/dac_%.log,tt ss ff)
+BLOCKS_DAC_LOGS := $(patsubst %,$(BLOCKS_DIR)/dac_%.log,$(BLOCKS_CORNERS))
 BLOCKS_SAMPLE_LOGS := $(patsubst %,$(BLOCKS_DIR)/dac_tt_seed%.log,$(BLOCKS_SEEDS))
-BLOCKS_STAGE1_LOGS := $(patsubst %,$(BLOCKS_DIR)/stage1_%.log,tt ss ff ss_hot ff_cold)
+BLOCKS_STAGE1_LOGS := $(patsubst %,$(BLOCKS_DIR)/stage1_%.log,$(BLOCKS_CORNERS) slow_hot fast_cold)
+BLOCKS_MIDRAIL_LOGS := $(patsubst %,$(BLOCKS_DIR)/midrail_%.log,$(BLOCKS_CORNERS) $(BLOCKS_CROSSINGS))
 BLOCKS_CELLS := $(patsubst %,cells/%.spice,crest_midrail crest_bias crest_core crest_stage2 crest_trimdac crest)
 
-# Write a top deck for one run and run it from BLOCKS_DIR: $(1) bench, $(2) corner, $(3) run name, $(4) seed or empty.
-# The .lib line goes in the top deck, because ngspice expands $PDK_ROOT there but not in an included file.
+# Write a top deck for one run and run it from BLOCKS_DIR: $(1) bench, $(2) run name, $(3) seed or empty.
+# The run name is a corner of the locked file or a crossing listed above.
 define blocks_run
-@echo "blocks: $(1) at $(2)$(if $(4), with mismatch seed $(4))"
+@echo "blocks: $(1) at $(2)$(if $(3), with mismatch seed $(3))"
 @command -v ngspice > /dev/null || { echo "blocks: ngspice is not on PATH"; exit 1; }
 @test -n "$$PDK_ROOT" || { echo "blocks: PDK_ROOT is not set"; exit 1; }
-@test -n "$(word 4,$(blocks_corner_$(2)))" || { echo "blocks: corner $(2) is not defined"; exit 1; }
 @mkdir -p $(BLOCKS_DIR)
-@printf '%s\n' 'crest-stack $(1) bench, $(2)$(if $(4), seed $(4))' \
-	'.lib $$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $(word 1,$(blocks_corner_$(2)))' \
-	$(if $(4),'.param MC_MM_SWITCH=1' '.option seed=$(4)') \
-	'.temp $(word 2,$(blocks_corner_$(2)))' \
-	'.param vdd=$(word 3,$(blocks_corner_$(2))) vlogic=$(word 4,$(blocks_corner_$(2)))' \
-	'.include $$ROOT/benches/blocks/$(1).sp' \
-	'.end' > $(BLOCKS_DIR)/$(1)_$(3).sp
-@cd $(BLOCKS_DIR) && ROOT='$(CURDIR)' ngspice -b -D corner=$(2) $(1)_$(3).sp > $(1)_$(3).run 2>&1 \
-	|| { tail -n 20 $(1)_$(3).run; echo "blocks: ngspice failed on $(1) at $(2), see $(BLOCKS_DIR)/$(1)_$(3).run"; exit 1; }
-@grep -q '^$(1) bench done' $(BLOCKS_DIR)/$(1)_$(3).run \
-	|| { echo "blocks: $(1) at $(2) stopped before its report, see $(BLOCKS_DIR)/$(1)_$(3).run"; exit 1; }
-@! grep -i -w -e nan -e error $(BLOCKS_DIR)/$(1)_$(3).run \
-	|| { echo "blocks: $(1) at $(2) printed an error or NaN, see $(BLOCKS_DIR)/$(1)_$(3).run"; exit 1; }
-@mv $(BLOCKS_DIR)/$(1)_$(3).run $@
+@$(PYTHON) -m crest.corners deck $(or $(word 1,$(blocks_at_$(2))),$(2)) \
+	$(patsubst %,--at %,$(wordlist 2,9,$(blocks_at_$(2)))) $(if $(3),--seed $(3)) \
+	--title 'crest-stack $(1) bench, $(2)$(if $(3), seed $(3))' \
+	--include '$(CURDIR)/benches/blocks/$(1).sp' --out $(BLOCKS_DIR)/$(1)_$(2)$(if $(3),_seed$(3)).sp
+@cd $(BLOCKS_DIR) && ROOT='$(CURDIR)' ngspice -b -D corner=$(2) $(1)_$(2)$(if $(3),_seed$(3)).sp \
+	> $(1)_$(2)$(if $(3),_seed$(3)).run 2>&1 \
+	|| { tail -n 20 $(1)_$(2)$(if $(3),_seed$(3)).run; echo "blocks: ngspice failed on $(1) at $(2), see $(BLOCKS_DIR)/$(1)_$(2)$(if $(3),_seed$(3)).run"; exit 1; }
+@grep -q '^$(1) bench done' $(BLOCKS_DIR)/$(1)_$(2)$(if $(3),_seed$(3)).run \
+	|| { echo "blocks: $(1) at $(2) stopped before its report, see $(BLOCKS_DIR)/$(1)_$(2)$(if $(3),_seed$(3)).run"; exit 1; }
+@! grep -i -w -e nan -e error $(BLOCKS_DIR)/$(1)_$(2)$(if $(3),_seed$(3)).run \
+	|| { echo "blocks: $(1) at $(2) printed an error or NaN, see $(BLOCKS_DIR)/$(1)_$(2)$(if $(3),_seed$(3)).run"; exit 1; }
+@mv $(BLOCKS_DIR)/$(1)_$(2)$(if $(3),_seed$(3)).run $@
 endef
 
 # Summarize the mismatch samples. The 31 to 32 carry switches 63 units, so its sigma is the unit sigma times sqrt(63).
@@ -70,22 +71,25 @@ export blocks_spread
 
 .PHONY: blocks
 
-blocks: $(BLOCKS_DAC_LOGS) $(BLOCKS_SAMPLE_LOGS) $(BLOCKS_STAGE1_LOGS)
-	@for log in $(BLOCKS_DAC_LOGS) $(BLOCKS_STAGE1_LOGS); do \
-		echo; sed -n '/^trim DAC at /,/^dac bench done/p; /^stage1 stack windows at /,/^stage1 bench done/p' $$log | grep -v 'bench done'; \
+blocks: $(BLOCKS_DAC_LOGS) $(BLOCKS_SAMPLE_LOGS) $(BLOCKS_STAGE1_LOGS) $(BLOCKS_MIDRAIL_LOGS)
+	@for log in $(BLOCKS_DAC_LOGS) $(BLOCKS_STAGE1_LOGS) $(BLOCKS_MIDRAIL_LOGS); do \
+		echo; sed -n '/^trim DAC at /,/^dac bench done/p; /^stage1 stack windows at /,/^stage1 bench done/p; /^midrail hold at /,/^midrail bench done/p' $$log | grep -v 'bench done'; \
 	done
 	@echo
 	@awk -v samples=$(words $(BLOCKS_SEEDS)) "$$blocks_spread" $(BLOCKS_SAMPLE_LOGS) > $(BLOCKS_DIR)/dac_mismatch.log \
 		|| { cat $(BLOCKS_DIR)/dac_mismatch.log; rm -f $(BLOCKS_DIR)/dac_mismatch.log; exit 1; }
 	@cat $(BLOCKS_DIR)/dac_mismatch.log
 
-$(BLOCKS_DAC_LOGS): $(BLOCKS_DIR)/dac_%.log: benches/blocks/dac.sp cells/crest_trimdac.spice
-	$(call blocks_run,dac,$*,$*,)
+$(BLOCKS_DAC_LOGS): $(BLOCKS_DIR)/dac_%.log: benches/blocks/dac.sp cells/crest_trimdac.spice signoff/crest.limits.toml
+	$(call blocks_run,dac,$*,)
 
-$(BLOCKS_SAMPLE_LOGS): $(BLOCKS_DIR)/dac_tt_seed%.log: benches/blocks/dac.sp cells/crest_trimdac.spice
-	$(call blocks_run,dac,tt,tt_seed$*,$*)
+$(BLOCKS_SAMPLE_LOGS): $(BLOCKS_DIR)/dac_tt_seed%.log: benches/blocks/dac.sp cells/crest_trimdac.spice signoff/crest.limits.toml
+	$(call blocks_run,dac,tt,$*)
 
-$(BLOCKS_STAGE1_LOGS): $(BLOCKS_DIR)/stage1_%.log: benches/blocks/stage1.sp benches/harness.inc $(BLOCKS_CELLS) build/logic/trim_ctrl.spice
-	$(call blocks_run,stage1,$*,$*,)
+$(BLOCKS_STAGE1_LOGS): $(BLOCKS_DIR)/stage1_%.log: benches/blocks/stage1.sp benches/harness.inc $(BLOCKS_CELLS) build/logic/trim_ctrl.spice signoff/crest.limits.toml
+	$(call blocks_run,stage1,$*,)
+
+$(BLOCKS_MIDRAIL_LOGS): $(BLOCKS_DIR)/midrail_%.log: benches/blocks/midrail.sp cells/crest_midrail.spice signoff/crest.limits.toml
+	$(call blocks_run,midrail,$*,)
 
 .DEFAULT_GOAL := $(blocks_default_goal)

@@ -1,0 +1,229 @@
+# Crossing runs outside CI
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from datetime import date
+from pathlib import Path
+
+from crest import corners as limits
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/crest.toml"
+BENCHES = ("function", "gain", "loop", "step", "startup", "stress_on", "stress_off", "ramp")
+BLOCKS = ("dac", "stage1", "midrail")
+ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b[^:]*: (.*)$")
+BLOCK_MISSES = {
+    "dac": (re.compile(r"^monotonic (yes|no)"), "monotonic"),
+    "stage1": (re.compile(r"^stage1 window misses (\d+)"), "window misses"),
+    "midrail": (re.compile(r"^midrail misses (\d+)"), "misses"),
+}
+BLOCK_FIGURES = {
+    "dac": re.compile(r"^(mean LSB .*|worst carry DNL .*)$"),
+    "stage1": re.compile(r"^(stage1 window misses .*)$"),
+    "midrail": re.compile(r"^(largest move from idle .*|supply current idle .*|vmid idle .*)$"),
+}
+
+
+@dataclass
+class Crossing:
+    name: str
+    base: str
+    conditions: dict
+    corner_name: str = ""
+    results: list = field(default_factory=list)
+
+    @property
+    def described(self):
+        text = ", ".join(f"{key} {value}" for key, value in self.conditions.items())
+        return f"{self.base}, {text}" if text else self.base
+
+
+def crossings():
+    """The crossings that the specification's ranges allow, as corners with conditions on top."""
+    table = []
+    for base, process in (("slow", "ss"), ("fast", "ff")):
+        for temp in (-40, 125):
+            for vdd in (3.0, 3.6):
+                for vlogic in (1.71, 1.89):
+                    name = f"{process}_t{temp}_v{vdd}_l{vlogic}".replace("-", "m").replace(".", "p")
+                    table.append(Crossing(name, base, {"temp": temp, "vdd": vdd, "vlogic": vlogic}))
+    for base, process, level in (("slow", "ss", "low"), ("fast", "ff", "high")):
+        for vdd in (3.0, 3.6):
+            name = f"{process}_{level}_rc_v{vdd}".replace(".", "p")
+            table.append(Crossing(name, base, {"res": level, "cap": level, "vdd": vdd}))
+    table.append(Crossing("tt_t125_v3p0", "tt", {"temp": 125, "vdd": 3.0}))
+    return table
+
+
+def say(text):
+    print(f"crossings: {text}", flush=True)
+
+
+def write_config(folder, table, corners):
+    """A configuration with one more corner for each R and C crossing, which --at cannot set."""
+    lines = [f'include = "{CONFIG}"', ""]
+    for crossing in table:
+        levels = {key: crossing.conditions[key] for key in ("res", "cap") if key in crossing.conditions}
+        if not levels:
+            crossing.corner_name = crossing.base
+            continue
+        corner = corners[crossing.base].at(crossing.name, **levels)
+        crossing.corner_name = corner.name
+        lines += ["[[corner]]", f'name = "{corner.name}"', f'process = "{corner.process}"',
+                  f"vdd = {corner.vdd:g}", f"temp = {corner.temp:g}",
+                  f'res = "{corner.res}"', f'cap = "{corner.cap}"',
+                  f"params = {{vlogic = {corner.vlogic:g}}}", ""]
+    path = folder / "crossings.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def run_bench(config, crossing, bench, folder):
+    """One bench through signoff sim at one crossing; returns the rows that it printed."""
+    at = []
+    for key in ("vdd", "temp", "vlogic"):
+        if key in crossing.conditions:
+            at += ["--at", f"{key}={crossing.conditions[key]}"]
+    log = folder / f"{crossing.name}_{bench}.log"
+    command = ["signoff", "sim", "-j", "1", str(config), bench, "--corner", crossing.corner_name,
+               *at, "--out", str(folder / "runs" / f"{crossing.name}_{bench}")]
+    start = time.monotonic()
+    with open(log, "w") as handle:
+        handle.write(" ".join(command) + "\n")
+        handle.flush()
+        done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    rows = []
+    for line in log.read_text().splitlines():
+        match = ROW.match(line)
+        if match:
+            rows.append((match.group(1), match.group(2), match.group(3)))
+    if done.returncode != 0 and not rows:
+        rows.append((bench, "not measured", f"signoff sim exited {done.returncode}, see {log.name}"))
+    if not rows:
+        rows.append((bench, "not measured", f"no row printed, see {log.name}"))
+    say(f"{crossing.name} {bench}: {len(rows)} rows in {seconds:.0f} s")
+    return bench, rows, seconds
+
+
+def run_block(corners, crossing, block, folder):
+    """A block bench through its own top deck, judged by the windows that the bench holds."""
+    deck = folder / "blocks" / f"{block}_{crossing.name}.sp"
+    log = folder / f"{crossing.name}_{block}.log"
+    corner = corners[crossing.base].at(crossing.name, **crossing.conditions)
+    start = time.monotonic()
+    try:
+        lines = limits.header(corner, f"crest-stack {block} bench, {crossing.name}")
+    except limits.CornerError as error:
+        return block, [(block, "not measured", str(error))], 0.0
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text("\n".join(lines + [f".include {ROOT / 'benches' / 'blocks' / f'{block}.sp'}", ".end"]) + "\n")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", "-D", f"corner={crossing.name}", deck.name], cwd=deck.parent,
+                              stdout=handle, stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
+    seconds = time.monotonic() - start
+    text = log.read_text(errors="replace")
+    pattern, what = BLOCK_MISSES[block]
+    found = [line for line in text.splitlines() if pattern.match(line)]
+    figures = "; ".join(m.group(1) for line in text.splitlines() if (m := BLOCK_FIGURES[block].match(line)))
+    if done.returncode != 0 or f"{block} bench done" not in text or not found:
+        rows = [(f"block {block}", "not measured", f"bench stopped, see {log.name}")]
+    elif re.search(r"\b(nan|error)\b", text, re.I):
+        rows = [(f"block {block}", "not measured", f"bench printed an error or NaN, see {log.name}")]
+    else:
+        value = pattern.match(found[-1]).group(1)
+        good = value == "yes" if block == "dac" else int(value) == 0
+        rows = [(f"block {block}", "met" if good else "missed", f"{what} {value}; {figures}")]
+    say(f"{crossing.name} {block}: {rows[0][1]} in {seconds:.0f} s")
+    return block, rows, seconds
+
+
+def row_corners():
+    """Rows that the limits hold at named corners only, with those corners."""
+    data = tomllib.loads((ROOT / "signoff" / "crest.limits.toml").read_text())
+    return {row["name"]: row["corners"] for row in data.get("spec", []) if "corners" in row}
+
+
+def summary(table, started, jobs, seconds):
+    lines = [f"# Crossing runs of {started}", "",
+             f"Command: `make crossings` ({jobs} jobs at once), {seconds / 60:.0f} min in all.", "",
+             "| Crossing | Conditions | Bench | Row | Verdict | Figure |", "|---|---|---|---|---|---|"]
+    counts = {"met": 0, "missed": 0, "not measured": 0}
+    named = row_corners()
+    for crossing in table:
+        for bench, rows, _ in crossing.results:
+            for row, verdict, text in rows:
+                # Skip a row that the limits hold at other corners only, such as function_typical at tt
+                if crossing.base not in named.get(row, [crossing.base]):
+                    continue
+                counts[verdict] += 1
+                lines.append(f"| {crossing.name} | {crossing.described} | {bench} | {row} | {verdict} | {text} |")
+    lines += ["", f"{counts['met']} met, {counts['missed']} missed, {counts['not measured']} not measured."]
+    return "\n".join(lines) + "\n", counts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m crest.crossings",
+                                     description="Run the benches at the crossings and write a summary.")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--only", action="append", default=[], help="crossing names to run")
+    parser.add_argument("--bench", action="append", default=[], help="benches or blocks to run")
+    options = parser.parse_args(argv)
+
+    folder = ROOT / options.out
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        corners = limits.load()
+    except limits.CornerError as error:
+        print(f"crossings: error: {error}", file=sys.stderr)
+        return 1
+    table = crossings()
+    if options.only:
+        unknown = set(options.only) - {c.name for c in table}
+        if unknown:
+            print(f"crossings: error: no crossing {', '.join(sorted(unknown))}", file=sys.stderr)
+            return 1
+        table = [c for c in table if c.name in options.only]
+    benches = [b for b in BENCHES if not options.bench or b in options.bench]
+    blocks = [b for b in BLOCKS if not options.bench or b in options.bench]
+    config = write_config(folder, table, corners)
+
+    # Run every bench at every crossing, the longest first
+    order = {"stress_off": 0, "stress_on": 1, "ramp": 2, "startup": 3}
+    work = [(crossing, bench) for crossing in table for bench in benches]
+    work.sort(key=lambda item: order.get(item[1], 9))
+    work += [(crossing, block) for crossing in table for block in blocks]
+    started = date.today().isoformat()
+    say(f"{len(table)} crossings, {len(work)} runs, {options.jobs} at once")
+    begin = time.monotonic()
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        futures = []
+        for crossing, bench in work:
+            if bench in BLOCKS:
+                futures.append((crossing, pool.submit(run_block, corners, crossing, bench, folder)))
+            else:
+                futures.append((crossing, pool.submit(run_bench, config, crossing, bench, folder)))
+        for crossing, future in futures:
+            crossing.results.append(future.result())
+
+    # Keep the bench order in the table
+    rank = {name: k for k, name in enumerate(BENCHES + BLOCKS)}
+    for crossing in table:
+        crossing.results.sort(key=lambda item: rank[item[0]])
+    text, counts = summary(table, started, options.jobs, time.monotonic() - begin)
+    (folder / "summary.md").write_text(text)
+    say(f"wrote {folder / 'summary.md'}: {counts['met']} met, {counts['missed']} missed,"
+        f" {counts['not measured']} not measured")
+    return 1 if counts["not measured"] else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

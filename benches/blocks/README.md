@@ -1,10 +1,10 @@
 # Block benches
 
-These two testbenches check the trim DAC and the stage-1 stack on their own, with plain ngspice and outside the sign-off runs of the buffer. Each bench file holds the circuit and its measurements but no models, so a small top deck selects the corner and includes it.
+These testbenches check the trim DAC, the stage-1 stack and the midrail on their own, with plain ngspice and outside the sign-off runs of the buffer. Each bench file holds the circuit and its measurements but no models, so a small top deck selects the corner and includes it.
 
 ## Running
 
-You run both benches at every corner with
+You run every bench at every corner with
 
 ```
 make blocks
@@ -16,32 +16,31 @@ The top decks stay next to the logs, so you can repeat one run by hand from that
 
 ```
 cd build/blocks
-ROOT=$PWD/../.. ngspice -b -D corner=ss dac_ss.sp
+ROOT=$PWD/../.. ngspice -b -D corner=slow dac_slow.sp
 ```
 
-`ROOT` is the project root, and `-D corner=` only names the run in the report. A top deck of your own looks like the one below. Its `.lib` line must stay in the top deck, because ngspice expands `$PDK_ROOT` in a `.lib` line of the top deck but not in an included file.
+`ROOT` is the project root, and `-D corner=` only names the run in the report. The top decks are written by `python3 -m crest.corners deck`, which takes the process, temperature, vdd, vlogic and the resistor and capacitor corners from `signoff/crest.limits.toml`, so the block runs see the same models as the sign-off. The combined library has no section that joins ss or ff FETs with high or low R and C, so the deck includes the model files one by one. You write one by hand with
 
 ```
-crest-stack dac bench, ss
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp -40
-.param vdd=3.0 vlogic=1.71
-.include $ROOT/benches/blocks/dac.sp
-.end
+python3 -m crest.corners deck slow --at temp=125 --title 'crest-stack dac bench, slow_hot' \
+    --include $PWD/benches/blocks/dac.sp --out build/blocks/dac_slow_hot.sp
 ```
 
-For a mismatch sample, you add `.param MC_MM_SWITCH=1` and `.option seed=N` after the `.lib` line. A given seed gives the same sample on every run.
+For a mismatch sample, you add `--seed N`. A given seed gives the same sample on every run.
 
 ## Corners
 
-| Run | Models | Temperature | vdd | vlogic | Benches |
-|---|---|---|---|---|---|
-| tt | tt | 27 C | 3.3 V | 1.8 V | both |
-| ss | ss | -40 C | 3.0 V | 1.71 V | both |
-| ff | ff | 125 C | 3.6 V | 1.89 V | both |
-| ss_hot | ss | 125 C | 3.0 V | 1.71 V | stage1 |
-| ff_cold | ff | -40 C | 3.6 V | 1.89 V | stage1 |
-| tt_seed1 to tt_seed20 | tt with mismatch | 27 C | 3.3 V | 1.8 V | dac |
+The runs tt, slow and fast are the corners of the locked limits. The crossings are those corners with the conditions below changed, set in `mk/blocks.mk`.
+
+| Run | Corner | Changed | Benches |
+|---|---|---|---|
+| tt, slow, fast | as locked | | all three |
+| slow_hot | slow | 125 C | stage1, midrail |
+| fast_cold | fast | -40 C | stage1, midrail |
+| fast_low | fast | vdd 3.0 V | midrail |
+| slow_low_rc | slow | low R and C | midrail |
+| fast_high_rc | fast | high R and C | midrail |
+| tt_seed1 to tt_seed20 | tt with mismatch | | dac |
 
 ## Trim DAC (dac.sp)
 
@@ -72,3 +71,7 @@ The report is a table in volts, one row a node or difference and one column an i
 | stage-2 CS drain | xs2.cs | 0.5 to 0.7 V |
 
 The rows in, out, s, fl, fr, yl, yr, o1, xbias.v0 and vmid are printed without a window. The last line gives the count of misses.
+
+## Midrail (midrail.sp)
+
+The bench holds the midrail alone with a 30 fF wire load and sweeps a current into vmid from -10 to +10 uA (positive into vmid, so the follower sinks it). It prints vmid at no load against vdd/2, vmid at both ends of the sweep, the largest move from the no-load level (limit 30 mV), the supply current with no load and at its largest (limit 40 uA) and the largest VDS of both followers (limit 1.95 V). The last line gives the count of misses.
