@@ -13,8 +13,7 @@ set failed = 0
 
 * Each edge is run twice. A coarse run covers the long settled stretches, and a short run of 10 ps
 * steps starts from the operating point of the state before the edge, because a step that fine
-* over the whole 80 us would take hours. The enable runs last 300 ns, since the bias taps move
-* hardest when the bias core starts, about 200 ns after the edge.
+* over the whole 80 us would take hours.
 
 * coarse: disable, 60 us disabled, enable, at in 1.0 V and at 2.3 V
 foreach level 1.0 2.3
@@ -23,7 +22,8 @@ foreach level 1.0 2.3
   alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]
   tran 10n 80u 0 10n
   let start = abs(v(out)[0] - $level) * 1000
-  echo "coarse, in $level V: out starts $&start mV off in"
+  let vmid = v(xdut.xloop.vmid)[0]
+  echo "coarse, in $level V: out starts $&start mV off in, vmid $&vmid V enabled"
   if start > 40
     echo "check: enabled operating point off the input at in $level V"
     set failed = 1
@@ -42,7 +42,7 @@ foreach level 1.0 2.3
   destroy all
 
   alter @ven[pwl] = [ 0 0 5n 0 6n $&rail ]
-  tran 10p 300n 0 10p
+  tran 10p 150n 0 10p
   let park = abs(v(out)[0] - v(xdut.xloop.vmid)[0]) * 1000
   echo "fine, in $level V: out parked $&park mV off vmid before the enable edge"
   if park > 50
@@ -51,17 +51,23 @@ foreach level 1.0 2.3
   end
   write stress_fine_enable_{$level}.raw
   destroy all
+
+  * The bias core starts 0.2 to 1 us after the edge, and its taps race for a few ns, so the
+  * first 2 us after the edge are run again at 100 ps.
+  tran 100p 2u 0 100p
+  write stress_medium_enable_{$level}.raw
+  destroy all
 end
 
 * vlogic lost for 20 us and back, with en tied to the rail and vdd up, in 2.3 V
 alter @vin[pwl] = [ 0 2.3 1 2.3 ]
 alter @ven[pwl] = [ 0 $&rail 5u $&rail 5.2u 0 25u 0 25.2u $&rail ]
 alter @vlog[pwl] = [ 0 $&rail 5u $&rail 5.2u 0 25u 0 25.2u $&rail ]
-tran 10n 45u 0 50n
+tran 10n 45u 0 10n
 write stress_coarse_vlogic.raw
 destroy all
 
-* the same two 200 ns rail edges at 10 ps
+* the same two 200 ns rail edges at 10 ps, and the bias start after the rail returns at 100 ps
 alter @ven[pwl] = [ 0 $&rail 5n $&rail 205n 0 ]
 alter @vlog[pwl] = [ 0 $&rail 5n $&rail 205n 0 ]
 tran 10p 300n 0 10p
@@ -71,6 +77,9 @@ alter @ven[pwl] = [ 0 0 5n 0 205n $&rail ]
 alter @vlog[pwl] = [ 0 0 5n 0 205n $&rail ]
 tran 10p 300n 0 10p
 write stress_fine_vlogic_rise.raw
+destroy all
+tran 100p 2u 0 100p
+write stress_medium_vlogic_rise.raw
 destroy all
 
 * en floating from its own operating point; the pin pull-down must read it as low

@@ -24,7 +24,8 @@ alter @vt1[pwl] = [ 0 0 10u 0 10.001u $&rail ]
 alter @vt0[pwl] = [ 0 0 10u 0 10.001u $&rail ]
 tran 5n 20u 0 20n
 let start = abs(v(out)[0] - 1.0) * 1000
-echo "coarse: out starts $&start mV off in"
+let vmid = v(xdut.xloop.vmid)[0]
+echo "coarse: out starts $&start mV off in, vmid $&vmid V"
 if start > 40
   echo "check: enabled operating point off the input"
   set failed = 1
@@ -44,12 +45,17 @@ foreach code -32 31
   alter @vt0[pwl] = [ 0 $&lower 1 $&lower ]
 
   alter @vin[pwl] = [ 0 1.0 5n 1.0 6n 2.3 ]
-  tran 10p 200n 0 10p
+  tran 10p 100n 0 10p
   write stress_fine_rise_{$code}.raw
   destroy all
 
+  * slewing and settling at 100 ps
+  tran 100p 1u 0 100p
+  write stress_medium_rise_{$code}.raw
+  destroy all
+
   alter @vin[pwl] = [ 0 2.3 5n 2.3 6n 1.0 ]
-  tran 10p 200n 0 10p
+  tran 10p 100n 0 10p
   let start = abs(v(out)[0] - 2.3) * 1000
   echo "fine, code $code: out starts $&start mV off in before the falling edge"
   if start > 40
@@ -57,6 +63,10 @@ foreach code -32 31
     set failed = 1
   end
   write stress_fine_fall_{$code}.raw
+  destroy all
+
+  tran 100p 1u 0 100p
+  write stress_medium_fall_{$code}.raw
   destroy all
 end
 

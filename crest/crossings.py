@@ -100,16 +100,28 @@ def run_bench(config, crossing, bench, folder):
         handle.flush()
         done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     seconds = time.monotonic() - start
-    rows = []
-    for line in log.read_text().splitlines():
-        match = ROW.match(line)
-        if match:
-            rows.append((match.group(1), match.group(2), match.group(3)))
-    if done.returncode != 0 and not rows:
-        rows.append((bench, "not measured", f"signoff sim exited {done.returncode}, see {log.name}"))
+
+    # Drop the waveforms, which reach a GB a stress run; the logs stay
+    for raw in (folder / "runs" / f"{crossing.name}_{bench}").rglob("*.raw"):
+        raw.unlink()
+    with open(log, "a") as handle:
+        handle.write(f"crossings: exit {done.returncode} after {seconds:.0f} s\n")
+    result = read_bench_log(bench, log)
+    say(f"{crossing.name} {bench}: {len(result[1])} rows in {seconds:.0f} s")
+    return result
+
+
+def read_bench_log(bench, log):
+    if not log.is_file():
+        return bench, [(bench, "not measured", f"{log.name} is missing")], 0.0
+    text = log.read_text(errors="replace")
+    rows = [(m.group(1), m.group(2), m.group(3)) for line in text.splitlines() if (m := ROW.match(line))]
+    ended = re.search(r"^crossings: exit (-?\d+) after (\d+) s$", text, re.M)
+    seconds = float(ended.group(2)) if ended else 0.0
+    if ended and ended.group(1) != "0" and not rows:
+        rows.append((bench, "not measured", f"signoff sim exited {ended.group(1)}, see {log.name}"))
     if not rows:
         rows.append((bench, "not measured", f"no row printed, see {log.name}"))
-    say(f"{crossing.name} {bench}: {len(rows)} rows in {seconds:.0f} s")
     return bench, rows, seconds
 
 
@@ -129,19 +141,31 @@ def run_block(corners, crossing, block, folder):
         done = subprocess.run(["ngspice", "-b", "-D", f"corner={crossing.name}", deck.name], cwd=deck.parent,
                               stdout=handle, stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
     seconds = time.monotonic() - start
+    with open(log, "a") as handle:
+        handle.write(f"crossings: exit {done.returncode} after {seconds:.0f} s\n")
+    result = read_block_log(block, log)
+    say(f"{crossing.name} {block}: {result[1][0][1]} in {seconds:.0f} s")
+    return result
+
+
+def read_block_log(block, log):
+    if not log.is_file():
+        return block, [(f"block {block}", "not measured", f"{log.name} is missing")], 0.0
     text = log.read_text(errors="replace")
+    ended = re.search(r"^crossings: exit (-?\d+) after (\d+) s$", text, re.M)
+    seconds = float(ended.group(2)) if ended else 0.0
     pattern, what = BLOCK_MISSES[block]
     found = [line for line in text.splitlines() if pattern.match(line)]
     figures = "; ".join(m.group(1) for line in text.splitlines() if (m := BLOCK_FIGURES[block].match(line)))
-    if done.returncode != 0 or f"{block} bench done" not in text or not found:
+    body = text.split("crossings: exit")[0]
+    if (ended and ended.group(1) != "0") or f"{block} bench done" not in text or not found:
         rows = [(f"block {block}", "not measured", f"bench stopped, see {log.name}")]
-    elif re.search(r"\b(nan|error)\b", text, re.I):
+    elif re.search(r"\b(nan|error)\b", body, re.I):
         rows = [(f"block {block}", "not measured", f"bench printed an error or NaN, see {log.name}")]
     else:
         value = pattern.match(found[-1]).group(1)
         good = value == "yes" if block == "dac" else int(value) == 0
         rows = [(f"block {block}", "met" if good else "missed", f"{what} {value}; {figures}")]
-    say(f"{crossing.name} {block}: {rows[0][1]} in {seconds:.0f} s")
     return block, rows, seconds
 
 
@@ -166,6 +190,22 @@ def summary(table, started, jobs, seconds):
                 counts[verdict] += 1
                 lines.append(f"| {crossing.name} | {crossing.described} | {bench} | {row} | {verdict} | {text} |")
     lines += ["", f"{counts['met']} met, {counts['missed']} missed, {counts['not measured']} not measured."]
+
+    # Add one line a crossing with the worst row of each bench
+    names = [bench for bench, _, _ in table[0].results] if table and table[0].results else []
+    lines += ["", "| Crossing | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    rank = {"missed": 0, "not measured": 1, "met": 2}
+    for crossing in table:
+        cells = []
+        for bench, rows, _ in crossing.results:
+            kept = [row for row in rows if crossing.base in named.get(row[0], [crossing.base])]
+            if not kept:
+                cells.append("")
+                continue
+            row, verdict, text = min(kept, key=lambda item: rank[item[1]])
+            figure = re.match(r"^([-\d.e+]+ \S+|\S+ \S+)", text)
+            cells.append(f"{verdict}, {figure.group(1) if figure else text}" if verdict != "not measured" else verdict)
+        lines.append(f"| {crossing.name} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n", counts
 
 
@@ -176,6 +216,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--only", action="append", default=[], help="crossing names to run")
     parser.add_argument("--bench", action="append", default=[], help="benches or blocks to run")
+    parser.add_argument("--summarize", action="store_true", help="read the logs of an earlier run, run nothing")
     options = parser.parse_args(argv)
 
     folder = ROOT / options.out
@@ -195,6 +236,17 @@ def main(argv=None):
     benches = [b for b in BENCHES if not options.bench or b in options.bench]
     blocks = [b for b in BLOCKS if not options.bench or b in options.bench]
     config = write_config(folder, table, corners)
+    if options.summarize:
+        for crossing in table:
+            for bench in benches:
+                crossing.results.append(read_bench_log(bench, folder / f"{crossing.name}_{bench}.log"))
+            for block in blocks:
+                crossing.results.append(read_block_log(block, folder / f"{crossing.name}_{block}.log"))
+        text, counts = summary(table, "the logs in " + options.out, options.jobs, 0.0)
+        (folder / "summary.md").write_text(text)
+        say(f"wrote {folder / 'summary.md'} from the logs: {counts['met']} met, {counts['missed']} missed,"
+            f" {counts['not measured']} not measured")
+        return 1 if counts["not measured"] else 0
 
     # Run every bench at every crossing, the longest first
     order = {"stress_off": 0, "stress_on": 1, "ramp": 2, "startup": 3}

@@ -30,18 +30,26 @@ def locked_corners():
         table = limits.load()
     except limits.CornerError as error:
         raise PlotError(str(error)) from None
-    missing = [name for name in COLORS if name not in table]
-    if missing:
-        raise PlotError(f"the locked limits have no corner {', '.join(missing)}")
+    if "tt" not in table:
+        raise PlotError("the locked limits have no corner tt")
     return table
+
+
+def bench_corners(bench):
+    return BENCHES[bench] or tuple(locked_corners())
+
+
+def color(corner):
+    palette = ("tab:red", "tab:purple", "tab:brown", "tab:gray")
+    return COLORS.get(corner) or palette[sum(map(ord, corner)) % len(palette)]
 
 
 COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 
 BENCHES = {
-    "transfer": ("tt", "slow", "fast"),
-    "loop": ("tt", "slow", "fast"),
-    "step": ("tt", "slow", "fast"),
+    "transfer": None,
+    "loop": None,
+    "step": None,
     "noise": ("tt",),
 }
 
@@ -160,7 +168,7 @@ def simulator(plots):
 def run(bench, corner_name):
     if bench not in BENCHES:
         raise PlotError(f"unknown bench {bench}, expected one of {', '.join(BENCHES)}")
-    if corner_name not in BENCHES[bench]:
+    if corner_name not in bench_corners(bench):
         raise PlotError(f"bench {bench} has no run at corner {corner_name}")
     corner = locked_corners()[corner_name]
     deck = ROOT / "benches" / "plots" / f"{bench}.sp"
@@ -243,7 +251,7 @@ def crossing(x, y, level):
 
 
 def draw_transfer(pyplot):
-    corners = BENCHES["transfer"]
+    corners = bench_corners("transfer")
     fig, axis = figure(pyplot)
     for corner in corners:
         plots = load("transfer", corner)
@@ -254,7 +262,7 @@ def draw_transfer(pyplot):
             raise PlotError(f"the error sweep at {corner} covers {level[0]:.3f} to {level[-1]:.3f} V only")
         low, high = error.min(), error.max()
         say(f"error at {corner} runs from {low:.3f} to {high:.3f} mV")
-        axis.plot(level, error, color=COLORS[corner], label=f"{corner}: {low:+.3f} to {high:+.3f} mV")
+        axis.plot(level, error, color=color(corner), label=f"{corner}: {low:+.3f} to {high:+.3f} mV")
     axis.set_xlabel("input in (V)")
     axis.set_ylabel("out - in (mV)")
     axis.set_title("Output error against input, code 0")
@@ -265,7 +273,7 @@ def draw_transfer(pyplot):
 
 
 def draw_loop(pyplot):
-    corners = BENCHES["loop"]
+    corners = bench_corners("loop")
     fig, (gain_axis, phase_axis) = figure(pyplot, 2)
     for corner in corners:
         plots = load("loop", corner)
@@ -291,10 +299,10 @@ def draw_loop(pyplot):
         say(f"loop at {corner} crosses unity at {unity / 1e6:.2f} MHz with {margin:.1f} deg of phase margin")
 
         label = f"{corner}: UGF {unity / 1e6:.2f} MHz, PM {margin:.1f} deg"
-        gain_axis.semilogx(frequency, magnitude, color=COLORS[corner], label=label)
-        phase_axis.semilogx(frequency, phase, color=COLORS[corner])
-        gain_axis.plot(unity, 0, "o", color=COLORS[corner], markersize=4)
-        phase_axis.plot(unity, margin - 180, "o", color=COLORS[corner], markersize=4)
+        gain_axis.semilogx(frequency, magnitude, color=color(corner), label=label)
+        phase_axis.semilogx(frequency, phase, color=color(corner))
+        gain_axis.plot(unity, 0, "o", color=color(corner), markersize=4)
+        phase_axis.plot(unity, margin - 180, "o", color=color(corner), markersize=4)
     gain_axis.axhline(0, color="0.5", linewidth=0.8)
     phase_axis.axhline(-180, color="0.5", linewidth=0.8)
     gain_axis.set_ylabel("|T| (dB)")
@@ -323,7 +331,7 @@ def average(time_axis, values, start, end):
 
 
 def draw_step(pyplot):
-    corners = BENCHES["step"]
+    corners = bench_corners("step")
     fig, (wave_axis, error_axis) = figure(pyplot, 2, heights=(3, 2))
     for number, corner in enumerate(corners):
         plots = load("step", corner)
@@ -346,9 +354,9 @@ def draw_step(pyplot):
 
         if number == 0:
             wave_axis.plot(time_axis * 1e6, tran["v(in)"], color="0.6", linestyle="--", label="in, tt")
-        wave_axis.plot(time_axis * 1e6, out, color=COLORS[corner],
+        wave_axis.plot(time_axis * 1e6, out, color=color(corner),
                        label=f"{corner}: 1 mV in {shown[0]} up, {shown[1]} down")
-        error_axis.plot(time_axis * 1e6, error, color=COLORS[corner], linewidth=0.9)
+        error_axis.plot(time_axis * 1e6, error, color=color(corner), linewidth=0.9)
     wave_axis.set_ylabel("voltage (V)")
     wave_axis.set_title("Step response, 1.0 to 1.5 V and back")
     wave_axis.legend(fontsize=8, loc="upper right")
@@ -362,7 +370,7 @@ def draw_step(pyplot):
 
 
 def draw_noise(pyplot):
-    corners = BENCHES["noise"]
+    corners = bench_corners("noise")
     plots = load("noise", "tt")
     point = plots["Operating Point"]
     offset = abs(point["v(out)"][0] - point["v(vs)"][0])
@@ -381,7 +389,7 @@ def draw_noise(pyplot):
     density = spectrum["onoise_spectrum"] / gain * 1e9
 
     fig, axis = figure(pyplot)
-    axis.loglog(frequency, density, color=COLORS["tt"], label="tt")
+    axis.loglog(frequency, density, color=color("tt"), label="tt")
     for spot in (1e3, 1e4, 1e5):
         value = np.exp(np.interp(np.log(spot), np.log(frequency), np.log(density)))
         say(f"noise at tt is {value:.1f} nV/rtHz at {spot / 1e3:g} kHz")

@@ -5,7 +5,8 @@ plots_default_goal := $(.DEFAULT_GOAL)
 
 PYTHON ?= python3
 PLOTS_DIR := build/plots
-PLOTS_CORNERS := tt slow fast
+# corners of the locked limits, named as the sign-off names them
+PLOTS_CORNERS := $(shell $(PYTHON) -m crest.corners list)
 PLOTS_INPUTS := $(patsubst %,cells/%.spice,crest_midrail crest_bias crest_core crest_stage2 crest_trimdac crest) \
 	benches/harness.inc build/logic/trim_ctrl.spice
 PLOTS_IMAGES := $(patsubst %,doc/img/%.png,error_vs_input loop_gain step noise)
