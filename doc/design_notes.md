@@ -13,8 +13,9 @@ The architecture is followed except where a run showed that a number in it could
 | DAC cascodes | one cascode a side on its own tap vcd | two a side: the lower on vcd (switch node near 0.5 V), the upper on vcn2 | At an enable edge the switches connect the switch node to a unit drain at 0 V, and a single cascode then sees all of F (2.3 V). |
 | Fold mirror | low-voltage cascode mirror with a cascode tap | self-biased low-voltage cascode mirror (0.2 V across a res_high_po in the input branch) | A separate cascode tap lags the fold current in a supply ramp, and the mirror input rose to vdd (2.2 V on the mirror gates). |
 | Fold sources | not given | 50 uA each against a 40 uA tail | A full slew must never empty a fold node. With 30 uA sources the 2.3 to 1.0 V step took the fold sources to 3.24 V. |
-| Park resistor | 1 MOhm or more | 200 kOhm to vmid | out must follow vmid through the 10 us supply ramp. With 1 MOhm and 18 pF on out it lagged by about 1 V, and the stage-2 cascode saw 2.25 V when the load started. The midrail sources and sinks the 3 uA this takes. |
-| Midrail | res_high_po divider with a stacked follower | divider with two NMOS diodes, an NMOS follower and a 200 kOhm sink resistor | An NMOS and a PMOS level shift do not track: vmid fell to 1.68 V at ff 125 C and 3.6 V. With two diodes of the follower's own type, vmid stays within -43 to +67 mV of vdd/2 at every corner and crossing with 0 to 5 uA injected. |
+| Park resistor | 1 MOhm or more | 200 kOhm to vmid | out must follow vmid through the 10 us supply ramp. With 1 MOhm and 18 pF on out it lagged by about 1 V, and the stage-2 cascode saw 2.25 V when the load started. The push-pull midrail holds vmid within 30 mV while it sources or sinks 10 uA, so the park current no longer moves vmid. |
+| Midrail | res_high_po divider with a stacked follower | two res_high_po divider strings, one with two NMOS diodes and one with two PMOS diodes, and a push-pull follower (NMOS sources, PMOS sinks) | An NMOS and a PMOS level shift do not track: vmid fell to 1.68 V at ff 125 C and 3.6 V. Each follower therefore takes back the shift of diodes of its own type, and both aim at vdd/2. A follower that only sources let vmid span 1.662 to 1.896 V between states. Each follower sees vdd/2 across it (1.8 V at 3.6 V), so neither is stacked. |
+| Logic edges | the kit's cells as drawn | each trim_ctrl input reaches its cells through 100 kOhm of res_high_po and a 6 um MIM plate, and each output carries a 4 um MIM plate | The cells' fastest edges overshoot vlogic by up to 84 mV through their gate-drain capacitance, which takes the output devices past 1.95 V at -40 C and vlogic 1.89 V. |
 | Logic devices | nfet_01v8 and pfet_01v8 only | the sky130_fd_sc_hd cells of trim_ctrl keep the kit's own pfet_01v8_hvt | The cells are used as the kit draws them. pfet_01v8_hvt is the same thin oxide at a higher threshold, and the stress rows cover it like every other device. |
 
 ## Failures met and their fixes
@@ -53,8 +54,18 @@ The architecture is followed except where a run showed that a number in it could
 
 **Output lagged vmid in the enabled ramp.** With a 1 MOhm park resistor out lagged vmid by about 1 V at the end of the ramp, and the stage-2 cascode saw 2.25 V when the load started. The park resistor is now 200 kOhm.
 
+**vmid moved with its load (DR-16).** The NMOS follower only sourced, and a 200 kOhm resistor sank the rest, so vmid spanned 1.662 to 1.896 V between the enabled and disabled states at fast. Through the park resistor and the fold bleeds the moving vmid closed a positive loop around stage 1: `signoff sim signoff/crest.toml gain --corner slow` noted a negative DC loop gain at vset 1.65 and 2.3 V (DR-16 gives -9.1e5 at ss -40 C). The midrail is now push-pull. A second divider string with two PMOS diodes sets pb = vdd/2 - VSG, and a PMOS follower (W 200, L 1) sinks from vmid, beside the NMOS follower (W 50, L 1) on the NMOS string. Each follower is 20 times its diodes' width, so the two share about 20 times the string current (15 to 24 uA). The same gain command now reports 123.7, 124.0 and 123.8 dB at vset 1.0, 1.65 and 2.3 V with no negative reading, and tt and fast read 120.5 and 110.6 dB, also positive. The park resistor stays at 200 kOhm.
+
+**Logic outputs overshot vlogic (DR-18).** A run of the disable edge at 10 ps steps (slow, -40 C, 3.6 V, vlogic 1.89 V) showed the nor2b outputs of trim_ctrl at 1.974 V, 84 mV over vlogic: when en falls, the cell's internal inverter output rises within tens of ps and couples through the gate-drain capacitance of the output devices. `crest/logic_netlist.py` now puts 100 kOhm of res_high_po and a 6 um MIM plate in front of every input and a 4 um MIM plate on every output, which slows each internal edge to several ns. The same run then reads 1.897 V on the logic (7 mV over vlogic).
+
+**dis2, dis and the kick node undershot vss.** The ena edge couples through the gate-drain capacitance of the pull-downs, and dis2 fell to -34 mV at the disable edge in the same run, which put 1.924 V on xmiq (VGD). xcdis2 is now 20 um (about 0.8 pF), xcdis and xckick 14 um, and xmiq reads 1.899 V.
+
+**Stress benches under-sampled the edges.** The old benches ran each transient at one maximum step (50 ns in stress_off), and DR-18 showed that 2 ps steps read higher. Each stress bench now keeps its coarse transients for the settled stretches and adds short runs from the operating point of the state before each edge: 10 ps steps for 100 to 300 ns over every input, enable, code and logic-rail edge, and 100 ps steps for 1 to 2 us after it, which covers the slewing and the start of the bias core. The ramp bench has no edge faster than the 10 us supply ramp itself (in, en and vlogic rise with the supply) and runs at a 2 ns maximum step. The stress measurement reads every stress_*.raw file of the run.
+
 ## Known misses
 
 The input noise at 10 kHz is 118 to 132 nV/rtHz against the 30 nV/rtHz stretch row. It is flicker noise of the 16 um2 input pair, the mirror and the fold sources, and it needs a pair of several hundred um2.
 
 The tail sink runs at 0.11 to 0.15 V VDS at tt and slow, just under the 0.15 V window of the plan. The gain and function rows at the slow corner are met with it.
+
+The bias taps miss the stress rows at the enable edge, on the schematic, once the edge is resolved. The 2 us after the edge, rerun at 100 ps, show the cascodes of the tap branches (xpdc, xptc, xp1c in crest_bias) at 2.10 V at tt and 3.6 V, and at 2.07 to 2.13 V at ss and ff, -40 C and 3.6 V (runs of `make crossings`, doc/corners.md). The 50 ns steps of the old stress_off read only 1.945 V. While disabled, vcd is pulled to vss, so in the vcd branch the lower cascode's source (xd, gate on vss) sits on leakage at 0.57 V (ff, -40 C). When the bias core starts, xpds lifts ad to vmid + VSG within a few ns, before xd has charged to its running VSG, and the upper cascode sees vmid plus the difference. Three changes in the start-up were tried at ff, -40 C, 3.6 V, vlogic 1.89 V: xmst at L 8 (2.087 V), a 0.9 pF capacitor on vbn (2.133 V) and a weak dis pull-down (2.127 V). None holds, because the race is inside the tap branch. It needs the lower cascode's source held near its running level while disabled, or its gate on a tap instead of vss. The same runs show the core's xmt at 2.02 V at ss, 125 C and 3.6 V about 0.8 us after the enable edge.
