@@ -40,3 +40,4 @@ include mk/blocks.mk
 include mk/plots.mk
 include mk/layout.mk
 include mk/margins.mk
+include mk/crossings.mk

@@ -119,6 +119,6 @@ xcc3n vcn3 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcc4 vcp2 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * hold the control nodes against the ena edges
-xcdis dis vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xckick kick vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdis dis vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xckick kick vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 .ends crest_bias

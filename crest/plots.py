@@ -5,15 +5,15 @@ import re
 import subprocess
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from crest import corners as limits
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN_DIR = ROOT / "build" / "plots"
 IMAGE_DIR = ROOT / "doc" / "img"
-COMBINED = Path("sky130A/libs.tech/combined")
 
 WIDTH_IN = 8.0
 HEIGHT_IN = 5.0
@@ -24,50 +24,32 @@ ERROR_LINE = re.compile(r"\berror\b|\bnan\b|abort|timestep too small|singular ma
 VERSION = re.compile(r"ngspice-(\d+)")
 
 
-@dataclass(frozen=True)
-class Corner:
-    fet: str
-    res: str
-    cap: str
-    rescap: str
-    temp: float
-    vdd: float
-    vlogic: float
-    label: str
+def locked_corners():
+    """tt, slow and fast from the locked limits, where the sign-off takes them too."""
+    try:
+        table = limits.load()
+    except limits.CornerError as error:
+        raise PlotError(str(error)) from None
+    if "tt" not in table:
+        raise PlotError("the locked limits have no corner tt")
+    return table
 
 
-CORNERS = {
-    "tt": Corner("tt", "nom", "nom", "res_typical__cap_typical", 27, 3.3, 1.8,
-                 "tt (3.3 V, 27 C)"),
-    "slow": Corner("ss", "high", "high", "res_high__cap_high", -40, 3.0, 1.71,
-                   "slow (ss, high R and C, 3.0 V, -40 C)"),
-    "fast": Corner("ff", "low", "low", "res_low__cap_low", 125, 3.6, 1.89,
-                   "fast (ff, low R and C, 3.6 V, 125 C)"),
-}
+def bench_corners(bench):
+    return BENCHES[bench] or tuple(locked_corners())
+
+
+def color(corner):
+    palette = ("tab:red", "tab:purple", "tab:brown", "tab:gray")
+    return COLORS.get(corner) or palette[sum(map(ord, corner)) % len(palette)]
+
+
 COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 
-# The combined library has no section with ss or ff FETs and high or low R and C, so the
-# top deck lists the files of its ss or ff section with those of its hh or ll section.
-MODEL_FILES = (
-    "continuous/parameters_fet_{fet}.spice",
-    "continuous/parameters_res_{res}.spice",
-    "continuous/parameters_cap_{cap}.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/{fet}.spice",
-    "corners/{fet}/specialized_cells.spice",
-    "rescap/{rescap}.spice",
-    "rescap/{rescap}__lin.spice",
-)
-
 BENCHES = {
-    "transfer": ("tt", "slow", "fast"),
-    "loop": ("tt", "slow", "fast"),
-    "step": ("tt", "slow", "fast"),
+    "transfer": None,
+    "loop": None,
+    "step": None,
     "noise": ("tt",),
 }
 
@@ -183,27 +165,12 @@ def simulator(plots):
 
 # Simulation runs
 
-def model_lines(corner):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PlotError("PDK_ROOT is not set")
-    library = Path(root) / COMBINED
-    lines = []
-    for pattern in MODEL_FILES:
-        path = library / pattern.format(fet=corner.fet, res=corner.res, cap=corner.cap,
-                                        rescap=corner.rescap)
-        if not path.is_file():
-            raise PlotError(f"model file {path} is missing")
-        lines.append(f".include {path}")
-    return lines
-
-
 def run(bench, corner_name):
     if bench not in BENCHES:
         raise PlotError(f"unknown bench {bench}, expected one of {', '.join(BENCHES)}")
-    if corner_name not in BENCHES[bench]:
+    if corner_name not in bench_corners(bench):
         raise PlotError(f"bench {bench} has no run at corner {corner_name}")
-    corner = CORNERS[corner_name]
+    corner = locked_corners()[corner_name]
     deck = ROOT / "benches" / "plots" / f"{bench}.sp"
     if not deck.is_file():
         raise PlotError(f"{deck} is missing")
@@ -217,15 +184,11 @@ def run(bench, corner_name):
     raw.unlink(missing_ok=True)
 
     # write the top deck
-    lines = [f"crest-stack {bench} plot run, {corner_name}",
-             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0",
-             ".param corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    lines += model_lines(corner)
-    lines += [".option reltol=1e-4",
-              f".temp {corner.temp:g}",
-              f".param vdd={corner.vdd:g} vlogic={corner.vlogic:g}",
-              f".include {deck}",
-              ".end"]
+    try:
+        lines = limits.header(corner, f"crest-stack {bench} plot run, {corner_name}")
+    except limits.CornerError as error:
+        raise PlotError(str(error)) from None
+    lines += [f".include {deck}", ".end"]
     (folder / "top.sp").write_text("\n".join(lines) + "\n")
 
     # run ngspice
@@ -265,7 +228,8 @@ def figure(pyplot, rows=1, heights=None):
 
 
 def finish(pyplot, fig, name, corners, version, extra=""):
-    caption = ", ".join(CORNERS[corner].label for corner in corners)
+    table = locked_corners()
+    caption = ", ".join(table[corner].label for corner in corners)
     fig.text(0.01, 0.01, f"{caption}{extra}; schematic, {version}", fontsize=7, color="0.3")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     IMAGE_DIR.mkdir(parents=True, exist_ok=True)
@@ -287,7 +251,7 @@ def crossing(x, y, level):
 
 
 def draw_transfer(pyplot):
-    corners = BENCHES["transfer"]
+    corners = bench_corners("transfer")
     fig, axis = figure(pyplot)
     for corner in corners:
         plots = load("transfer", corner)
@@ -298,7 +262,7 @@ def draw_transfer(pyplot):
             raise PlotError(f"the error sweep at {corner} covers {level[0]:.3f} to {level[-1]:.3f} V only")
         low, high = error.min(), error.max()
         say(f"error at {corner} runs from {low:.3f} to {high:.3f} mV")
-        axis.plot(level, error, color=COLORS[corner], label=f"{corner}: {low:+.3f} to {high:+.3f} mV")
+        axis.plot(level, error, color=color(corner), label=f"{corner}: {low:+.3f} to {high:+.3f} mV")
     axis.set_xlabel("input in (V)")
     axis.set_ylabel("out - in (mV)")
     axis.set_title("Output error against input, code 0")
@@ -309,7 +273,7 @@ def draw_transfer(pyplot):
 
 
 def draw_loop(pyplot):
-    corners = BENCHES["loop"]
+    corners = bench_corners("loop")
     fig, (gain_axis, phase_axis) = figure(pyplot, 2)
     for corner in corners:
         plots = load("loop", corner)
@@ -335,10 +299,10 @@ def draw_loop(pyplot):
         say(f"loop at {corner} crosses unity at {unity / 1e6:.2f} MHz with {margin:.1f} deg of phase margin")
 
         label = f"{corner}: UGF {unity / 1e6:.2f} MHz, PM {margin:.1f} deg"
-        gain_axis.semilogx(frequency, magnitude, color=COLORS[corner], label=label)
-        phase_axis.semilogx(frequency, phase, color=COLORS[corner])
-        gain_axis.plot(unity, 0, "o", color=COLORS[corner], markersize=4)
-        phase_axis.plot(unity, margin - 180, "o", color=COLORS[corner], markersize=4)
+        gain_axis.semilogx(frequency, magnitude, color=color(corner), label=label)
+        phase_axis.semilogx(frequency, phase, color=color(corner))
+        gain_axis.plot(unity, 0, "o", color=color(corner), markersize=4)
+        phase_axis.plot(unity, margin - 180, "o", color=color(corner), markersize=4)
     gain_axis.axhline(0, color="0.5", linewidth=0.8)
     phase_axis.axhline(-180, color="0.5", linewidth=0.8)
     gain_axis.set_ylabel("|T| (dB)")
@@ -367,7 +331,7 @@ def average(time_axis, values, start, end):
 
 
 def draw_step(pyplot):
-    corners = BENCHES["step"]
+    corners = bench_corners("step")
     fig, (wave_axis, error_axis) = figure(pyplot, 2, heights=(3, 2))
     for number, corner in enumerate(corners):
         plots = load("step", corner)
@@ -390,9 +354,9 @@ def draw_step(pyplot):
 
         if number == 0:
             wave_axis.plot(time_axis * 1e6, tran["v(in)"], color="0.6", linestyle="--", label="in, tt")
-        wave_axis.plot(time_axis * 1e6, out, color=COLORS[corner],
+        wave_axis.plot(time_axis * 1e6, out, color=color(corner),
                        label=f"{corner}: 1 mV in {shown[0]} up, {shown[1]} down")
-        error_axis.plot(time_axis * 1e6, error, color=COLORS[corner], linewidth=0.9)
+        error_axis.plot(time_axis * 1e6, error, color=color(corner), linewidth=0.9)
     wave_axis.set_ylabel("voltage (V)")
     wave_axis.set_title("Step response, 1.0 to 1.5 V and back")
     wave_axis.legend(fontsize=8, loc="upper right")
@@ -406,7 +370,7 @@ def draw_step(pyplot):
 
 
 def draw_noise(pyplot):
-    corners = BENCHES["noise"]
+    corners = bench_corners("noise")
     plots = load("noise", "tt")
     point = plots["Operating Point"]
     offset = abs(point["v(out)"][0] - point["v(vs)"][0])
@@ -425,7 +389,7 @@ def draw_noise(pyplot):
     density = spectrum["onoise_spectrum"] / gain * 1e9
 
     fig, axis = figure(pyplot)
-    axis.loglog(frequency, density, color=COLORS["tt"], label="tt")
+    axis.loglog(frequency, density, color=color("tt"), label="tt")
     for spot in (1e3, 1e4, 1e5):
         value = np.exp(np.interp(np.log(spot), np.log(frequency), np.log(density)))
         say(f"noise at tt is {value:.1f} nV/rtHz at {spot / 1e3:g} kHz")
