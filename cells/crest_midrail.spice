@@ -14,9 +14,9 @@ xmp1 p1 p1 pt pt sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.5
 xmp2 pb pb p1 p1 sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrpb pb vss vss sky130_fd_pr__res_high_po w=0.35 l=980
 
-* push-pull follower, twenty times the diode width: the NMOS sources and the PMOS sinks, each taking
-* its own level shift back off. Both aim at vdd/2, so they share a quiescent current of about twenty
-* times the divider current and neither needs a stack: each sees vdd/2 across it.
+* push-pull follower at 20 times the diode width: the NMOS sources and the PMOS sinks, each taking
+* back the shift of its own diodes. Both aim at vdd/2 and share about 20 times the divider current.
+* Each sees vdd/2 across it, so neither is stacked.
 xmno vdd na vmid vmid sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 xmpo vss pb vmid vmid sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6
 

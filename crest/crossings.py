@@ -203,7 +203,7 @@ def summary(table, started, jobs, seconds):
                 cells.append("")
                 continue
             row, verdict, text = min(kept, key=lambda item: rank[item[1]])
-            figure = re.match(r"^([-\d.e+]+ \S+|\S+ \S+)", text)
+            figure = re.match(r"^([-\d.e+]+ \S+)", text) or re.match(r"^([^;]+);", text)
             cells.append(f"{verdict}, {figure.group(1) if figure else text}" if verdict != "not measured" else verdict)
         lines.append(f"| {crossing.name} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n", counts
@@ -242,7 +242,13 @@ def main(argv=None):
                 crossing.results.append(read_bench_log(bench, folder / f"{crossing.name}_{bench}.log"))
             for block in blocks:
                 crossing.results.append(read_block_log(block, folder / f"{crossing.name}_{block}.log"))
-        text, counts = summary(table, "the logs in " + options.out, options.jobs, 0.0)
+        logs = list(folder.glob("*.log"))
+        if not logs:
+            print(f"crossings: error: no logs in {folder}", file=sys.stderr)
+            return 1
+        newest = date.fromtimestamp(max(log.stat().st_mtime for log in logs)).isoformat()
+        seconds = sum(result[2] for crossing in table for result in crossing.results) / options.jobs
+        text, counts = summary(table, newest, options.jobs, seconds)
         (folder / "summary.md").write_text(text)
         say(f"wrote {folder / 'summary.md'} from the logs: {counts['met']} met, {counts['missed']} missed,"
             f" {counts['not measured']} not measured")

@@ -54,13 +54,29 @@ The architecture is followed except where a run showed that a number in it could
 
 **Output lagged vmid in the enabled ramp.** With a 1 MOhm park resistor out lagged vmid by about 1 V at the end of the ramp, and the stage-2 cascode saw 2.25 V when the load started. The park resistor is now 200 kOhm.
 
-**vmid moved with its load (DR-16).** The NMOS follower only sourced, and a 200 kOhm resistor sank the rest, so vmid spanned 1.662 to 1.896 V between the enabled and disabled states at fast. Through the park resistor and the fold bleeds the moving vmid closed a positive loop around stage 1: `signoff sim signoff/crest.toml gain --corner slow` noted a negative DC loop gain at vset 1.65 and 2.3 V (DR-16 gives -9.1e5 at ss -40 C). The midrail is now push-pull. A second divider string with two PMOS diodes sets pb = vdd/2 - VSG, and a PMOS follower (W 200, L 1) sinks from vmid, beside the NMOS follower (W 50, L 1) on the NMOS string. Each follower is 20 times its diodes' width, so the two share about 20 times the string current (15 to 24 uA). The same gain command now reports 123.7, 124.0 and 123.8 dB at vset 1.0, 1.65 and 2.3 V with no negative reading, and tt and fast read 120.5 and 110.6 dB, also positive. The park resistor stays at 200 kOhm.
+**vmid moved with its load (DR-16).** The NMOS follower only sourced, and a 200 kOhm resistor sank the rest, so vmid spanned 1.662 to 1.896 V between the enabled and disabled states at fast. Through the park resistor and the fold bleeds the moving vmid closed a positive loop around stage 1: `signoff sim signoff/crest.toml gain --corner slow` noted a negative DC loop gain at vset 1.65 and 2.3 V (DR-16 gives -9.1e5 at ss -40 C). The midrail is now push-pull. A second divider string with two PMOS diodes sets pb = vdd/2 - VSG, and a PMOS follower (W 200, L 1) sinks from vmid, beside the NMOS follower (W 50, L 1) on the NMOS string. Each follower is 20 times its diodes' width, so the two share about 20 times the string current (13 to 28 uA with the strings, by the block bench below). The same gain command now reports 123.7, 124.0 and 123.8 dB at vset 1.0, 1.65 and 2.3 V with no negative reading, and tt and fast read 120.5 and 110.6 dB, also positive. The park resistor stays at 200 kOhm.
+
+The midrail block bench (`make blocks`, benches/blocks/midrail.sp) sweeps the load on vmid from -10 to +10 uA:
+
+| Run | vmid with no load | Largest move | Supply current, no load and largest |
+|---|---|---|---|
+| tt | 1.669 V (vdd/2 + 19 mV) | 15.3 mV | 19.4 and 25.4 uA |
+| slow | 1.524 V (vdd/2 + 24 mV) | 18.0 mV | 13.1 and 19.4 uA |
+| fast | 1.815 V (vdd/2 + 15 mV) | 13.5 mV | 27.5 and 33.3 uA |
+| slow, 125 C | 1.519 V | 21.4 mV | 16.7 and 22.7 uA |
+| fast, -40 C | 1.818 V | 10.3 mV | 24.4 and 30.1 uA |
+
+Over the 21 crossings of `make crossings` the largest move is 22.8 mV. In the whole buffer at 3.6 V, vmid reads 1.816 and 1.825 V enabled (in 1.0 and 2.3 V), 1.813 V disabled and 1.815 to 1.826 V at the end of the supply ramp at tt (stress_off and ramp runs), and 1.817 to 1.826 V across the same states at ss, -40 C (`make crossings`, ss_tm40_v3p6_l1p71).
 
 **Logic outputs overshot vlogic (DR-18).** A run of the disable edge at 10 ps steps (slow, -40 C, 3.6 V, vlogic 1.89 V) showed the nor2b outputs of trim_ctrl at 1.974 V, 84 mV over vlogic: when en falls, the cell's internal inverter output rises within tens of ps and couples through the gate-drain capacitance of the output devices. `crest/logic_netlist.py` now puts 100 kOhm of res_high_po and a 6 um MIM plate in front of every input and a 4 um MIM plate on every output, which slows each internal edge to several ns. The same run then reads 1.897 V on the logic (7 mV over vlogic).
 
 **dis2, dis and the kick node undershot vss.** The ena edge couples through the gate-drain capacitance of the pull-downs, and dis2 fell to -34 mV at the disable edge in the same run, which put 1.924 V on xmiq (VGD). xcdis2 is now 20 um (about 0.8 pF), xcdis and xckick 14 um, and xmiq reads 1.899 V.
 
 **Stress benches under-sampled the edges.** The old benches ran each transient at one maximum step (50 ns in stress_off), and DR-18 showed that 2 ps steps read higher. Each stress bench now keeps its coarse transients for the settled stretches and adds short runs from the operating point of the state before each edge: 10 ps steps for 100 to 300 ns over every input, enable, code and logic-rail edge, and 100 ps steps for 1 to 2 us after it, which covers the slewing and the start of the bias core. The ramp bench has no edge faster than the 10 us supply ramp itself (in, en and vlogic rise with the supply) and runs at a 2 ns maximum step. The stress measurement reads every stress_*.raw file of the run.
+
+One condition takes 270 to 290 s of stress_off, 130 to 155 s of stress_on and 105 to 120 s for the four runs of a ramp row, on one core (`make crossings`). The coarse 50 ns stress_off took about 10 s, so a whole sign-off takes about 45 CPU minutes more, most of it in the five stress_off runs.
+
+A rerun at half the step was made once, with every maximum step of the bench halved (5 ps over the edges, 50 ps after them, 5 ns in the coarse runs), at ss, -40 C, 3.6 V and vlogic 1.89 V. stress_off read 2.1125 V against 2.1128 V (the same xpdc, 289 ns after the enable edge), and the ramp at enable 1 and in 1.0 V read 1.9435 V against 1.9435 V (`signoff sim` on a copy of each deck with the steps halved, in build/halfstep).
 
 ## Known misses
 
