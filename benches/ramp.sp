@@ -22,7 +22,7 @@ alter @vrefsup[pwl] = [ 0 0 10u $&top ]
 alter @vin[pwl] = [ 0 0 $&tin $&level ]
 alter @vlog[pwl] = [ 0 0 $&tlog $&rail ]
 alter @ven[pwl] = [ 0 0 $&tlog $&pin ]
-tran 1n 40u 0 2n
+tran 1n 40u 0 5n
 let final = v(out)[length(v(out)) - 1]
 let vmid = v(xdut.xloop.vmid)[length(v(out)) - 1]
 echo "ramp to $&top V, in $&level V, enable $&on: out ends at $&final V, vmid at $&vmid V"

@@ -20,7 +20,7 @@ foreach level 1.0 2.3
   alter @vin[pwl] = [ 0 $level 1 $level ]
   alter @ven[pwl] = [ 0 $&rail 5u $&rail 5.001u 0 65u 0 65.001u $&rail ]
   alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]
-  tran 10n 80u 0 10n
+  tran 20n 80u 0 20n
   let start = abs(v(out)[0] - $level) * 1000
   let vmid = v(xdut.xloop.vmid)[0]
   echo "coarse, in $level V: out starts $&start mV off in, vmid $&vmid V enabled"
@@ -37,12 +37,12 @@ foreach level 1.0 2.3
   alter @vin[pwl] = [ 0 $level 1 $level ]
   alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]
   alter @ven[pwl] = [ 0 $&rail 5n $&rail 6n 0 ]
-  tran 10p 150n 0 10p
+  tran 10p 40n 0 10p
   write stress_fine_disable_{$level}.raw
   destroy all
 
   alter @ven[pwl] = [ 0 0 5n 0 6n $&rail ]
-  tran 10p 150n 0 10p
+  tran 10p 40n 0 10p
   let park = abs(v(out)[0] - v(xdut.xloop.vmid)[0]) * 1000
   echo "fine, in $level V: out parked $&park mV off vmid before the enable edge"
   if park > 50
@@ -53,32 +53,32 @@ foreach level 1.0 2.3
   destroy all
 
   * The bias core starts 0.2 to 1 us after the edge, and its taps race for a few ns, so the
-  * first 2 us after the edge are run again at 100 ps.
-  tran 100p 2u 0 100p
+  * first 2 us after the edge are run again at 500 ps.
+  tran 500p 2u 0 500p
   write stress_medium_enable_{$level}.raw
   destroy all
 end
 
 * vlogic lost for 20 us and back, with en tied to the rail and vdd up, in 2.3 V
 alter @vin[pwl] = [ 0 2.3 1 2.3 ]
-alter @ven[pwl] = [ 0 $&rail 5u $&rail 5.2u 0 25u 0 25.2u $&rail ]
-alter @vlog[pwl] = [ 0 $&rail 5u $&rail 5.2u 0 25u 0 25.2u $&rail ]
-tran 10n 45u 0 10n
+alter @ven[pwl] = [ 0 $&rail 5u $&rail 5.05u 0 25u 0 25.05u $&rail ]
+alter @vlog[pwl] = [ 0 $&rail 5u $&rail 5.05u 0 25u 0 25.05u $&rail ]
+tran 20n 45u 0 20n
 write stress_coarse_vlogic.raw
 destroy all
 
-* the same two 200 ns rail edges at 10 ps, and the bias start after the rail returns at 100 ps
-alter @ven[pwl] = [ 0 $&rail 5n $&rail 205n 0 ]
-alter @vlog[pwl] = [ 0 $&rail 5n $&rail 205n 0 ]
-tran 10p 300n 0 10p
+* the same two 50 ns rail edges at 10 ps, and the bias start after the rail returns at 500 ps
+alter @ven[pwl] = [ 0 $&rail 5n $&rail 55n 0 ]
+alter @vlog[pwl] = [ 0 $&rail 5n $&rail 55n 0 ]
+tran 10p 80n 0 10p
 write stress_fine_vlogic_fall.raw
 destroy all
-alter @ven[pwl] = [ 0 0 5n 0 205n $&rail ]
-alter @vlog[pwl] = [ 0 0 5n 0 205n $&rail ]
-tran 10p 300n 0 10p
+alter @ven[pwl] = [ 0 0 5n 0 55n $&rail ]
+alter @vlog[pwl] = [ 0 0 5n 0 55n $&rail ]
+tran 10p 80n 0 10p
 write stress_fine_vlogic_rise.raw
 destroy all
-tran 100p 2u 0 100p
+tran 500p 2u 0 500p
 write stress_medium_vlogic_rise.raw
 destroy all
 

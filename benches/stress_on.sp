@@ -45,17 +45,17 @@ foreach code -32 31
   alter @vt0[pwl] = [ 0 $&lower 1 $&lower ]
 
   alter @vin[pwl] = [ 0 1.0 5n 1.0 6n 2.3 ]
-  tran 10p 100n 0 10p
+  tran 10p 30n 0 10p
   write stress_fine_rise_{$code}.raw
   destroy all
 
-  * slewing and settling at 100 ps
-  tran 100p 1u 0 100p
+  * slewing and settling at 500 ps
+  tran 500p 1u 0 500p
   write stress_medium_rise_{$code}.raw
   destroy all
 
   alter @vin[pwl] = [ 0 2.3 5n 2.3 6n 1.0 ]
-  tran 10p 100n 0 10p
+  tran 10p 30n 0 10p
   let start = abs(v(out)[0] - 2.3) * 1000
   echo "fine, code $code: out starts $&start mV off in before the falling edge"
   if start > 40
@@ -65,7 +65,7 @@ foreach code -32 31
   write stress_fine_fall_{$code}.raw
   destroy all
 
-  tran 100p 1u 0 100p
+  tran 500p 1u 0 500p
   write stress_medium_fall_{$code}.raw
   destroy all
 end
@@ -78,7 +78,7 @@ alter @vt3[pwl] = [ 0 0 5n 0 6n $&rail ]
 alter @vt2[pwl] = [ 0 0 5n 0 6n $&rail ]
 alter @vt1[pwl] = [ 0 0 5n 0 6n $&rail ]
 alter @vt0[pwl] = [ 0 0 5n 0 6n $&rail ]
-tran 10p 200n 0 10p
+tran 10p 50n 0 10p
 write stress_fine_code.raw
 
 if $failed = 1

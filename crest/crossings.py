@@ -85,7 +85,7 @@ def write_config(folder, table, corners):
     return path
 
 
-def run_bench(config, crossing, bench, folder):
+def run_bench(config, crossing, bench, folder, netlist=()):
     """One bench through signoff sim at one crossing; returns the rows that it printed."""
     at = []
     for key in ("vdd", "temp", "vlogic"):
@@ -93,7 +93,7 @@ def run_bench(config, crossing, bench, folder):
             at += ["--at", f"{key}={crossing.conditions[key]}"]
     log = folder / f"{crossing.name}_{bench}.log"
     command = ["signoff", "sim", "-j", "1", str(config), bench, "--corner", crossing.corner_name,
-               *at, "--out", str(folder / "runs" / f"{crossing.name}_{bench}")]
+               *at, *netlist, "--out", str(folder / "runs" / f"{crossing.name}_{bench}")]
     start = time.monotonic()
     with open(log, "w") as handle:
         handle.write(" ".join(command) + "\n")
@@ -217,6 +217,7 @@ def main(argv=None):
     parser.add_argument("--only", action="append", default=[], help="crossing names to run")
     parser.add_argument("--bench", action="append", default=[], help="benches or blocks to run")
     parser.add_argument("--summarize", action="store_true", help="read the logs of an earlier run, run nothing")
+    parser.add_argument("--schematic", action="store_true", help="simulate the core from its schematic, not its layout")
     options = parser.parse_args(argv)
 
     folder = ROOT / options.out
@@ -268,7 +269,8 @@ def main(argv=None):
             if bench in BLOCKS:
                 futures.append((crossing, pool.submit(run_block, corners, crossing, bench, folder)))
             else:
-                futures.append((crossing, pool.submit(run_bench, config, crossing, bench, folder)))
+                futures.append((crossing, pool.submit(run_bench, config, crossing, bench, folder,
+                                                         ("--schematic",) if options.schematic else ())))
         for crossing, future in futures:
             crossing.results.append(future.result())
 

@@ -103,3 +103,68 @@ Cases of the second review
      - stress_disabled reads low
      - stress_off also runs 100 us transients from the disabled operating point at in = 1.0 and 2.3 V and prints the drift of the pair source over them. Bleeds on the fold nodes, the cascode midpoints y and X, and always-on keep-alives on the taps give every such node a DC path.
      - stress_off at every corner (covered)
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+These findings come from runs of the first circuit (schematic) at the three corners and at the crossings. Each fix below is in the cells now, and the figures of the covering runs are in ``doc/design_notes.md``, ``doc/corners.md`` and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - The stage-2 NMOS cascode kept 23 mV of VDS - VDSAT at out 1.0 V, fast, because its gate shared vcn2 with the DAC cascodes.
+     - high
+     - The cascode has its own tap vcn3, 0.12 to 0.2 V under vcn2, fed from vcn2. Its worst margin over the corners and crossings is 209 mV.
+     - gain row at every corner; ``make margins`` (run)
+   * - DR-14
+     - The fold second cascodes (gate on vss) ran in triode at fast.
+     - high
+     - Their gates sit on a new tap vcp2 (2.5 uA into 120 kOhm, 0.34 to 0.49 V). Worst margin 163 mV.
+     - ``make margins`` (run); trimmed offset rows
+   * - DR-15
+     - The stage-1 NMOS stack kept under 100 mV of VDS - VDSAT (pair, tail sink, mirror).
+     - medium
+     - The tail bias was raised and the mirror resized. The pair stays under 100 mV (7 mV at tt, -22 mV at ss, 125 C, 3.0 V, in 2.3 V), because VDS1 = VGS1 - VGS3 with one threshold for both devices, and wider tracking cascodes break the stress rows. The tail sink (83 mV) and mirror (87 mV) miss by little at the cold crossing.
+     - ``make margins`` (run); still open on the pending list
+   * - DR-16
+     - vmid moved 234 mV between states, and through the park resistor and fold bleeds a positive loop formed around stage 1 (negative DC loop gain at ss, -40 C), which the gain bench passed.
+     - high
+     - Push-pull midrail: vmid moves at most 22.8 mV over -10 to +10 uA at every corner and crossing. The gain bench prints ``failed`` on a negative DC loop gain.
+     - gain row; midrail block bench (``make blocks``); stress_off and ramp rows
+   * - DR-17
+     - The output cascode saw X - out = 1.958 V at ss, 3.6 V, -40 C, vlogic 1.89 V, because the 0.42 um replica of vcp3 did not track the cascode over temperature.
+     - high
+     - vcp3 comes from a 2 um replica at the cascode's L, and V0's divider is six times stiffer. X - out is 1.83 V at worst.
+     - stress_enabled_cold and stress_ramp_cold (locked rows)
+   * - DR-18
+     - The stress benches under-sampled the edges: the logic overshot vlogic by 77 to 84 mV, and dis2 and the kick node undershot vss.
+     - high
+     - Every input, enable, code and logic-rail edge is run again at 10 ps steps from the operating point before it, and the 2 us after each enable edge at 500 ps. The logic cells' inputs are filtered (100 kOhm and a MIM plate) and their outputs loaded. A rerun at half the step moved vmax by 0.3 mV.
+     - stress_enabled, stress_disabled, their cold rows; the half-step rerun in the design notes
+   * - DR-19
+     - The DAC ratio was set by the narrow-width effect of one wide reference device.
+     - medium
+     - The reference diode is 144 unit instances. The LSB current is 136 to 138 nA over the corners, 0.476 mV at the output at tt.
+     - DAC block bench; trimmed offset rows
+   * - DR-20
+     - The trimmed offset over temperature grows with the trim code.
+     - medium
+     - The noise sizing enlarged the pair, fold sources and mirror, and the drift against the code is recorded.
+     - ``make mismatch`` and ``doc/mismatch.md`` (run)
+   * - DR-21
+     - ngspice draws mismatch in instance order, so separate block decks describe another part than the whole buffer.
+     - high for the model row
+     - The model will measure its block parameters in one session on the whole buffer's netlist of the sample.
+     - model_agreement (pending, the model is not built yet)
+   * - DR-22
+     - The core has 16 isolated p-well pockets, about 3 mm of res_high_po and three MIMs.
+     - medium
+     - The pockets share one deep n-well and are split by n-well strips, and the resistors are straight segments joined in metal. No pocket is tied to vss.
+     - crest_core DRC and LVS, and its layout fault
