@@ -7,7 +7,9 @@
 xp1 a1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xp1c x1 vmid a1 a1 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * gate on vss holds x1 one VSG above ground, so neither cascode sees the whole drop
+* x1 keeper, as in every tap leg below
 xp1d vbn vss x1 x1 sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xp1k x1 vbn vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * two cascodes: with the core stopped vbp rises to within a few hundred mV of vdd, and the upper
@@ -42,10 +44,17 @@ xmkill vbn dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * the enable edges, instead of collapsing onto a leakage-defined level. vcp3 relaxes to vcn2 through
 * a switch on ena instead, so X falls to about 2.3 V once the load stops and the output kick at a
 * disable edge stays within 1.95 V of it.
+* The midpoint of each two-cascode leg (x1, xt, x4, xd) has a keeper too, a weak PMOS from vmid with
+* its gate on vbn. Without it the midpoint rests on leakage about 0.5 V under its running level, and
+* when the bias starts the top device lifts the upper cascode's source within a few ns, long before
+* the leg current has charged the midpoint, and the upper cascode passed 1.95 V. With vbn at vss
+* the keeper holds the midpoint near its running level, and once vbn is up it nearly turns off, so
+* no tap moves by more than a few mV.
 * vct, tail cascode gate: about 0.15 V of tail-sink VDS above the cascode VGS
 xpts at vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xptc xt vmid at at sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xptd vct vss xt xt sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xptk xt vbn vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xntd vct vct vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xptr vct vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -73,12 +82,14 @@ xr3r vcn2 vcn3 vss sky130_fd_pr__res_high_po w=0.35 l=196
 xp4s a4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp4c x4 vmid a4 a4 sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xp4d vcp2 vss x4 x4 sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xp4k x4 vbn vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xr4 vcp2 vss vss sky130_fd_pr__res_high_po w=0.35 l=118
 
 * vcd, DAC cascode gate: switch node B near 0.5 V
 xpds ad vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpdc xd vmid ad ad sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xpdd vcd vss xd xd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpdk xd vbn vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xndd vcd vcd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpdr vcd vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
