@@ -48,8 +48,8 @@ xmkill vbn dis vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * its gate on vbn. Without it the midpoint rests on leakage about 0.5 V under its running level, and
 * when the bias starts the top device lifts the upper cascode's source within a few ns, long before
 * the leg current has charged the midpoint, and the upper cascode passed 1.95 V. With vbn at vss
-* the keeper holds the midpoint near its running level, and once vbn is up it nearly turns off, so
-* no tap moves by more than a few mV.
+* the keeper holds the midpoint near its running level, and once vbn is up it carries little, so
+* the taps move by 20 mV or less (vcp2 at ff, 125 C).
 * vct, tail cascode gate: about 0.15 V of tail-sink VDS above the cascode VGS
 xpts at vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xptc xt vmid at at sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
