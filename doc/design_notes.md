@@ -150,10 +150,23 @@ The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 1
 
 **Stress benches under-sampled the edges.** The old benches ran each transient at one maximum step (50 ns in stress_off), and DR-18 showed that 2 ps steps read higher. Each stress bench now keeps its coarse transients for the settled stretches and adds short runs from the operating point of the state before each edge: 10 ps steps for 100 to 300 ns over every input, enable, code and logic-rail edge, and 100 ps steps for 1 to 2 us after it, which covers the slewing and the start of the bias core. The ramp bench has no edge faster than the 10 us supply ramp itself (in, en and vlogic rise with the supply) and runs at a 2 ns maximum step. The stress measurement reads every stress_*.raw file of the run.
 
+**Tap-leg cascodes at the bias start.** With every enable and logic-rail edge resolved, stress_off missed on the upper cascodes of the two-cascode tap legs in crest_bias: 2.079 V on xp4c, 2.033 V on xpdc, 1.983 V on xptc and 1.945 V on xp1c, 0.35 us after the enable edge (`signoff sim signoff/crest_schematic.toml stress_off --corner slow`, the cold condition, stress_medium_enable_2.3). While the bias is stopped each leg's midpoint (x1, xt, x4, xd) rests on leakage, 0.64 to 0.77 V against 1.19 V running there. When the bias starts, the leg current is still tens of nA when the top device has already lifted the upper cascode's source to vmid + VSG, and that current needs several ns to charge the midpoint, so the upper cascode sees vmid plus the shortfall. Three start-up changes (xmst at L 8, 0.9 pF on vbn, a slower dis pull-down) read 2.09 to 2.13 V at ff, -40 C, because the race is inside each leg. Each midpoint now has a keeper, a PMOS of W 0.5, L 20 from vmid with its gate on vbn (xp1k, xptk, xp4k, xpdk). While vbn is held at vss it keeps the midpoint at 1.03 to 1.10 V at -40 C (0.69 to 0.77 V at ff, 125 C, where the running level is 0.93 V), and once the bias runs it carries little. A keeper with its gate on vss held the cascodes too, but it lifted vcp2 by 94 mV and vcd by 52 mV at slow, -40 C.
+
+You can see the effect on the tap levels in an operating point at 3.6 V. The largest shifts are at ff, 125 C: vcp2 rises by 19 mV (0.491 to 0.510 V), vcd by 13 mV and vct by 6 mV, and the supply current by 3.9 uA. At ss and ff, -40 C every tap moves by 2 mV or less.
+
+| Condition, 3.6 V (100 ps runs of the enable and logic-rail edges) | Tap-leg cascodes, before | After | Worst device after |
+|---|---|---|---|
+| ss, -40 C, vlogic 1.89 V | 2.079 V (xp4c) | 1.859 V (xp1c) | xmtc, 1.939 V |
+| ss, -40 C, vlogic 1.71 V | 2.061 V (xp4c) | 1.851 V (xp4c) | xmtc, 1.936 V |
+| ff, 125 C, vlogic 1.89 V | | 1.838 V (xp1c) | xpc3r (VGD), 1.910 V |
+| ff, -40 C, vlogic 1.89 V | | 1.867 V (xp1c) | xmtc, 1.934 V |
+
+The "after" figures come from ngspice runs of the three 100 ps transients of stress_off (both enable edges and the logic-rail return) on the decks that signoff writes for each condition, with the new crest_bias. The tail cascode xmtc in the core is then the worst device, see the known misses.
+
 ## Known misses
 
 The input noise at 10 kHz is 118 to 132 nV/rtHz against the 30 nV/rtHz stretch row. It is flicker noise of the 16 um2 input pair, the mirror and the fold sources, and it needs a pair of several hundred um2.
 
 The tail sink runs at 0.11 to 0.15 V VDS at tt and slow, just under the 0.15 V window of the plan. The gain and function rows at the slow corner are met with it.
 
-The bias taps miss the stress rows at the enable edge, on the schematic, once the edge is resolved. The 2 us after the edge, rerun at 100 ps, show the cascodes of the tap branches (xpdc, xptc, xp1c in crest_bias) at 2.10 V at tt and 3.6 V, and at 2.07 to 2.13 V at ss and ff, -40 C and 3.6 V (runs of `make crossings`, doc/corners.md). The 50 ns steps of the old stress_off read only 1.945 V. While disabled, vcd is pulled to vss, so in the vcd branch the lower cascode's source (xd, gate on vss) sits on leakage at 0.57 V (ff, -40 C). When the bias core starts, xpds lifts ad to vmid + VSG within a few ns, before xd has charged to its running VSG, and the upper cascode sees vmid plus the difference. Three changes in the start-up were tried at ff, -40 C, 3.6 V, vlogic 1.89 V: xmst at L 8 (2.087 V), a 0.9 pF capacitor on vbn (2.133 V) and a weak dis pull-down (2.127 V). None holds, because the race is inside the tap branch. It needs the lower cascode's source held near its running level while disabled, or its gate on a tap instead of vss. The same runs show the core's xmt at 2.02 V at ss, 125 C and 3.6 V about 0.8 us after the enable edge.
+The core's tail cascode (xmtc) reads 1.939 V at ss, -40 C, 3.6 V, vlogic 1.89 V, 1.936 V at vlogic 1.71 V and 1.934 V at ff, -40 C, about 0.8 us after the enable edge at in 2.3 V (the 100 ps runs of the table above). It is under the 1.95 V row, but above the 1.92 V kept for extraction. While disabled the pair source s rests near in (2.26 V), and when the tail starts t falls to its running level (0.32 V) within 0.1 us while s takes about 0.5 us to come down. The coupled dip of vct (18 mV) adds to it. The fix belongs in the core (a bleed on s, or a slower tail start), since raising vct would take the tail cascode's saturation margin hot (20 mV at ss, 125 C, 3.6 V). The same cause gave 2.02 V on xmt at ss, 125 C, 3.6 V in the `make crossings` runs, which were not repeated here.
