@@ -140,6 +140,19 @@ Over the 21 crossings of `make crossings` the largest move is 22.8 mV. In the wh
 
 A rerun at half the step was made once on the schematic, with every maximum step of the bench halved (5 ps over the edges, 50 ps after them, 5 ns in the coarse runs, against the 100 ps after each edge that the bench had then), at ss, -40 C, 3.6 V and vlogic 1.89 V. stress_off read 2.1125 V against 2.1128 V (the same xpdc, 289 ns after the enable edge), and the ramp at enable 1 and in 1.0 V read 1.9435 V against 1.9435 V (`signoff sim` on a copy of each deck with the steps halved, in build/halfstep).
 
+**Tap-leg cascodes at the bias start.** With every enable and logic-rail edge resolved, stress_off missed on the upper cascodes of the two-cascode tap legs in crest_bias: 2.079 V on xp4c, 2.033 V on xpdc, 1.983 V on xptc and 1.945 V on xp1c, 0.35 us after the enable edge (`signoff sim signoff/crest_schematic.toml stress_off --corner slow`, the cold condition, stress_medium_enable_2.3). While the bias is stopped each leg's midpoint (x1, xt, x4, xd) rests on leakage, 0.64 to 0.77 V against 1.19 V running there. When the bias starts, the leg current is still tens of nA when the top device has already lifted the upper cascode's source to vmid + VSG, and that current needs several ns to charge the midpoint, so the upper cascode sees vmid plus the shortfall. Three start-up changes (xmst at L 8, 0.9 pF on vbn, a slower dis pull-down) read 2.09 to 2.13 V at ff, -40 C, because the race is inside each leg. Each midpoint now has a keeper, a PMOS of W 0.5, L 20 from vmid with its gate on vbn (xp1k, xptk, xp4k, xpdk). While vbn is held at vss it keeps the midpoint at 1.03 to 1.10 V at -40 C (0.69 to 0.77 V at ff, 125 C, where the running level is 0.93 V), and once the bias runs it carries little. A keeper with its gate on vss held the cascodes too, but it lifted vcp2 by 94 mV and vcd by 52 mV at slow, -40 C.
+
+You can see the effect on the tap levels in an operating point at 3.6 V. The largest shifts are at ff, 125 C: vcp2 rises by 19 mV (0.491 to 0.510 V), vcd by 13 mV and vct by 6 mV, and the supply current by 3.9 uA. At ss and ff, -40 C every tap moves by 2 mV or less.
+
+| Condition, 3.6 V (100 ps runs of the enable and logic-rail edges) | Tap-leg cascodes, before | After | Worst device after |
+|---|---|---|---|
+| ss, -40 C, vlogic 1.89 V | 2.079 V (xp4c) | 1.859 V (xp1c) | xmtc, 1.939 V |
+| ss, -40 C, vlogic 1.71 V | 2.061 V (xp4c) | 1.851 V (xp4c) | xmtc, 1.936 V |
+| ff, 125 C, vlogic 1.89 V | | 1.838 V (xp1c) | xpc3r (VGD), 1.910 V |
+| ff, -40 C, vlogic 1.89 V | | 1.867 V (xp1c) | xmtc, 1.934 V |
+
+The "after" figures come from ngspice runs of the three 100 ps transients of stress_off (both enable edges and the logic-rail return) on the decks that signoff writes for each condition, with the new crest_bias. The tail cascode xmtc in the core is then the worst device, see the known misses.
+
 ## Figures of the sizing runs
 
 These figures were taken on the schematic before the push-pull mid-rail, the logic edge filters and the edge-resolved stress benches were merged, so the gain and stress_off rows below describe the earlier mid-rail and benches. The README gives the figures of the current design.
@@ -164,3 +177,4 @@ The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 1
 
 ## Known misses
 
+The core's tail cascode (xmtc) reads 1.939 V at ss, -40 C, 3.6 V, vlogic 1.89 V, 1.936 V at vlogic 1.71 V and 1.934 V at ff, -40 C, about 0.8 us after the enable edge at in 2.3 V (the 100 ps runs of the table above). It is under the 1.95 V row, but above the 1.92 V kept for extraction. While disabled the pair source s rests near in (2.26 V), and when the tail starts t falls to its running level (0.32 V) within 0.1 us while s takes about 0.5 us to come down. The coupled dip of vct (18 mV) adds to it. The fix belongs in the core (a bleed on s, or a slower tail start), since raising vct would take the tail cascode's saturation margin hot (20 mV at ss, 125 C, 3.6 V). The same cause gave 2.02 V on xmt at ss, 125 C, 3.6 V in the `make crossings` runs, which were not repeated here.
