@@ -44,7 +44,7 @@ The block benches have no rows in the limits. They run from top decks that `cres
 
 ## Results
 
-The table below is the summary of one `make crossings` run of 25 December 2026 (three jobs, 82 minutes, schematic, ngspice 45). Each cell holds the worst verdict of the bench's rows at that crossing and its figure. Rows that the limits hold at tt alone (function_typical, supply_current) are left out at the other crossings.
+The table below is the summary of one `make crossings` run of 25 December 2026 (three jobs, 82 minutes, schematic, ngspice 45). Note that this run predates three later changes, so it describes an earlier design: the signal-path sizing for noise with its new taps (vcn3, vcp2) and X replica, the keepers on the bias tap legs, and the shorter fine windows of the stress benches. The misses of stress_off at 3.6 V and of stress_on at ss, -40 C below are the ones those changes address. The crossings have not been run again on the current design, so they stay on the pending list. Each cell holds the worst verdict of the bench's rows at that crossing and its figure. Rows that the limits hold at tt alone (function_typical, supply_current) are left out at the other crossings.
 
 | Crossing | function | gain | loop | step | startup | stress_on | stress_off | ramp | dac | stage1 | midrail |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -80,4 +80,4 @@ In all, 240 rows were met, 42 missed and 10 not measured.
 
 **stage1 windows.** The stage-1 bench marks the stage-2 CS drain above its 0.5 to 0.7 V window at every crossing (0.76 to 0.83 V, also at tt), and F - D just under 0.15 V at vin 2.3 V at some crossings. The gain, loop, step and function rows are met there.
 
-**function, not measured.** At 125 C the function error is 0.004 to 0.058 mV, and signoff declines to judge a figure that small against a 5 mV limit, since it looks as if printed without its unit's prefix. The bench needs `as_printed = ["error_mv"]` in `signoff/crest.toml`. The same happens to the fast corner in CI (0.0247 mV).
+**function, not measured.** At 125 C the function error is 0.004 to 0.058 mV, and signoff declines to judge a figure that small against a 5 mV limit, since it looks as if printed without its unit's prefix. The function bench now has `as_printed = ["error_mv"]` in `signoff/crest.toml`, which also covers the fast corner in CI (0.0247 mV).
