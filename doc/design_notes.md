@@ -163,6 +163,16 @@ You can see the effect on the tap levels in an operating point at 3.6 V. The lar
 
 The "after" figures come from ngspice runs of the three 100 ps transients of stress_off (both enable edges and the logic-rail return) on the decks that signoff writes for each condition, with the new crest_bias. The tail cascode xmtc in the core is then the worst device, see the known misses.
 
+With the keepers, `signoff sim signoff/crest_schematic.toml stress_off --corner C` reads as below. Every tap-leg device stays under 1.86 V, and every device other than xmtc under 1.92 V.
+
+| Corner | stress_disabled (3.6 V) | Worst device | Cold (-40 C, 3.6 V, vlogic 1.89 V) | Worst device |
+|---|---|---|---|---|
+| tt | 1.918 V | xn2 (VDS), 0.52 us after vlogic returns | 1.941 V | xmtc (VDS), 1.0 us after the enable edge |
+| slow | 1.936 V | xmtc (VDS), 1.35 us after the enable edge | 1.939 V | xmtc (VDS), 1.23 us after the enable edge |
+| fast | 1.912 V | xpc3r (VGD), at the disable edge | 1.934 V | xmtc (VDS), 0.79 us after the enable edge |
+
+`signoff sim signoff/crest.toml function gain loop step startup --corner C --schematic` still meets every row at tt, slow and fast (gain 126.1, 128.7 and 121.0 dB, phase margin 80.3, 84.1 and 77.0 deg, settling 249, 356 and 142 ns, start-up 2.12, 2.86 and 1.97 us), and supply reads 302.4 uA at tt.
+
 ## Known misses
 
 The input noise at 10 kHz is 118 to 132 nV/rtHz against the 30 nV/rtHz stretch row. It is flicker noise of the 16 um2 input pair, the mirror and the fold sources, and it needs a pair of several hundred um2.
