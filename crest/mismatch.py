@@ -76,6 +76,14 @@ def read_figures(path):
     return figures
 
 
+def extracted_cells(folder):
+    """Cells that a run simulated from their extracted layout, read from its netlist."""
+    path = Path(folder) / f"{CORNER}_sample_1" / "cells.spice"
+    if not path.is_file():
+        raise RecordError(f"{path} not found")
+    return sorted(set(re.findall(r"^\* (\w+), extracted by Magic", path.read_text(errors="replace"), re.M)))
+
+
 def trim_codes(folder, count):
     codes = {}
     for sample in range(1, count + 1):
@@ -199,7 +207,10 @@ def record(untrimmed_count, trim_count, images, document, simulate_first=True):
               f"Trimmed offset over supply, {trim_count} samples, tt", "largest |out - in| (mV)", [1.0])
     scatter(images / "drift_vs_code.png", codes, temp)
 
-    netlist = ", ".join(sorted(set(untrimmed_netlists) | set(trim_netlists)))
+    drawn = sorted(set(extracted_cells(RUNS / "crest.sim.untrimmed/spec/untrimmed"))
+                   | set(extracted_cells(RUNS / "crest.sim.trim/spec/trim")))
+    netlist = (", ".join(drawn) + " extracted from its layout, the other blocks from their schematics") if drawn \
+        else "every block from its schematic"
     day = datetime.date.today().isoformat()
     text = [
         "# Mismatch record",
@@ -208,7 +219,7 @@ def record(untrimmed_count, trim_count, images, document, simulate_first=True):
         "",
         f"The untrimmed bench ran on {untrimmed_count} mismatch samples and the trim bench on {trim_count}, "
         f"at the typical corner (tt, 3.3 V, 27 C), with seeds 1 to N as signoff draws them. "
-        f"The netlist was the {netlist} one, and the run was made on {day} by",
+        f"The netlist had {netlist}, and the run was made on {day} by",
         "",
         *[f"    {command}" for command in commands or ["(figures read again from an earlier run)"]],
         "",

@@ -70,3 +70,16 @@ def test_missing_trim_code_fails(tmp_path):
     (folder / "command.log").write_text("offset_supply_mv = 0.2\n")
     with pytest.raises(mismatch.RecordError, match="no trim_code"):
         mismatch.trim_codes(tmp_path, 1)
+
+
+def test_extracted_cells(tmp_path):
+    folder = tmp_path / "tt_sample_1"
+    folder.mkdir()
+    (folder / "cells.spice").write_text("* The cells of bench trim\n* crest_core, extracted by Magic\n"
+                                        ".subckt crest_core a b\n.ends crest_core\n.subckt crest_bias a\n.ends\n")
+    assert mismatch.extracted_cells(tmp_path) == ["crest_core"]
+
+
+def test_extracted_cells_missing(tmp_path):
+    with pytest.raises(mismatch.RecordError, match="not found"):
+        mismatch.extracted_cells(tmp_path)
