@@ -187,4 +187,14 @@ The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 1
 
 ## Known misses
 
+**DAC cascode midpoints float in a disabled supply ramp, on the extracted core.** In the disabled ramps of `signoff run signoff/crest.toml`, the lower DAC cascodes xcasl and xcasr (x226 and x695 of the extracted core) see 2.12 V gate to drain at tt and slow and 1.98 V at fast, and 2.12 to 2.13 V at -40 C. While disabled, dis pulls vcd to vss, so the lower cascode is off, and the upper cascode (gate on vcn2 at 1.47 V) is off too once its source cl passes vcn2. cl and cr then have no DC path, and the wiring capacitance that the extraction adds lifts them to 2.12 V while vcd sits at 0 V. The schematic has no such coupling and reads 1.814 V in the same ramp (`signoff sim signoff/crest_schematic.toml ramp --corner tt --at enable=0 --at vset=1.0`). The fix is a keeper on cl and cr that holds them near vmid while disabled, which changes crest_trimdac and so the drawn core. It is not built yet, and stress_ramp and stress_ramp_cold stand on the pending list.
+
 The core's tail cascode (xmtc) reads 1.939 V at ss, -40 C, 3.6 V, vlogic 1.89 V, 1.936 V at vlogic 1.71 V and 1.934 V at ff, -40 C, about 0.8 us after the enable edge at in 2.3 V (the 100 ps runs of the table above). It is under the 1.95 V row, but above the 1.92 V kept for extraction. While disabled the pair source s rests near in (2.26 V), and when the tail starts t falls to its running level (0.32 V) within 0.1 us while s takes about 0.5 us to come down. The coupled dip of vct (18 mV) adds to it. The fix belongs in the core (a bleed on s, or a slower tail start), since raising vct would take the tail cascode's saturation margin hot (20 mV at ss, 125 C, 3.6 V). The same cause gave 2.02 V on xmt at ss, 125 C, 3.6 V in the `make crossings` runs, which were not repeated here.
+
+The input noise at 10 kHz is 45.7 nV/rtHz at tt (42.4 and 51.8 at slow and fast) against the 30 nV/rtHz stretch row. The three recorded sizings above show that the pair and fold sources that meet it break the stress rows.
+
+Not every signal-path device keeps 100 mV of VDS - VDSAT over the corners and crossings (`make margins`, see Saturation margins). The pair misses at every condition, because its VDS is VGS1 - VGS3 with one threshold for both devices.
+
+Untrimmed sigma is 1.24 mV on 20 samples against a design target of 1.2 mV. The mismatch record (`doc/mismatch.md`) gives the figure over 200 samples.
+
+The crossings in `doc/corners.md` were run on the design before the noise sizing, the new taps and the tap-leg keepers, and have not been run again.
