@@ -66,84 +66,8 @@ end
 let en_1k = onoise_spectrum[20] / $gain_1k * 1e9
 let en_10k = onoise_spectrum[30] / $gain_10k * 1e9
 let en_100k = onoise_spectrum[40] / $gain_100k * 1e9
-* rank the devices by their share at 10 kHz, fingers summed
-* A fingered device is named by its stem and the count of its fingers (stem_0 to stem_N-1).
-* Keep the three lists in the same order. Devices outside them are summed into the rest.
-set n = msky130_fd_pr__nfet_01v8
-set p = msky130_fd_pr__pfet_01v8
-set devices = ( xcore.xm1a xcore.xm1b xcore.xm3a xcore.xm3b xcore.xmt xcore.xmtc xcore.xpsl xcore.xpsr )
-set devices = ( $devices xcore.xpc1l xcore.xpc1r xcore.xpc2l xcore.xpc2r xcore.xncl xcore.xncr xcore.xnml xcore.xnmr )
-set devices = ( $devices xs2.xmcs xs2.xmcn xs2.xmps xs2.xmpc xcore.xpul xcore.xpur )
-set models = ( $n $n $n $n $n $n $p $p $p $p $p $p $n $n $n $n $n $n $p $p $p $p )
-set fingers = ( 8 8 24 24 4 8 13 13 6 6 3 3 3 3 6 6 0 4 12 24 0 0 )
-let total = onoise_spectrum[30] ^ 2
-let listed = 0
-let first = 0
-let second = 0
-let third = 0
-set top1 = none
-set top2 = none
-set top3 = none
-let row = 1
-foreach device $devices
-  set model = $models[$&row]
-  set count = $fingers[$&row]
-  let power = 0
-  if $count = 0
-    let part = onoise.m.xdut.xloop.{$device}.{$model}
-    let power = part[30] ^ 2
-  else
-    let finger = 0
-    while finger < $count
-      let part = onoise.m.xdut.xloop.{$device}_{$&finger}.{$model}
-      let power = power + part[30] ^ 2
-      let finger = finger + 1
-    end
-  end
-  let listed = listed + power
-  if power > first
-    let third = second
-    set top3 = $top2
-    let second = first
-    set top2 = $top1
-    let first = power
-    set top1 = $device
-  else
-    if power > second
-      let third = second
-      set top3 = $top2
-      let second = power
-      set top2 = $device
-    else
-      if power > third
-        let third = power
-        set top3 = $device
-      end
-    end
-  end
-  let row = row + 1
-end
-
-* print them input-referred, with their share of the noise power
-foreach rank 1 2 3
-  if $rank = 1
-    let power = first
-    set device = $top1
-  end
-  if $rank = 2
-    let power = second
-    set device = $top2
-  end
-  if $rank = 3
-    let power = third
-    set device = $top3
-  end
-  let density = floor(sqrt(power) / $gain_10k * 1e10 + 0.5) / 10
-  let share = floor(100 * power / total + 0.5)
-  echo "check: contributor $rank at 10 kHz is $device, $&density nV/rtHz, $&share % of the power"
-end
-let rest = floor(100 * (total - listed) / total + 0.5)
-echo "check: devices outside the list carry $&rest % of the power at 10 kHz"
+* The drawn core carries the extractor's device names, so the contributors are ranked by
+* benches/blocks/noise_rank.sp on the schematic (make noise-rank).
 
 if $failed = 0
   echo "en_10k_nv = $&en_10k"

@@ -69,7 +69,14 @@ END {
 endef
 export blocks_spread
 
-.PHONY: blocks
+.PHONY: blocks noise-rank
+
+# three largest input noise contributors at tt, schematic
+noise-rank: $(BLOCKS_DIR)/noise_rank_tt.log
+	@grep '^check: contributor\|^check: devices outside\|^noise:' $<
+
+$(BLOCKS_DIR)/noise_rank_tt.log: benches/blocks/noise_rank.sp benches/harness.inc $(BLOCKS_CELLS) build/logic/trim_ctrl.spice
+	$(call blocks_run,noise_rank,tt,)
 
 blocks: $(BLOCKS_DAC_LOGS) $(BLOCKS_SAMPLE_LOGS) $(BLOCKS_STAGE1_LOGS) $(BLOCKS_MIDRAIL_LOGS)
 	@for log in $(BLOCKS_DAC_LOGS) $(BLOCKS_STAGE1_LOGS) $(BLOCKS_MIDRAIL_LOGS); do \
