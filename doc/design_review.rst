@@ -74,7 +74,7 @@ Findings of the first review
      - The whole verification may exceed the CI time on a 2-core machine.
      - CI may time out
      - The trim search reads DC operating points in one ngspice process a sample.
-     - the CI times recorded in the README: 270 s on 8 cores and 702 s on 2 cores (covered)
+     - the CI times recorded in the README (run). With the extracted core and the edge-resolved stress benches the crest configuration alone took 3,332 s of simulation on 6 shared cores, and a run on 2 cores has not been timed, so this finding is open again on the pending list
 
 Cases of the second review
 --------------------------

@@ -21,7 +21,47 @@ crest-stack is a trimmed unity-gain reference buffer, a SKY130 hard macro for a 
 
 The first stage and the trim DAC form one drawn cell, crest_core, whose layout is made by `layout/crest_core.py` (`make layout`). The other blocks are simulated from their schematics.
 
-RESULTS_PLACEHOLDER
+## Results
+
+The table below comes from one `.ci/run` on a clean clone of this tree (commit c719197, 25 December 2026), held to 6 of the 8 cores with `taskset -c 2-7` while other simulations shared the machine. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and the other blocks from their schematics; signoff's table calls such a netlist "schematic", because not every block is drawn. crest_core's own configuration (phase margin with the extracted core in the loop, DRC and LVS) ended SIGNOFF PASS. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes, and offset rows on 20 mismatch samples a corner.
+
+| Row | Limit | Worst | Where | Netlist and configuration | Status |
+|---|---|---|---|---|---|
+| Stress, enabled (stress_enabled) | at most 1.95 V | 1.893 V | fast | core extracted, crest | met |
+| Stress, enabled, cold (stress_enabled_cold) | at most 1.95 V | 1.895 V | fast | core extracted, crest | met |
+| Stress, disabled (stress_disabled) | at most 1.95 V | STRESS_OFF_FIGURE | | core extracted, crest | STRESS_OFF_STATUS |
+| Stress, disabled, cold (stress_disabled_cold) | at most 1.95 V | 1.923 V | slow | core extracted, crest | met |
+| Stress, supply ramp (stress_ramp) | at most 1.95 V | 2.121 V | tt, disabled | core extracted, crest | missed, pending |
+| Stress, supply ramp, cold (stress_ramp_cold) | at most 1.95 V | 2.130 V | fast, disabled | core extracted, crest | missed, pending |
+| Offset before trim | -12 to 12 mV | 3.42 mV (range -1.66 to 3.42) | slow, sample 7 | core extracted, crest | met |
+| Trimmed offset over supply | at most 1.0 mV | 0.279 mV | slow, sample 8 | core extracted, crest | met |
+| Trimmed offset over temperature | at most 2.0 mV | 0.419 mV | slow, sample 6 | core extracted, crest | met |
+| Model agreement | at most 0.2 mV | not measured | | | pending |
+| Open-loop gain | at least 80 dB | 121.3 dB | fast | core extracted, crest | met |
+| Phase margin | at least 55 deg | 73.9 deg | fast | core extracted, crest and crest_core | met |
+| Settling to 1 mV | at most 1000 ns | 356 ns | slow | core extracted, crest | met |
+| Supply current | at most 450 uA | 302.5 uA | tt | core extracted, crest | met |
+| Function, typical | at most 2 mV | 0.224 mV | tt | core extracted, crest | met |
+| Function, every corner | at most 5 mV | 0.246 mV | slow | core extracted, crest | met |
+| Start-up | at most 10 us | 3.21 us | slow | core extracted, crest | met |
+| Input noise at 10 kHz (stretch) | at most 30 nV/rtHz | 45.7 nV/rtHz | tt | core extracted, `signoff sim signoff/crest.toml noise --corner tt` | missed, pending |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 72.9 dB | slow | core extracted, crest | met |
+| Logic bench, reset test, flow slack and violations | see the limits | not measured | | | pending |
+
+SCHEMATIC_SENTENCE
+
+The first stage and its trim DAC are drawn as crest_core, 62,514 um2 (signoff's area figure). The input pair is a common-centroid array with dummies beside its tracking cascodes, the fold sources and the mirror are interdigitated, and the DAC units and its 144 reference units share one array with a ring of dummies. Every NMOS whose body is its own source has a p-well pocket, and the 16 pockets share one deep n-well.
+
+![crest_core layout](doc/img/crest_core_layout.png)
+
+The plots below come from `make plots` (schematic, ngspice 45, no mismatch) on an earlier design of the first stage, before its noise sizing, and have not been made again.
+
+| Error against input | Loop gain | Step response | Input noise |
+|---|---|---|---|
+| ![out - in against the input](doc/img/error_vs_input.png) | ![loop gain](doc/img/loop_gain.png) | ![step](doc/img/step.png) | ![noise](doc/img/noise.png) |
+
+Everything that does not meet its limit, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints. The design failures met so far and their fixes are in `doc/design_notes.md`, the review findings and what covers them in `doc/design_review.rst`, the crossed corners in `doc/corners.md` and the mismatch record in `doc/mismatch.md`.
+
 
 ## Quick start
 
