@@ -180,10 +180,12 @@ def table_row(name, unit, stats):
 
 
 def record(untrimmed_count, trim_count, images, document, simulate_first=True):
-    commands = []
     if simulate_first:
-        commands.append(simulate("untrimmed", untrimmed_count))
-        commands.append(simulate("trim", trim_count))
+        commands = [simulate("untrimmed", untrimmed_count), simulate("trim", trim_count)]
+    else:
+        commands = [" ".join(["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(count)])
+                    + " (run before, figures read again with --reuse)"
+                    for bench, count in (("untrimmed", untrimmed_count), ("trim", trim_count))]
     untrimmed, untrimmed_netlists = read_values(RUNS / "crest.sim.untrimmed/spec/values.csv",
                                                 "offset_untrimmed", untrimmed_count)
     supply, trim_netlists = read_values(RUNS / "crest.sim.trim/spec/values.csv",
@@ -221,7 +223,7 @@ def record(untrimmed_count, trim_count, images, document, simulate_first=True):
         f"at the typical corner (tt, 3.3 V, 27 C), with seeds 1 to N as signoff draws them. "
         f"The netlist had {netlist}, and the run was made on {day} by",
         "",
-        *[f"    {command}" for command in commands or ["(figures read again from an earlier run)"]],
+        *[f"    {command}" for command in commands],
         "",
         "| Figure | Samples | Mean | Sigma | Worst |",
         "|---|---|---|---|---|",
