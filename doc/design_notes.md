@@ -195,6 +195,6 @@ The input noise at 10 kHz is 45.7 nV/rtHz at tt (42.4 and 51.8 at slow and fast)
 
 Not every signal-path device keeps 100 mV of VDS - VDSAT over the corners and crossings (`make margins`, see Saturation margins). The pair misses at every condition, because its VDS is VGS1 - VGS3 with one threshold for both devices.
 
-Untrimmed sigma is 1.24 mV on 20 samples against a design target of 1.2 mV. The mismatch record (`doc/mismatch.md`) gives the figure over 200 samples.
+Untrimmed sigma read 1.24 mV on 20 samples of the schematic against a design target of 1.2 mV. Over 200 samples of the extracted core it is 1.175 mV (`doc/mismatch.md`), so the target is met, and the trimmed drift over temperature correlates with the magnitude of the code by 0.53 over 60 samples, against 0.74 before the noise sizing.
 
 The crossings in `doc/corners.md` were run on the design before the noise sizing, the new taps and the tap-leg keepers, and have not been run again.
