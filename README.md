@@ -48,7 +48,7 @@ The table below comes from one `.ci/run` on a clean clone of this tree (commit c
 | PSRR at 100 kHz (stretch) | at least 40 dB | 72.9 dB | slow | core extracted, crest | met |
 | Logic bench, reset test, flow slack and violations | see the limits | not measured | | | pending |
 
-SCHEMATIC_SENTENCE
+The same `.ci/run` ran `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads, which ended SIGNOFF PASS: stress_enabled 1.893 V (fast), stress_disabled 1.936 V (slow), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.939 and 1.905 V, and supply current 302.4 uA. The whole `.ci/run` took 4,452 s on the 6 shared cores and ended with exit 1, because the crest configuration's disabled stress runs passed signoff's 30-minute limit under that load and its two ramp rows were not yet on the pending list. The stress benches may now run 90 minutes, the ramp rows are on the pending list, and no run of CI on 8 or on 2 cores has been timed since, so the 2-core time stands on the pending list too.
 
 The first stage and its trim DAC are drawn as crest_core, 62,514 um2 (signoff's area figure). The input pair is a common-centroid array with dummies beside its tracking cascodes, the fold sources and the mirror are interdigitated, and the DAC units and its 144 reference units share one array with a ring of dummies. Every NMOS whose body is its own source has a p-well pocket, and the 16 pockets share one deep n-well.
 
@@ -60,7 +60,7 @@ The plots below come from `make plots` (schematic, ngspice 45, no mismatch) on a
 |---|---|---|---|
 | ![out - in against the input](doc/img/error_vs_input.png) | ![loop gain](doc/img/loop_gain.png) | ![step](doc/img/step.png) | ![noise](doc/img/noise.png) |
 
-Everything that does not meet its limit, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints. The design failures met so far and their fixes are in `doc/design_notes.md`, the review findings and what covers them in `doc/design_review.rst`, the crossed corners in `doc/corners.md` and the mismatch record in `doc/mismatch.md`.
+Everything that does not meet its limit, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints. The design failures met so far and their fixes are in `doc/design_notes.md`, the review findings and what covers them in `doc/design_review.rst`, the crossed corners in `doc/corners.md` and the mismatch record in `doc/mismatch.md` (200 untrimmed samples at tt: sigma 1.175 mV, worst -4.06 mV; 60 trimmed: worst 0.277 mV over supply and 0.328 mV over temperature).
 
 
 ## Quick start
