@@ -29,7 +29,7 @@ The table below comes from one `.ci/run` on a clean clone of this tree (commit c
 |---|---|---|---|---|---|
 | Stress, enabled (stress_enabled) | at most 1.95 V | 1.893 V | fast | core extracted, crest | met |
 | Stress, enabled, cold (stress_enabled_cold) | at most 1.95 V | 1.895 V | fast | core extracted, crest | met |
-| Stress, disabled (stress_disabled) | at most 1.95 V | STRESS_OFF_FIGURE | | core extracted, crest | STRESS_OFF_STATUS |
+| Stress, disabled (stress_disabled) | at most 1.95 V | 1.921 V | slow | core extracted, `signoff sim signoff/crest.toml stress_off --corner C` for tt, slow and fast after the CI run | met |
 | Stress, disabled, cold (stress_disabled_cold) | at most 1.95 V | 1.923 V | slow | core extracted, crest | met |
 | Stress, supply ramp (stress_ramp) | at most 1.95 V | 2.121 V | tt, disabled | core extracted, crest | missed, pending |
 | Stress, supply ramp, cold (stress_ramp_cold) | at most 1.95 V | 2.130 V | fast, disabled | core extracted, crest | missed, pending |
@@ -48,7 +48,7 @@ The table below comes from one `.ci/run` on a clean clone of this tree (commit c
 | PSRR at 100 kHz (stretch) | at least 40 dB | 72.9 dB | slow | core extracted, crest | met |
 | Logic bench, reset test, flow slack and violations | see the limits | not measured | | | pending |
 
-The same `.ci/run` ran `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads, which ended SIGNOFF PASS: stress_enabled 1.893 V (fast), stress_disabled 1.936 V (slow), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.939 and 1.905 V, and supply current 302.4 uA. The whole `.ci/run` took 4,452 s on the 6 shared cores and ended with exit 1, because the crest configuration's disabled stress runs passed signoff's 30-minute limit under that load and its two ramp rows were not yet on the pending list. The stress benches may now run 90 minutes, the ramp rows are on the pending list, and no run of CI on 8 or on 2 cores has been timed since, so the 2-core time stands on the pending list too.
+The same `.ci/run` ran `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads, which ended SIGNOFF PASS: stress_enabled 1.893 V (fast), stress_disabled 1.936 V (slow), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.939 and 1.905 V, and supply current 302.4 uA. The whole `.ci/run` took 4,452 s on the 6 shared cores and ended with exit 1, because the crest configuration's disabled stress runs at 3.6 V passed signoff's 30-minute limit under that load (the separate runs in the table read 1.876, 1.921 and 1.912 V at tt, slow and fast) and its two ramp rows were not yet on the pending list. The stress benches may now run 90 minutes, the ramp rows are on the pending list, and no run of CI on 8 or on 2 cores has been timed since, so the 2-core time stands on the pending list too.
 
 The first stage and its trim DAC are drawn as crest_core, 62,514 um2 (signoff's area figure). The input pair is a common-centroid array with dummies beside its tracking cascodes, the fold sources and the mirror are interdigitated, and the DAC units and its 144 reference units share one array with a ring of dummies. Every NMOS whose body is its own source has a p-well pocket, and the 16 pockets share one deep n-well.
 

@@ -163,6 +163,8 @@ With the keepers, `signoff sim signoff/crest_schematic.toml stress_off --corner 
 
 `signoff sim signoff/crest.toml function gain loop step startup --corner C --schematic` still meets every row at tt, slow and fast (gain 126.1, 128.7 and 121.0 dB, phase margin 80.3, 84.1 and 77.0 deg, settling 249, 356 and 142 ns, start-up 2.12, 2.86 and 1.97 us), and supply reads 302.4 uA at tt.
 
+On the extracted core, `signoff sim signoff/crest.toml stress_off --corner C` reads 1.876, 1.921 and 1.912 V at tt, slow and fast (3.6 V) and 1.924, 1.923 and 1.914 V in the cold rows, so the wiring does not raise the disabled stress.
+
 ## Figures of the sizing runs
 
 These figures were taken on the schematic before the push-pull mid-rail, the logic edge filters and the edge-resolved stress benches were merged, so the gain and stress_off rows below describe the earlier mid-rail and benches. The README gives the figures of the current design.
