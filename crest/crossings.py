@@ -85,6 +85,17 @@ def write_config(folder, table, corners):
     return path
 
 
+def run_logged(command, log, folder, environment=None):
+    """Run a command, append its output and exit status to log, and return its time in seconds."""
+    start = time.monotonic()
+    with open(log, "a") as handle:
+        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
+    seconds = time.monotonic() - start
+    with open(log, "a") as handle:
+        handle.write(f"crossings: exit {done.returncode} after {seconds:.0f} s\n")
+    return seconds
+
+
 def run_bench(config, crossing, bench, folder, netlist=()):
     """One bench through signoff sim at one crossing; returns the rows that it printed."""
     at = []
@@ -94,18 +105,13 @@ def run_bench(config, crossing, bench, folder, netlist=()):
     log = folder / f"{crossing.name}_{bench}.log"
     command = ["signoff", "sim", "-j", "1", str(config), bench, "--corner", crossing.corner_name,
                *at, *netlist, "--out", str(folder / "runs" / f"{crossing.name}_{bench}")]
-    start = time.monotonic()
     with open(log, "w") as handle:
         handle.write(" ".join(command) + "\n")
-        handle.flush()
-        done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
+    seconds = run_logged(command, log, ROOT)
 
     # Drop the waveforms, which reach a GB a stress run; the logs stay
     for raw in (folder / "runs" / f"{crossing.name}_{bench}").rglob("*.raw"):
         raw.unlink()
-    with open(log, "a") as handle:
-        handle.write(f"crossings: exit {done.returncode} after {seconds:.0f} s\n")
     result = read_bench_log(bench, log)
     say(f"{crossing.name} {bench}: {len(result[1])} rows in {seconds:.0f} s")
     return result
@@ -130,19 +136,15 @@ def run_block(corners, crossing, block, folder):
     deck = folder / "blocks" / f"{block}_{crossing.name}.sp"
     log = folder / f"{crossing.name}_{block}.log"
     corner = corners[crossing.base].at(crossing.name, **crossing.conditions)
-    start = time.monotonic()
     try:
         lines = limits.header(corner, f"crest-stack {block} bench, {crossing.name}")
     except limits.CornerError as error:
         return block, [(block, "not measured", str(error))], 0.0
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text("\n".join(lines + [f".include {ROOT / 'benches' / 'blocks' / f'{block}.sp'}", ".end"]) + "\n")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", "-D", f"corner={crossing.name}", deck.name], cwd=deck.parent,
-                              stdout=handle, stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
-    seconds = time.monotonic() - start
-    with open(log, "a") as handle:
-        handle.write(f"crossings: exit {done.returncode} after {seconds:.0f} s\n")
+    log.write_text("")
+    seconds = run_logged(["ngspice", "-b", "-D", f"corner={crossing.name}", deck.name], log, deck.parent,
+                         {**os.environ, "ROOT": str(ROOT)})
     result = read_block_log(block, log)
     say(f"{crossing.name} {block}: {result[1][0][1]} in {seconds:.0f} s")
     return result
