@@ -165,6 +165,8 @@ With the keepers, `signoff sim signoff/crest_schematic.toml stress_off --corner 
 
 On the extracted core, `signoff sim signoff/crest.toml stress_off --corner C` reads 1.876, 1.921 and 1.912 V at tt, slow and fast (3.6 V) and 1.924, 1.923 and 1.914 V in the cold rows, so the wiring does not raise the disabled stress.
 
+**The noise bench lost its figure on the extracted core.** The sign-off noise bench summed each device's noise by its schematic name (xcore.xm1a_0 and so on). The extracted core names its devices x0 to xN, so ngspice stopped with `RHS "onoise.m.xdut.xloop.xcore.xm1a_0..." invalid` and the row read "not measured" in the clean-clone run. The ranking moved to benches/blocks/noise_rank.sp on the schematic (`make noise-rank`), and the sign-off deck prints only the density: 45.7, 42.5 and 51.6 nV/rtHz at tt, slow and fast with the core extracted.
+
 ## Figures of the sizing runs
 
 These figures were taken on the schematic before the push-pull mid-rail, the logic edge filters and the edge-resolved stress benches were merged, so the gain and stress_off rows below describe the earlier mid-rail and benches. The README gives the figures of the current design.
