@@ -22,6 +22,14 @@ xcasl cl vcd bl bl sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 xcasr cr vcd br br sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcaul fl vcn2 cl cl sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcaur fr vcn2 cr cr sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* keepers: while disabled both cascodes are off and cl, cr have no DC path; their p-well pockets
+* couple them to vdd through the deep n-well, and a supply ramp lifted them to 2.14 V above vcd.
+* With vcd at vss each PMOS is on and ties its midpoint to vcn2 (1.5 V while disabled). Enabled,
+* vcd sits about 0.25 V under vcn2, so the leakage is far below a unit's 70 nA, and equal a side.
+* The n-well is on vcn2, so the drain junction also clamps the midpoint near vcn2.
+xkpl cl vcd vcn2 vcn2 sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkpr cr vcd vcn2 vcn2 sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 """
 
 SWITCH = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"

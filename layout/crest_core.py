@@ -28,6 +28,8 @@ DEVICES = {
     "xcasr": dict(kind="n", w=2, l=0.5, fingers=1, d="cr", g="vcd", s="br"),
     "xcaul": dict(kind="n", w=2, l=0.5, fingers=1, d="fl", g="vcn2", s="cl"),
     "xcaur": dict(kind="n", w=2, l=0.5, fingers=1, d="fr", g="vcn2", s="cr"),
+    "xkpl": dict(kind="p", w=1, l=0.5, fingers=1, d="cl", g="vcd", s="vcn2"),
+    "xkpr": dict(kind="p", w=1, l=0.5, fingers=1, d="cr", g="vcd", s="vcn2"),
 }
 
 # Matched groups: fingers per side over all rows (pair: per side and row, in units of two fingers)
@@ -720,6 +722,9 @@ def build():
     # pull-ups in a vdd well of their own, beside the cascodes
     pull_ups = [(simple(name), {"vdd"}) for name in ("xpul", "xpur")]
     groups = [(("nwell", "vdd pull-ups"), tapped("p", "vdd", True, *pull_ups))]
+    # keepers of the DAC cascode midpoints, in a well on vcn2
+    keepers = [(simple(name), {"vcn2", DEVICES[name]["d"]}) for name in ("xkpl", "xkpr")]
+    groups.append((("nwell", "vcn2"), tapped("p", "vcn2", True, *keepers)))
     for name in ("xpc1l", "xpc1r", "xpc2l", "xpc2r"):
         spec = DEVICES[name]
         up = {spec["s"]} if name.startswith("xpc1") else {spec["d"]}

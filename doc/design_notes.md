@@ -191,7 +191,9 @@ The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 1
 
 ## Known misses
 
-**DAC cascode midpoints float in a disabled supply ramp, on the extracted core.** In the disabled ramps of `signoff run signoff/crest.toml`, the lower DAC cascodes xcasl and xcasr (x226 and x695 of the extracted core) see 2.12 V gate to drain at tt and slow and 1.98 V at fast, and 2.12 to 2.13 V at -40 C. While disabled, dis pulls vcd to vss, so the lower cascode is off, and the upper cascode (gate on vcn2 at 1.47 V) is off too once its source cl passes vcn2. cl and cr then have no DC path, and the wiring capacitance that the extraction adds lifts them to 2.12 V while vcd sits at 0 V. The schematic has no such coupling and reads 1.814 V in the same ramp (`signoff sim signoff/crest_schematic.toml ramp --corner tt --at enable=0 --at vset=1.0`). The fix is a keeper on cl and cr that holds them near vmid while disabled, which changes crest_trimdac and so the drawn core. It is not built yet, and stress_ramp and stress_ramp_cold stand on the pending list.
+**DAC cascode midpoints floated in a disabled supply ramp, on the extracted core.** In the disabled ramps of `signoff run signoff/crest.toml`, the lower DAC cascodes xcasl and xcasr (x226 and x695 of the extracted core) saw 2.12 V gate to drain at tt and slow and 1.98 V at fast, and 2.12 to 2.13 V at -40 C. While disabled, dis pulls vcd to vss, so the lower cascode is off, and the upper cascode (gate on vcn2 at 1.5 V) is off too once its source cl passes vcn2. cl and cr then had no DC path. The extracted netlist shows why they rose: each sits in its own p-well pocket (the body of the upper cascode), and the pocket couples 5.7 fF to the deep n-well on vdd, against about 6 fF to everything else, so the ramp lifted them to 2.1 V and nothing brought them down (2.05 V at 20 us, ss, -40 C). The schematic has no such coupling and read 1.814 V.
+
+A first keeper, an NMOS from cl to vcn2 with its gate on dis, did not hold: dis and vcn2 both end near 1.8 and 1.5 V, so its gate sat only 0.28 V over its source, and at ss, -40 C it was off (2.14 V on xcasl). The keeper is now a PMOS from each midpoint to vcn2 with its gate on vcd and its n-well on vcn2 (xkpl and xkpr in crest_trimdac, drawn in a well of their own beside the fold pull-ups). With vcd at vss it is fully on whenever the midpoint is more than a threshold above vss, so cl and cr stay at vcn2. Enabled, its gate sits about 0.25 V under its source and its leakage is far below a unit's 70 nA and equal on both sides; function reads 0.2243 mV at tt as before (`signoff sim signoff/crest.toml function --corner tt`). `signoff sim signoff/crest.toml ramp --corner C` with the core extracted now reads, disabled at in 1.0 V: 1.814 V (tt), 1.814 V (slow), 1.910 V (fast, xpc3r of the bias), and 1.89 V at -40 C on all three, the logic rail itself; enabled: at most 1.827 V, and 1.890 V at -40 C. crest_core still ends SIGNOFF PASS (DRC, LVS and phase margin 73.9 deg), now 63,737 um2.
 
 The core's tail cascode (xmtc) reads 1.939 V at ss, -40 C, 3.6 V, vlogic 1.89 V, 1.936 V at vlogic 1.71 V and 1.934 V at ff, -40 C, about 0.8 us after the enable edge at in 2.3 V (the 100 ps runs of the table above). It is under the 1.95 V row, but above the 1.92 V kept for extraction. While disabled the pair source s rests near in (2.26 V), and when the tail starts t falls to its running level (0.32 V) within 0.1 us while s takes about 0.5 us to come down. The coupled dip of vct (18 mV) adds to it. The fix belongs in the core (a bleed on s, or a slower tail start), since raising vct would take the tail cascode's saturation margin hot (20 mV at ss, 125 C, 3.6 V). The same cause gave 2.02 V on xmt at ss, 125 C, 3.6 V in the `make crossings` runs, which were not repeated here.
 
