@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all logic gmid dac test signoff typical clean mismatch
+.PHONY: all logic gmid dac test signoff typical clean mismatch logic-bench flow
 
 all: logic
 
@@ -12,6 +12,14 @@ logic: build/logic/trim_ctrl.spice
 build/logic/trim_ctrl.spice: rtl/trim_ctrl.sv synth/trim_ctrl.ys crest/logic_netlist.py
 	yosys -q synth/trim_ctrl.ys
 	$(PYTHON) -m crest.logic_netlist build/logic/trim_ctrl.v $@
+
+# trim decoder testbench and reset test, RTL in Icarus
+logic-bench:
+	$(PYTHON) -m crest.logic_bench
+
+# trim decoder through OpenROAD-flow-scripts, slow and fast with a 5% derate, one to two minutes
+flow:
+	$(PYTHON) -m crest.flow
 
 gmid:
 	$(PYTHON) -m crest.gmid --out build/gmid

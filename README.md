@@ -86,6 +86,8 @@ Both need the tools listed below. `make signoff` runs the whole sign-off on the 
 | `signoff` | the project's sign-off: it runs every bench at every corner and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails is on the pending list. |
 | ngspice 45 and libngspice | every simulation, and the trim search (one ngspice process a mismatch sample) |
 | Yosys with read_slang | synthesis of `rtl/trim_ctrl.sv` to sky130_fd_sc_hd cells |
+| Icarus Verilog 13 | the logic's testbench and reset test (`make logic-bench`) |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD | place and route of the logic on sky130hd, timed at slow and fast (`make flow`) |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and the standard cells of the logic |
 | Magic, netgen and KLayout | DRC, LVS and extraction of crest_core, run by `signoff` |
 | Python 3.11, numpy, pytest, gdstk | the measurements, the trim search, the layout script and their tests; matplotlib for the plots and the mismatch record, and the klayout module of `$PYTHON_EXE` for the layout picture |
@@ -116,8 +118,9 @@ en and trim[5:0] have pull-downs of about 3.8 uA, so a floating pin reads as 0. 
 | `cells/` | one hand-written SPICE subcircuit a block (`crest_midrail`, `crest_bias`, `crest_core`, `crest_stage2`), and `crest.spice`, which only wires them; `crest_trimdac.spice` is written by `crest/dac_netlist.py` (`make dac`) |
 | `layout/` | the gdstk script of crest_core (`make layout`) and its picture (`make layout-png`) |
 | `rtl/`, `synth/` | the trim logic and its Yosys script; `crest/logic_netlist.py` turns the gate netlist into kit transistors (`make logic`) |
-| `benches/` | the sign-off decks, `harness.inc`, the block benches (`make blocks`) and the plot decks |
+| `flow/` | the logic's flow settings, constraints and timing report, run by `crest/flow.py` (`make flow`) |
+| `benches/` | the sign-off decks, `harness.inc`, the block benches (`make blocks`), the plot decks and the logic's testbenches (`benches/logic/`) |
 | `crest/` | gm/ID tables (`make gmid`), corners read from the locked limits, stress measurement, trim search and bench, mismatch record, crossings, plots |
 | `signoff/` | the three configurations, the locked limits and the pending list |
 | `doc/` | design notes, the design-review table, the corner and mismatch records, and the plots |
-| `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
+| `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted layout and logic faults in `tests/faults/` |
