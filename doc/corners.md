@@ -30,7 +30,7 @@ You run every crossing with
 make crossings
 ```
 
-It runs three jobs at once and took 82 minutes on 8 cores. Each run leaves its log in `build/crossings/` (one a crossing and bench) and its run folder under `build/crossings/runs/`, without the waveforms. The summary goes to `build/crossings/summary.md`. You repeat part of it with `python3 -m crest.crossings --only CROSSING --bench BENCH`, and `--summarize` rebuilds the summary from the logs without running anything.
+It runs three jobs at once (`CROSSINGS_JOBS`), and `--schematic` simulates the core from its schematic instead of its layout. The recorded run below took 55 minutes with six jobs. Each run leaves its log in `build/crossings/` (one a crossing and bench) and its run folder under `build/crossings/runs/`, without the waveforms. The summary goes to `build/crossings/summary.md`. You repeat part of it with `python3 -m crest.crossings --only CROSSING --bench BENCH`, and `--summarize` rebuilds the summary from the logs without running anything.
 
 The benches run through `signoff sim`, which judges each row against the specification's limit. Temperature, vdd and vlogic are set with one `--at` each (a comma in `--at` makes a sweep):
 
@@ -44,40 +44,38 @@ The block benches have no rows in the limits. They run from top decks that `cres
 
 ## Results
 
-The table below is the summary of one `make crossings` run of 25 December 2026 (three jobs, 82 minutes, schematic, ngspice 45). Note that this run predates three later changes, so it describes an earlier design: the signal-path sizing for noise with its new taps (vcn3, vcp2) and X replica, the keepers on the bias tap legs, and the shorter fine windows of the stress benches. The misses of stress_off at 3.6 V and of stress_on at ss, -40 C below are the ones those changes address. The crossings have not been run again on the current design, so they stay on the pending list. Each cell holds the worst verdict of the bench's rows at that crossing and its figure. Rows that the limits hold at tt alone (function_typical, supply_current) are left out at the other crossings.
+The table below is the summary of one `make crossings` run of 25 December 2026 on commit 0145875 (`python3 -m crest.crossings --jobs 6 --schematic`, 55 minutes on 6 cores, schematic of every block, ngspice 45). Each cell holds the worst verdict of the bench's rows at that crossing and its figure. Rows that the limits hold at tt alone (function_typical, supply_current) are left out at the other crossings. In all, 270 rows and block checks were met and 22 missed: 20 of the misses are stage-1 window checks of the block bench, and 2 are stress rows.
+
+270 met, 22 missed, 0 not measured.
 
 | Crossing | function | gain | loop | step | startup | stress_on | stress_off | ramp | dac | stage1 | midrail |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_tm40_v3p0_l1p71 | met, 0.230166 mV | met, 123.692 dB | met, 82.3975 deg | met, 297.226 ns | met, 2.74476 us | met, 1.7184 V | met, 1.8206 V | met, 1.7102 V | met, monotonic yes | missed, window misses 5 | met, misses 0 |
-| ss_tm40_v3p0_l1p89 | met, 0.226569 mV | met, 123.163 dB | met, 82.429 deg | met, 291.246 ns | met, 2.61273 us | met, 1.8941 V | met, 1.8971 V | met, 1.8901 V | met, monotonic yes | missed, window misses 5 | met, misses 0 |
-| ss_tm40_v3p6_l1p71 | met, 0.217524 mV | met, 122.961 dB | met, 83.9316 deg | met, 282.7 ns | met, 2.89832 us | met, 1.8867 V | missed, 2.073 V | met, 1.8727 V | met, monotonic yes | missed, window misses 9 | met, misses 0 |
-| ss_tm40_v3p6_l1p89 | met, 0.217407 mV | met, 122.895 dB | met, 83.808 deg | met, 281.481 ns | met, 2.78421 us | missed, 1.9575 V | missed, 2.1128 V | met, 1.9435 V | met, monotonic yes | missed, window misses 9 | met, misses 0 |
-| ss_t125_v3p0_l1p71 | not measured | met, 112.254 dB | met, 80.1624 deg | met, 252.949 ns | met, 2.65168 us | met, 1.713 V | met, 1.7178 V | met, 1.7101 V | met, monotonic yes | missed, window misses 5 | met, misses 0 |
-| ss_t125_v3p0_l1p89 | not measured | met, 112.576 dB | met, 80.2689 deg | met, 252.625 ns | met, 2.49168 us | met, 1.8929 V | met, 1.8982 V | met, 1.8901 V | met, monotonic yes | missed, window misses 3 | met, misses 0 |
-| ss_t125_v3p6_l1p71 | not measured | met, 112.985 dB | met, 81.2622 deg | met, 246.196 ns | met, 2.79763 us | met, 1.8338 V | missed, 2.0154 V | met, 1.8879 V | met, monotonic yes | missed, window misses 6 | met, misses 0 |
-| ss_t125_v3p6_l1p89 | not measured | met, 112.98 dB | met, 81.1835 deg | met, 245.977 ns | met, 2.64585 us | met, 1.8929 V | missed, 2.0244 V | met, 1.9116 V | met, monotonic yes | missed, window misses 8 | met, misses 0 |
-| ff_tm40_v3p0_l1p71 | met, 0.246053 mV | met, 121.373 dB | met, 77.9125 deg | met, 184.177 ns | met, 1.76093 us | met, 1.7157 V | met, 1.8412 V | met, 1.7101 V | met, monotonic yes | missed, window misses 8 | met, misses 0 |
-| ff_tm40_v3p0_l1p89 | met, 0.246585 mV | met, 121.324 dB | met, 77.8522 deg | met, 183.854 ns | met, 1.70625 us | met, 1.8951 V | met, 1.899 V | met, 1.8901 V | met, monotonic yes | missed, window misses 6 | met, misses 0 |
-| ff_tm40_v3p6_l1p71 | met, 0.232487 mV | met, 121.307 dB | met, 79.308 deg | met, 175.078 ns | met, 1.83939 us | met, 1.8504 V | missed, 2.0977 V | met, 1.8352 V | met, monotonic yes | missed, window misses 7 | met, misses 0 |
-| ff_tm40_v3p6_l1p89 | met, 0.232968 mV | met, 121.189 dB | met, 79.1623 deg | met, 174.823 ns | met, 1.78582 us | met, 1.9218 V | missed, 2.1315 V | met, 1.9067 V | met, monotonic yes | missed, window misses 9 | met, misses 0 |
-| ff_t125_v3p0_l1p71 | not measured | met, 108.58 dB | met, 74.3485 deg | met, 149.257 ns | met, 1.64951 us | met, 1.7131 V | met, 1.7203 V | met, 1.7101 V | met, monotonic yes | missed, window misses 7 | met, misses 0 |
-| ff_t125_v3p0_l1p89 | not measured | met, 110.095 dB | met, 74.834 deg | met, 148.934 ns | met, 1.56171 us | met, 1.8925 V | met, 1.9008 V | met, 1.8901 V | met, monotonic yes | missed, window misses 3 | met, misses 0 |
-| ff_t125_v3p6_l1p71 | not measured | met, 110.583 dB | met, 75.7795 deg | met, 145.327 ns | met, 1.74994 us | met, 1.8346 V | met, 1.9388 V | met, 1.9004 V | met, monotonic yes | missed, window misses 3 | met, misses 0 |
-| ff_t125_v3p6_l1p89 | not measured | met, 110.596 dB | met, 75.7069 deg | met, 145.136 ns | met, 1.66379 us | met, 1.8925 V | missed, 1.9612 V | met, 1.9245 V | met, monotonic yes | missed, window misses 6 | met, misses 0 |
-| ss_low_rc_v3p0 | met, 0.177095 mV | met, 123.341 dB | met, 78.4121 deg | met, 166.947 ns | met, 1.72328 us | met, 1.7224 V | met, 1.8284 V | met, 1.7103 V | met, monotonic yes | missed, window misses 4 | met, misses 0 |
-| ss_low_rc_v3p6 | met, 0.166995 mV | met, 121.333 dB | met, 79.7588 deg | met, 158.728 ns | met, 1.79018 us | missed, 1.9507 V | missed, 2.0782 V | met, 1.8686 V | met, monotonic yes | missed, window misses 9 | met, misses 0 |
-| ff_high_rc_v3p0 | met, 0.207419 mV | met, 113.253 dB | met, 80.0588 deg | met, 276.512 ns | met, 2.50763 us | met, 1.8915 V | met, 1.8984 V | met, 1.89 V | met, monotonic yes | missed, window misses 3 | met, misses 0 |
-| ff_high_rc_v3p6 | met, 0.173814 mV | met, 114.555 dB | met, 81.0941 deg | met, 268.538 ns | met, 2.64779 us | met, 1.8915 V | missed, 1.9517 V | met, 1.9071 V | met, monotonic yes | missed, window misses 6 | met, misses 0 |
-| tt_t125_v3p0 | not measured | met, 111.454 dB | met, 77.7353 deg | met, 199.77 ns | met, 1.98485 us | met, 1.8031 V | met, 1.8091 V | met, 1.8001 V | met, monotonic yes | missed, window misses 5 | met, misses 0 |
-
-In all, 240 rows were met, 42 missed and 10 not measured.
+| ss_tm40_v3p0_l1p71 | met, 0.246559 mV | met, 128.66 dB | met, 84.0553 deg | met, 356.268 ns | met, 2.86183 us | met, 1.7184 V | met, 1.7208 V | met, 1.7101 V | met, monotonic yes | missed, window misses 12 | met, misses 0 |
+| ss_tm40_v3p0_l1p89 | met, 0.239607 mV | met, 128.061 dB | met, 83.9868 deg | met, 348.205 ns | met, 2.72708 us | met, 1.8941 V | met, 1.8972 V | met, 1.8901 V | met, monotonic yes | missed, window misses 7 | met, misses 0 |
+| ss_tm40_v3p6_l1p71 | met, 0.231043 mV | met, 126.963 dB | met, 84.3903 deg | met, 343.57 ns | met, 2.95176 us | met, 1.8307 V | met, 1.9445 V | met, 1.9145 V | met, monotonic yes | missed, window misses 9 | met, misses 0 |
+| ss_tm40_v3p6_l1p89 | met, 0.229821 mV | met, 127.292 dB | met, 84.2467 deg | met, 341.19 ns | met, 2.82069 us | met, 1.8941 V | met, 1.9476 V | met, 1.9181 V | met, monotonic yes | missed, window misses 14 | met, misses 0 |
+| ss_t125_v3p0_l1p71 | met, 0.26389 mV | met, 117.934 dB | met, 82.6154 deg | met, 331.393 ns | met, 3.07008 us | met, 1.7441 V | met, 1.7184 V | met, 1.7101 V | met, monotonic yes | missed, window misses 6 | met, misses 0 |
+| ss_t125_v3p0_l1p89 | met, 0.259225 mV | met, 122.52 dB | met, 82.31 deg | met, 330.798 ns | met, 2.86845 us | met, 1.8929 V | met, 1.8993 V | met, 1.89 V | met, monotonic yes | missed, window misses 6 | met, misses 0 |
+| ss_t125_v3p6_l1p71 | met, 0.245445 mV | met, 123.815 dB | met, 82.7222 deg | met, 324.275 ns | met, 3.00193 us | met, 1.8313 V | met, 1.9012 V | met, 1.8598 V | met, monotonic yes | missed, window misses 1 | met, misses 0 |
+| ss_t125_v3p6_l1p89 | met, 0.24635 mV | met, 123.899 dB | met, 82.633 deg | met, 323.785 ns | met, 2.85321 us | met, 1.8929 V | met, 1.95 V | met, 1.9044 V | met, monotonic yes | missed, window misses 1 | met, misses 0 |
+| ff_tm40_v3p0_l1p71 | met, 0.202186 mV | met, 125.792 dB | met, 78.4645 deg | met, 179.916 ns | met, 1.78284 us | met, 1.7157 V | met, 1.723 V | met, 1.7349 V | met, monotonic yes | missed, window misses 11 | met, misses 0 |
+| ff_tm40_v3p0_l1p89 | met, 0.20169 mV | met, 126.514 dB | met, 78.6137 deg | met, 178.033 ns | met, 1.71353 us | met, 1.8951 V | met, 1.899 V | met, 1.89 V | met, monotonic yes | missed, window misses 6 | met, misses 0 |
+| ff_tm40_v3p6_l1p71 | met, 0.189523 mV | met, 125.958 dB | met, 79.4248 deg | met, 178.49 ns | met, 1.85293 us | met, 1.8306 V | met, 1.9385 V | met, 1.8255 V | met, monotonic yes | missed, window misses 6 | met, misses 0 |
+| ff_tm40_v3p6_l1p89 | met, 0.189681 mV | met, 125.833 dB | met, 79.3478 deg | met, 176.799 ns | met, 1.78834 us | met, 1.8951 V | met, 1.9421 V | met, 1.89 V | met, monotonic yes | missed, window misses 9 | met, misses 0 |
+| ff_t125_v3p0_l1p71 | met, 0.21441 mV | met, 113.532 dB | met, 76.1231 deg | met, 143.634 ns | met, 2.12433 us | met, 1.7762 V | met, 1.7398 V | met, 1.7476 V | met, monotonic yes | missed, window misses 5 | met, misses 0 |
+| ff_t125_v3p0_l1p89 | met, 0.209279 mV | met, 118.1 dB | met, 76.1052 deg | met, 142.663 ns | met, 1.98337 us | met, 1.8925 V | met, 1.9009 V | met, 1.89 V | met, monotonic yes | missed, window misses 5 | met, misses 0 |
+| ff_t125_v3p6_l1p71 | met, 0.19816 mV | met, 120.961 dB | met, 77.0301 deg | met, 143.036 ns | met, 2.05394 us | met, 1.8325 V | met, 1.9061 V | met, 1.8737 V | met, monotonic yes | missed, window misses 1 | met, misses 0 |
+| ff_t125_v3p6_l1p89 | met, 0.198637 mV | met, 121.043 dB | met, 76.962 deg | met, 141.844 ns | met, 1.96517 us | met, 1.8925 V | met, 1.9118 V | met, 1.9099 V | met, monotonic yes | missed, window misses 1 | met, misses 0 |
+| ss_low_rc_v3p0 | met, 0.190574 mV | met, 130.117 dB | met, 78.4455 deg | met, 178.124 ns | met, 1.77931 us | met, 1.7223 V | met, 1.7248 V | met, 1.7802 V | met, monotonic yes | missed, window misses 14 | met, misses 0 |
+| ss_low_rc_v3p6 | met, 0.178601 mV | met, 127.568 dB | met, 79.4062 deg | met, 175.365 ns | met, 1.8391 us | met, 1.834 V | met, 1.8929 V | met, 1.8289 V | met, monotonic yes | missed, window misses 10 | met, misses 0 |
+| ff_high_rc_v3p0 | met, 0.276679 mV | met, 121.169 dB | met, 81.9735 deg | met, 345.384 ns | met, 2.83009 us | met, 1.8915 V | met, 1.8987 V | met, 1.89 V | met, monotonic yes | missed, window misses 5 | met, misses 0 |
+| ff_high_rc_v3p6 | met, 0.260914 mV | met, 122.814 dB | met, 82.3551 deg | met, 336.686 ns | met, 2.8153 us | met, 1.8915 V | missed, 2.0116 V | missed, 1.9635 V | met, monotonic yes | met, window misses 0 | met, misses 0 |
+| tt_t125_v3p0 | met, 0.238108 mV | met, 118.48 dB | met, 79.4609 deg | met, 244.066 ns | met, 2.46992 us | met, 1.8031 V | met, 1.8111 V | met, 1.8 V | met, monotonic yes | missed, window misses 5 | met, misses 0 |
 
 ## Misses
 
-**stress_off at 3.6 V.** The disabled stress row misses at every crossing with vdd 3.6 V except ff at 125 C with vlogic 1.71 V (1.939 V), with 1.95 to 2.13 V. The worst device is a cascode of a bias tap branch (xpdc, xptc or xp1c in crest_bias) in the 2 us after an enable edge, or after vlogic returns, which the bench runs at 100 ps steps. While disabled, the lower cascode of the branch rests on leakage with its drain at vss, and when the bias core starts the upper cascode's source rises to vmid + VSG a few ns before the lower cascode's source follows. At ss, 125 C and 3.6 V the core's xmt reads 2.02 V at the same moment. At 3.0 V every stress_off run is met (1.72 to 1.90 V). The logic, the disable path and the midrail stay at 1.90 V or less at every crossing.
+**Tail cascode at the enable edge, ff with high R and C, -40 C, 3.6 V.** stress_disabled_cold reads 2.0116 V and stress_ramp_cold 1.9635 V (disabled ramp, in 2.3 V), both on VDS of the core's tail cascode xmtc, 1.2 us after the enable edge. While disabled, the pair source s rests near in, and when the tail starts, t falls to its running level within 0.1 us while s takes about 0.5 us to come down through the pair's large source capacitance. At the three sign-off corners the same device reads at most 1.94 V. The fix belongs in the core (a bleed that holds s lower while disabled, or a slower tail start), so it changes the drawn cell. It is not built, and the miss stands on the pending list.
 
-**stress_on at ss, -40 C, 3.6 V.** The output cascode xs2.xmpc reads 1.958 V with vlogic 1.89 V (1.951 V with low R and C), because X sits above V0 at -40 C (the review's DR-17).
+**stage1 windows.** The stage-1 block bench marks three of its design windows at most crossings: the pair's VDS at 0.07 to 0.09 V against 0.1 V, F - D at 0.09 to 0.27 V at in 2.3 V against 0.15 V at 3.0 V, and X under its 2.45 V window at 3.0 V (2.33 to 2.42 V). These are the saturation margins of the pending list (see Saturation margins in doc/design_notes.md). The gain, loop, step and function rows are met at every crossing.
 
-**stage1 windows.** The stage-1 bench marks the stage-2 CS drain above its 0.5 to 0.7 V window at every crossing (0.76 to 0.83 V, also at tt), and F - D just under 0.15 V at vin 2.3 V at some crossings. The gain, loop, step and function rows are met there.
-
-**function, not measured.** At 125 C the function error is 0.004 to 0.058 mV, and signoff declines to judge a figure that small against a 5 mV limit, since it looks as if printed without its unit's prefix. The function bench now has `as_printed = ["error_mv"]` in `signoff/crest.toml`, which also covers the fast corner in CI (0.0247 mV).
+**Earlier run.** The crossings were first run before the noise sizing, the new taps and the tap-leg keepers (82 minutes, 3 jobs), when stress_off missed at every crossing with vdd 3.6 V (1.95 to 2.13 V) on the bias tap-leg cascodes and stress_on missed at ss, -40 C, 3.6 V (1.958 V on xmpc). The keepers on the tap legs and the X replica mended both.

@@ -203,4 +203,4 @@ Not every signal-path device keeps 100 mV of VDS - VDSAT over the corners and cr
 
 Untrimmed sigma read 1.24 mV on 20 samples of the schematic against a design target of 1.2 mV. Over 200 samples of the extracted core it is 1.175 mV (`doc/mismatch.md`), so the target is met, and the trimmed drift over temperature correlates with the magnitude of the code by 0.53 over 60 samples, against 0.74 before the noise sizing.
 
-The crossings in `doc/corners.md` were run on the design before the noise sizing, the new taps and the tap-leg keepers, and have not been run again.
+The crossings in `doc/corners.md` were run again on the current design (schematic, commit 0145875). Only the tail cascode at ff with high R and C, -40 C and 3.6 V misses a stress row there (2.01 V); it stands on the pending list.
