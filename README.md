@@ -77,7 +77,7 @@ You run the tests with
 make test
 ```
 
-Both need the tools listed below. `make signoff` runs the whole sign-off on the three configurations, and `.ci/run` runs what CI runs. Three longer records run outside CI: `make crossings` (the crossed corners, `doc/corners.md`), `make mismatch` (200 untrimmed and 60 trimmed samples, `doc/mismatch.md`) and `make margins` (VDS - VDSAT of the signal path).
+Both need the tools listed below. `make signoff` runs the whole sign-off on the three configurations, and `.ci/run` runs what CI runs. Four longer records run outside CI: `make crossings` (the crossed corners, `doc/corners.md`), `make mismatch` (200 untrimmed and 60 trimmed samples, `doc/mismatch.md`), `make margins` (VDS - VDSAT of the signal path) and `make breakdown` (a gate-to-drain resistor of 1 kOhm to 1 MOhm on each output-stage device at tt, `doc/breakdown.md`).
 
 ## Tools
 
