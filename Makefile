@@ -41,3 +41,4 @@ include mk/plots.mk
 include mk/layout.mk
 include mk/margins.mk
 include mk/crossings.mk
+include mk/model.mk
