@@ -50,3 +50,4 @@ include mk/layout.mk
 include mk/margins.mk
 include mk/crossings.mk
 include mk/breakdown.mk
+include mk/model.mk
