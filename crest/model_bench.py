@@ -103,13 +103,17 @@ class Session(Bench):
     def error_at(self, vin, vdd):
         return self.read(vin, vdd) - vin
 
-    def fold_gain(self, source):
-        readings = []
-        for current in (INJECTION, -INJECTION):
-            self.spice.alter(source, current)
-            readings.append(self.read(TRIM_VIN, TRIM_VDD))
+    def fold_gain(self, source, base):
+        self.spice.alter(source, INJECTION)
+        moved = self.read(TRIM_VIN, TRIM_VDD)
         self.spice.alter(source, 0.0)
-        return (readings[0] - readings[1]) / (2 * INJECTION)
+        return (moved - TRIM_VIN - base) / INJECTION
+
+    def sweep(self):
+        start = time.perf_counter()
+        outputs = self.spice.sweep(INPUTS, SUPPLIES)
+        self.times.append(time.perf_counter() - start)
+        return {key: out - key[0] for key, out in outputs.items()}
 
 
 def measure(session, devices):
@@ -130,20 +134,20 @@ def measure(session, devices):
             table["gm"] = {"pair": session.total(devices["pair"]["left"], "gm"),
                            "fold": session.total(devices["fold"]["left"], "gm"),
                            "mirror": session.total(devices["mirror"]["left"], "gm")}
-        table["left_gain"][temperature] = session.fold_gain("iinjl")
-        table["right_gain"][temperature] = session.fold_gain("iinjr")
+        base = table["reference_error"][temperature]
+        table["left_gain"][temperature] = session.fold_gain("iinjl", base)
+        table["right_gain"][temperature] = session.fold_gain("iinjr", base)
         bits = ", ".join(f"{1e9 * current:.2f}" for current in table["bit_current"][temperature])
         print(f"{temperature:g} C: error {1e3 * table['reference_error'][temperature]:+.4f} mV, "
               f"fold gains {table['left_gain'][temperature]:.4g} and {table['right_gain'][temperature]:.4g} V/A, "
               f"bits {bits} nA", flush=True)
 
-    # Slopes at 27 C
+    # Slopes at 27 C, from one sweep at code 0
     session.spice.set_temperature(TRIM_TEMP)
+    errors = session.sweep()
     low, high = SUPPLIES[0], SUPPLIES[-1]
-    table["supply_slope"] = ((session.error_at(TRIM_VIN, high) - session.error_at(TRIM_VIN, low))
-                             / (high - low))
-    table["input_error"] = {vin: session.error_at(vin, TRIM_VDD) - table["reference_error"][TRIM_TEMP]
-                            for vin in INPUTS}
+    table["supply_slope"] = (errors[(TRIM_VIN, high)] - errors[(TRIM_VIN, low)]) / (high - low)
+    table["input_error"] = {vin: errors[(vin, TRIM_VDD)] - errors[(TRIM_VIN, TRIM_VDD)] for vin in INPUTS}
     print(f"supply slope {1e6 * table['supply_slope']:+.2f} uV/V, input error "
           + ", ".join(f"{1e6 * e:+.2f} uV at {v} V" for v, e in table["input_error"].items()), flush=True)
     return model.Parameters(**table).check()
@@ -211,10 +215,11 @@ def run(values):
         measured, predicted = {}, {}
         for temperature in TEMPERATURES:
             spice.set_temperature(temperature)
+            errors = session.sweep()
             for vdd in SUPPLIES:
                 for vin in INPUTS:
                     label = f"{temperature:g} C, vdd {vdd:.2f} V, in {vin:.2f} V"
-                    measured[label] = session.error_at(vin, vdd)
+                    measured[label] = errors[(vin, vdd)]
                     predicted[label] = model.error(params, result.code, vin, vdd, temperature)
                     print(f"{label}: transistors {1e3 * measured[label]:+.4f} mV, "
                           f"model {1e3 * predicted[label]:+.4f} mV", flush=True)
@@ -236,7 +241,7 @@ def run(values):
             predicted_noise = model.noise_density(params, NOISE_FREQUENCIES[-1])
             print(f"noise at 10 kHz: transistors {1e9 * densities[1e4]:.2f}, model {1e9 * predicted_noise:.2f} "
                   f"nV/rtHz; bandwidth {params.bandwidth / 1e6:.3g} MHz", flush=True)
-        print(f"{len(session.times)} op readings, {sum(session.times) / len(session.times):.2f} s each", flush=True)
+        print(f"{len(session.times)} analyses, {sum(session.times) / len(session.times):.2f} s each", flush=True)
         terms = model.offset_terms(params)
         print("offset at code 0: " + ", ".join(f"{name} {1e3 * value:+.4f} mV" for name, value in terms.items()),
               flush=True)

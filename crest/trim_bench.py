@@ -182,6 +182,43 @@ class Ngspice:
             raise SimulationError(f"vector {vector} is {value}")
         return value
 
+    def vector(self, name):
+        info = Ngspice.library.ngGet_Vec_Info(name.encode())
+        if not info:
+            raise SimulationError(f"no vector {name}")
+        data = info.contents
+        if data.v_length < 1 or not data.v_realdata:
+            raise SimulationError(f"vector {name} holds no real values")
+        values = [data.v_realdata[k] for k in range(data.v_length)]
+        if not all(math.isfinite(value) for value in values):
+            raise SimulationError(f"vector {name} is not finite")
+        return values
+
+    def sweep(self, inputs, supplies):
+        """Output at every input and supply, from one DC sweep of vin inside vsup.
+
+        Each point starts from the one before, so only the first needs gmin stepping.
+        """
+        if not self.loaded:
+            raise SimulationError("no circuit loaded")
+        self.command("destroy all")
+        output = self.command(f"dc vin {inputs[0]:g} {inputs[-1]:g} {inputs[1] - inputs[0]:g} "
+                              f"vsup {supplies[0]:g} {supplies[-1]:g} {supplies[1] - supplies[0]:g}")
+        reported = [float(match.group(1)) for line in output
+                    for match in [TEMP_LINE.search(line)] if match]
+        if self.temperature is not None and (not reported or abs(reported[-1] - self.temperature) > 1e-6):
+            raise SimulationError(f"dc sweep did not run at {self.temperature:g} C")
+        outs, levels, rails = self.vector("v(out)"), self.vector("v(vs)"), self.vector("v(vdd)")
+        readings = {}
+        for out, level, rail in zip(outs, levels, rails):
+            key = (min(inputs, key=lambda v: abs(v - level)), min(supplies, key=lambda v: abs(v - rail)))
+            if abs(key[0] - level) > 1e-6 or abs(key[1] - rail) > 1e-6:
+                raise SimulationError(f"dc sweep point at in {level:g} V, vdd {rail:g} V is off the grid")
+            readings[key] = out
+        if len(outs) != len(inputs) * len(supplies) or len(readings) != len(outs):
+            raise SimulationError(f"dc sweep gave {len(outs)} points, not {len(inputs) * len(supplies)}")
+        return readings
+
     def close(self):
         if Ngspice.active is self:
             Ngspice.active = None
@@ -241,10 +278,13 @@ class Bench:
 
     def grid(self, temperature, supplies=SUPPLIES, inputs=INPUTS):
         self.spice.set_temperature(temperature)
+        start = time.perf_counter()
+        outputs = self.spice.sweep(inputs, supplies)
+        self.times.append(time.perf_counter() - start)
         readings = []
         for vdd in supplies:
             for vin in inputs:
-                out = self.read(vin, vdd)
+                out = outputs[(vin, vdd)]
                 label = f"{temperature:g} C, vdd {vdd:.2f} V, in {vin:.2f} V"
                 print(f"{label}: error {1e3 * (out - vin):+.4f} mV", flush=True)
                 readings.append((label, out, vin))
@@ -333,7 +373,7 @@ def run(values):
             raise SimulationError(
                 f"code 0 reads {1e3 * untrimmed:+.4f} mV after the sweeps but "
                 f"{1e3 * first[0].error:+.4f} mV before, so the conditions were not restored")
-        print(f"{len(bench.times)} op readings, {1e3 * sum(bench.times) / len(bench.times):.1f} ms each",
+        print(f"{len(bench.times)} analyses, {1e3 * sum(bench.times) / len(bench.times):.1f} ms each",
               flush=True)
     finally:
         spice.close()

@@ -167,6 +167,12 @@ On the extracted core, `signoff sim signoff/crest.toml stress_off --corner C` re
 
 **The noise bench lost its figure on the extracted core.** The sign-off noise bench summed each device's noise by its schematic name (xcore.xm1a_0 and so on). The extracted core names its devices x0 to xN, so ngspice stopped with `RHS "onoise.m.xdut.xloop.xcore.xm1a_0..." invalid` and the row read "not measured" in the clean-clone run. The ranking moved to benches/blocks/noise_rank.sp on the schematic (`make noise-rank`), and the sign-off deck prints only the density: 45.7, 42.5 and 51.6 nV/rtHz at tt, slow and fast with the core extracted.
 
+## Error model
+
+crest/model.py predicts the output error of a part from parameters that the model bench (`python3 -m crest.model_bench`) measures in one ngspice session on the sample's own netlist, with the core extracted. At -40, 27 and 125 C it reads the error at code 0 (3.3 V, 1.65 V), each bit's current from its two switch devices, and the output's move for 20 nA drawn out of fl and out of fr (about +-1/gm1 each). At 27 C one DC sweep at code 0 gives the supply slope and the input term. The error at a code is then the error at code 0, plus the input term and the supply slope, plus the change of the sum of I_k times the fold gain of the side that bit k is steered to, with each term taken quadratically over temperature. The bench trims the transistors with the product search, reads them over the trim grid at the chosen code, and prints the largest difference. On samples 1 and 2 it read 0.034 and 0.011 mV at tt and 0.010 and 0.013 mV at fast (`signoff sim signoff/crest.toml model --corner C --samples 2`); the largest differences are at 3.0 V and in 2.3 V, where the supply and input terms interact.
+
+The first version read every grid point and slope with its own operating point, 54 in all. Each takes about 2 s on the extracted buffer, since ngspice starts every operating point with gmin stepping, and a sample took 3.5 minutes. The grids now come from DC sweeps of vin inside vsup, where each point starts from the one before, and the trim bench reads its grid the same way. The readings are the same to the printed digit (0.0342 and 0.0111 mV at tt before and after). A planted fault that lowers the DAC's cascode bias (xndd at L 0.5) moved the bit currents by 4 % but was not caught (0.058 mV), because every sample trimmed to code 0 or 1 and the bit currents are measured, so the V0 divider with its resistors swapped is the planted fault of this row (0.98 and 2.77 mV at tt).
+
 ## Figures of the sizing runs
 
 These figures were taken on the schematic before the push-pull mid-rail, the logic edge filters and the edge-resolved stress benches were merged, so the gain and stress_off rows below describe the earlier mid-rail and benches. The README gives the figures of the current design.
