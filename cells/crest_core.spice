@@ -25,6 +25,10 @@ xmtc_4 s vct t t sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=1
 xmtc_5 s vct t t sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtc_6 s vct t t sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmtc_7 s vct t t sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* tail keeper: while disabled s rests near in and the sink leaks t down to about 0.3 V, which left
+* the cascode 1.97 V drain to source in a disabled ramp at in 2.3 V on the extracted core. dis ties t
+* up towards vmid, so the cascode and the sink share the drop. Enabled, its gate sits at vss.
+xmtk vmid dis t t sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair, 256 um2 a side for its flicker noise, 8 fingers a side for a common-centroid array;
 * gm/ID about 17, gm1 about 320 uS. A larger pair couples the input step through its Cgs and s into

@@ -28,6 +28,7 @@ DEVICES = {
     "xcasr": dict(kind="n", w=2, l=0.5, fingers=1, d="cr", g="vcd", s="br"),
     "xcaul": dict(kind="n", w=2, l=0.5, fingers=1, d="fl", g="vcn2", s="cl"),
     "xcaur": dict(kind="n", w=2, l=0.5, fingers=1, d="fr", g="vcn2", s="cr"),
+    "xmtk": dict(kind="n", w=0.42, l=1, fingers=1, d="vmid", g="dis", s="t"),
     "xkpl": dict(kind="p", w=1, l=0.5, fingers=1, d="cl", g="vcd", s="vcn2"),
     "xkpr": dict(kind="p", w=1, l=0.5, fingers=1, d="cr", g="vcd", s="vcn2"),
 }
@@ -688,7 +689,10 @@ def build():
         groups.append((("hole", spec["s"]), tapped("n", spec["s"], True, (dev, {spec["s"], spec["d"]}))))
     for name in ("xmtc", "xncl", "xncr"):
         spec = DEVICES[name]
-        groups.append((("hole", spec["s"]), tapped("n", spec["s"], False, (simple(name), {spec["d"]}))))
+        devices = [(simple(name), {spec["d"]})]
+        if name == "xmtc":
+            devices.append((simple("xmtk"), {"vmid"}))
+        groups.append((("hole", spec["s"]), tapped("n", spec["s"], False, *devices)))
     y = place_stripe(y, groups).y1 + STRIPE_GAP
 
     # deep n-well over every pocket, its n-well ring, and the holes

@@ -77,7 +77,7 @@ You run the tests with
 make test
 ```
 
-Both need the tools listed below. `make signoff` runs the whole sign-off on the three configurations, and `.ci/run` runs what CI runs. Four longer records run outside CI: `make crossings` (the crossed corners, `doc/corners.md`), `make mismatch` (200 untrimmed and 60 trimmed samples, `doc/mismatch.md`), `make margins` (VDS - VDSAT of the signal path) and `make breakdown` (a gate-to-drain resistor of 1 kOhm to 1 MOhm on each output-stage device at tt, `doc/breakdown.md`).
+Both need the tools listed below. `make signoff` runs the whole sign-off on the three configurations, and `.ci/run` runs what CI runs. Longer records run outside CI: `make crossings` (the crossed corners, `doc/corners.md`), `make mismatch` (200 untrimmed and 60 trimmed samples, `doc/mismatch.md`), `make model-records` (the model bench on 20 samples with its noise runs, and the model's records of 1,000 drawn parts, `doc/model.md`), `make margins` (VDS - VDSAT of the signal path), `make breakdown` (a gate-to-drain resistor of 1 kOhm to 1 MOhm on each output-stage device at tt, `doc/breakdown.md`) and `make plots`. `make datasheet DATASHEET_SIGNOFF=<run>/build/signoff DATASHEET_RUN="..."` writes `doc/datasheet.md` from the sign-off tables of a run.
 
 ## Tools
 
@@ -111,6 +111,10 @@ en and trim[5:0] have pull-downs of about 3.8 uA, so a floating pin reads as 0. 
 
 `crest/trim.py` trims a part as a tester would. It reads out against the known input at 27 C, 3.3 V and 1.65 V, makes six signed decisions over the code, then reads the neighbouring code across the last sign change and keeps the code with the smaller error. One code step moves out by about 0.48 mV at tt. The trim bench (`python3 -m crest.trim_bench`, run by `signoff`) then reads the trimmed part at 1.0, 1.65 and 2.3 V over supply and temperature.
 
+## Error model
+
+`crest/model.py` predicts a part's output error from its block parameters, as in the architecture's model: the error at code 0 at three temperatures, its supply slope and input term at 27 C, the fold gains (about +-1/gm1, measured with 20 nA drawn out of each fold node) and each DAC bit's own current. The model bench (`python3 -m crest.model_bench`, run by `signoff` on every sample at the three corners) measures them in one ngspice session on the sample's whole netlist with the core extracted, trims the transistors, and prints the largest |model - transistors| over the trim grid at the chosen code. `make model-records` writes the records that are too long for CI from the model (`doc/model.md`): the error against input, the noise spectrum, and the trimmed offset of 1,000 drawn parts.
+
 ## Layout of the tree
 
 | Path | Contents |
@@ -120,7 +124,7 @@ en and trim[5:0] have pull-downs of about 3.8 uA, so a floating pin reads as 0. 
 | `rtl/`, `synth/` | the trim logic and its Yosys script; `crest/logic_netlist.py` turns the gate netlist into kit transistors (`make logic`) |
 | `flow/` | the logic's flow settings, constraints and timing report, run by `crest/flow.py` (`make flow`) |
 | `benches/` | the sign-off decks, `harness.inc`, the block benches (`make blocks`), the plot decks and the logic's testbenches (`benches/logic/`) |
-| `crest/` | gm/ID tables (`make gmid`), corners read from the locked limits, stress measurement, trim search and bench, mismatch record, crossings, plots |
+| `crest/` | gm/ID tables (`make gmid`), corners read from the locked limits, stress measurement, trim search and bench, the error and noise model with its bench and records, mismatch record, crossings, breakdown record, plots and datasheet |
 | `signoff/` | the three configurations, the locked limits and the pending list |
-| `doc/` | design notes, the design-review table, the corner and mismatch records, and the plots |
-| `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted layout and logic faults in `tests/faults/` |
+| `doc/` | the datasheet, design notes, the design-review table, the corner, mismatch, model and breakdown records, and the plots |
+| `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (two circuit, one layout, one logic) |
