@@ -167,6 +167,8 @@ On the extracted core, `signoff sim signoff/crest.toml stress_off --corner C` re
 
 **The noise bench lost its figure on the extracted core.** The sign-off noise bench summed each device's noise by its schematic name (xcore.xm1a_0 and so on). The extracted core names its devices x0 to xN, so ngspice stopped with `RHS "onoise.m.xdut.xloop.xcore.xm1a_0..." invalid` and the row read "not measured" in the clean-clone run. The ranking moved to benches/blocks/noise_rank.sp on the schematic (`make noise-rank`), and the sign-off deck prints only the density: 45.7, 42.5 and 51.6 nV/rtHz at tt, slow and fast with the core extracted.
 
+**Tail cascode in a disabled ramp, on the extracted core.** With the DAC keepers in, the CI run of commit 0145875 on 2 cores read stress_ramp 1.9688 V and stress_ramp_cold 1.9742 V at slow, disabled, in 2.3 V, on VDS of the tail cascode xmtc 20 us after the ramp. While disabled the pair source s rests near in, and the stopped sink leaks t down to about 0.3 V, so the cascode took nearly all of s. A keeper (xmtk, 0.42/1) from vmid to t with its gate on dis now holds t about a threshold under dis while disabled, and the sink and the cascode share the drop. Enabled, its gate is at vss and its drain at vmid, 1.83 V at most from gate to drain. `signoff sim signoff/crest.toml ramp --corner C --at enable=0` then reads 1.8144, 1.8141 and 1.9099 V at tt, slow and fast (xpc3r of the bias at fast), and 1.89 V cold at each, and crest_core still ends SIGNOFF PASS, now 64,268 um2. The keeper does not help the enable edge at ff with high R and C (see doc/corners.md), where t falls to its running level before s follows.
+
 ## Error model
 
 crest/model.py predicts the output error of a part from parameters that the model bench (`python3 -m crest.model_bench`) measures in one ngspice session on the sample's own netlist, with the core extracted. At -40, 27 and 125 C it reads the error at code 0 (3.3 V, 1.65 V), each bit's current from its two switch devices, and the output's move for 20 nA drawn out of fl and out of fr (about +-1/gm1 each). At 27 C one DC sweep at code 0 gives the supply slope and the input term. The error at a code is then the error at code 0, plus the input term and the supply slope, plus the change of the sum of I_k times the fold gain of the side that bit k is steered to, with each term taken quadratically over temperature. The bench trims the transistors with the product search, reads them over the trim grid at the chosen code, and prints the largest difference. On samples 1 and 2 it read 0.034 and 0.011 mV at tt and 0.010 and 0.013 mV at fast (`signoff sim signoff/crest.toml model --corner C --samples 2`); the largest differences are at 3.0 V and in 2.3 V, where the supply and input terms interact.
@@ -199,7 +201,7 @@ The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 1
 
 **DAC cascode midpoints floated in a disabled supply ramp, on the extracted core.** In the disabled ramps of `signoff run signoff/crest.toml`, the lower DAC cascodes xcasl and xcasr (x226 and x695 of the extracted core) saw 2.12 V gate to drain at tt and slow and 1.98 V at fast, and 2.12 to 2.13 V at -40 C. While disabled, dis pulls vcd to vss, so the lower cascode is off, and the upper cascode (gate on vcn2 at 1.5 V) is off too once its source cl passes vcn2. cl and cr then had no DC path. The extracted netlist shows why they rose: each sits in its own p-well pocket (the body of the upper cascode), and the pocket couples 5.7 fF to the deep n-well on vdd, against about 6 fF to everything else, so the ramp lifted them to 2.1 V and nothing brought them down (2.05 V at 20 us, ss, -40 C). The schematic has no such coupling and read 1.814 V.
 
-A first keeper, an NMOS from cl to vcn2 with its gate on dis, did not hold: dis and vcn2 both end near 1.8 and 1.5 V, so its gate sat only 0.28 V over its source, and at ss, -40 C it was off (2.14 V on xcasl). The keeper is now a PMOS from each midpoint to vcn2 with its gate on vcd and its n-well on vcn2 (xkpl and xkpr in crest_trimdac, drawn in a well of their own beside the fold pull-ups). With vcd at vss it is fully on whenever the midpoint is more than a threshold above vss, so cl and cr stay at vcn2. Enabled, its gate sits about 0.25 V under its source and its leakage is far below a unit's 70 nA and equal on both sides; function reads 0.2243 mV at tt as before (`signoff sim signoff/crest.toml function --corner tt`). `signoff sim signoff/crest.toml ramp --corner C` with the core extracted now reads, disabled at in 1.0 V: 1.814 V (tt), 1.814 V (slow), 1.910 V (fast, xpc3r of the bias), and 1.89 V at -40 C on all three, the logic rail itself; enabled: at most 1.827 V, and 1.890 V at -40 C. crest_core still ends SIGNOFF PASS (DRC, LVS and phase margin 73.9 deg), now 63,737 um2.
+A first keeper, an NMOS from cl to vcn2 with its gate on dis, did not hold: dis and vcn2 both end near 1.8 and 1.5 V, so its gate sat only 0.28 V over its source, and at ss, -40 C it was off (2.14 V on xcasl). The keeper is now a PMOS from each midpoint to vcn2 with its gate on vcd and its n-well on vcn2 (xkpl and xkpr in crest_trimdac, drawn in a well of their own beside the fold pull-ups). With vcd at vss it is fully on whenever the midpoint is more than a threshold above vss, so cl and cr stay at vcn2. Enabled, its gate sits about 0.25 V under its source and its leakage is far below a unit's 70 nA and equal on both sides; function reads 0.2243 mV at tt as before (`signoff sim signoff/crest.toml function --corner tt`). `signoff sim signoff/crest.toml ramp --corner C` with the core extracted now reads, disabled at in 1.0 V: 1.814 V (tt), 1.814 V (slow), 1.910 V (fast, xpc3r of the bias), and 1.89 V at -40 C on all three, the logic rail itself; enabled: at most 1.827 V, and 1.890 V at -40 C. crest_core still ended SIGNOFF PASS (DRC, LVS and phase margin 73.9 deg), at 63,737 um2.
 
 The core's tail cascode (xmtc) reads 1.939 V at ss, -40 C, 3.6 V, vlogic 1.89 V, 1.936 V at vlogic 1.71 V and 1.934 V at ff, -40 C, about 0.8 us after the enable edge at in 2.3 V (the 100 ps runs of the table above). It is under the 1.95 V row, but above the 1.92 V kept for extraction. While disabled the pair source s rests near in (2.26 V), and when the tail starts t falls to its running level (0.32 V) within 0.1 us while s takes about 0.5 us to come down. The coupled dip of vct (18 mV) adds to it. The fix belongs in the core (a bleed on s, or a slower tail start), since raising vct would take the tail cascode's saturation margin hot (20 mV at ss, 125 C, 3.6 V). The same cause gave 2.02 V on xmt at ss, 125 C, 3.6 V in the `make crossings` runs, which were not repeated here.
 
