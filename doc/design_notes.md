@@ -175,6 +175,8 @@ crest/model.py predicts the output error of a part from parameters that the mode
 
 The first version read every grid point and slope with its own operating point, 54 in all. Each takes about 2 s on the extracted buffer, since ngspice starts every operating point with gmin stepping, and a sample took 3.5 minutes. The grids now come from DC sweeps of vin inside vsup, where each point starts from the one before, and the trim bench reads its grid the same way. The readings are the same to the printed digit (0.0342 and 0.0111 mV at tt before and after). A planted fault that lowers the DAC's cascode bias (xndd at L 0.5) moved the bit currents by 4 % but was not caught (0.058 mV), because every sample trimmed to code 0 or 1 and the bit currents are measured, so the V0 divider with its resistors swapped is the planted fault of this row (0.98 and 2.77 mV at tt).
 
+**Model agreement at slow (first attempt).** The clean-clone CI run of commit 9b6a6d3 read model_agreement 0.2911 mV at slow sample 17, the one sample of 60 over 0.2 mV (the others 0.0065 to 0.19 mV). The miss is at 125 C, 3.0 V and in 2.3 V, where the transistors read -0.242 mV and the model +0.049 mV. There X sits close to out, the output stage runs short of headroom and the error falls steeply, which a supply slope taken at 1.65 V and an input term taken at 3.3 V, both at 27 C, cannot express. The same point gave the largest differences on every corner (0.103 mV over 20 samples at tt, 0.119 mV over 6 at slow). The next attempt is to take the supply and input terms and their cross term at each temperature from one DC sweep at code 0 a temperature. Note that this absorbs the planted V0 divider fault into the measured terms, so that fault must then be checked again or replaced.
+
 ## Figures of the sizing runs
 
 These figures were taken on the schematic before the push-pull mid-rail, the logic edge filters and the edge-resolved stress benches were merged, so the gain and stress_off rows below describe the earlier mid-rail and benches. The README gives the figures of the current design.
