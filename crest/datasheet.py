@@ -15,7 +15,15 @@ CONFIGURATIONS = (
     ("crest_schematic", "schematic"),
     ("crest_core", "core extracted"),
 )
-MODEL_ROWS = {"model_agreement": "model against extracted core"}
+ROW_SOURCES = {
+    "model_agreement": "model against extracted core",
+    "logic_bench": "RTL in Icarus",
+    "logic_reset": "RTL in Icarus",
+    "flow_setup_slack": "routed logic, slow and fast Liberty",
+    "flow_hold_slack": "routed logic, slow and fast Liberty",
+    "flow_violations": "routed logic",
+}
+NO_CORNER = {"logic_bench", "logic_reset", "flow_setup_slack", "flow_hold_slack", "flow_violations"}
 
 PINS = """| Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -152,8 +160,9 @@ def build(runs, run_name, verdicts):
             where, figure = worst(entries, info["limit"])
             centre = typical(entries)
             centre_text = f"{centre:.4g}{unit}" if centre is not None else ""
+            where = "no corner" if row in NO_CORNER else where
             lines.append(f"| {label} | {info['limit']}{unit} | {centre_text} | {figure:.4g}{unit} | {where} | "
-                         f"{MODEL_ROWS.get(row, source)} | {name} |")
+                         f"{ROW_SOURCES.get(row, source)} | {name} |")
     lines += ["", "Verdicts of the same run: " + ", ".join(f"{k} {v}" for k, v in verdicts.items()) + ".", ""]
 
     lines += ["## Curves", ""]
