@@ -34,6 +34,7 @@ class Parameters:
     fold_current: dict = field(default_factory=dict)     # side -> A into fl, fr (27 C)
     mirror_current: dict = field(default_factory=dict)   # side -> A of the fold mirror (27 C)
     gm: dict = field(default_factory=dict)               # pair, fold, mirror -> S of one side (27 C)
+    code0_grid: dict = field(default_factory=dict)       # temperature -> [vin, vdd, error] at code 0
     flicker: float = 0.0           # V^2 at 1 Hz, input-referred, from the 100 Hz reading
     bandwidth: float = 0.0         # closed-loop -3 dB frequency in Hz
 
@@ -116,8 +117,27 @@ def gm1(params, temperature=TRIM_TEMP):
     return 2.0 / abs(left - right)
 
 
+def surface(points, vin, vdd):
+    """Error at code 0 between the points of one temperature's grid, quadratic in each axis"""
+    inputs = sorted({p[0] for p in points})
+    supplies = sorted({p[1] for p in points})
+    table = {(p[0], p[1]): p[2] for p in points}
+    if len(inputs) < 3 or len(supplies) < 3 or len(table) != len(inputs) * len(supplies):
+        raise ModelError("the code-0 grid is not complete")
+    rows = [(rail, lagrange([(level, table[(level, rail)]) for level in inputs], vin)) for rail in supplies]
+    return lagrange(rows, vdd)
+
+
 def error(params, code, vin, vdd, temperature):
-    """Output error out - in of the part at a code, input, supply and temperature"""
+    """Output error out - in of the part at a code, input, supply and temperature.
+
+    With a code-0 grid at each temperature, the stage's own error is read from it, and only the
+    trim term is predicted. Without one, the supply and input terms of 27 C are added apart.
+    """
+    if params.code0_grid:
+        own = at_temperature({t: surface(points, vin, vdd) for t, points in params.code0_grid.items()},
+                             temperature)
+        return own - dac_term(params, 0, temperature) + dac_term(params, code, temperature)
     own = at_temperature(params.reference_error, temperature) - dac_term(params, 0, temperature)
     level = lagrange(sorted(params.input_error.items()), vin)
     supply = params.supply_slope * (vdd - TRIM_VDD)

@@ -134,6 +134,8 @@ def measure(session, devices):
             table["gm"] = {"pair": session.total(devices["pair"]["left"], "gm"),
                            "fold": session.total(devices["fold"]["left"], "gm"),
                            "mirror": session.total(devices["mirror"]["left"], "gm")}
+        grid = session.sweep()
+        table.setdefault("code0_grid", {})[temperature] = [[vin, vdd, e] for (vin, vdd), e in grid.items()]
         base = table["reference_error"][temperature]
         table["left_gain"][temperature] = session.fold_gain("iinjl", base)
         table["right_gain"][temperature] = session.fold_gain("iinjr", base)

@@ -167,3 +167,18 @@ def test_bench_fails_without_its_environment():
     assert ended.returncode != 0
     assert "missing environment" in ended.stderr
     assert "error_mv" not in ended.stdout
+
+
+def test_code0_grid_replaces_the_separate_terms():
+    grid = {t: [[vin, vdd, 1e-3 * (vin + 10 * vdd) + (0.5e-3 if (vin, vdd) == (2.3, 3.0) else 0.0)]
+                for vin in (1.0, 1.65, 2.3) for vdd in (3.0, 3.3, 3.6)] for t in TEMPERATURES}
+    params = part(code0_grid=grid)
+    # at code 0 the grid itself, corner point included; a code adds only the DAC change
+    assert model.error(params, 0, 2.3, 3.0, 125.0) == pytest.approx(1e-3 * 32.3 + 0.5e-3)
+    assert model.error(params, -1, 1.65, 3.3, 27.0) == pytest.approx(1e-3 * 34.65 - 2e-3)
+
+
+def test_code0_grid_must_be_complete():
+    grid = {t: [[1.0, 3.0, 0.0], [1.65, 3.0, 0.0]] for t in TEMPERATURES}
+    with pytest.raises(model.ModelError):
+        model.error(part(code0_grid=grid), 0, 1.65, 3.3, 27.0)
