@@ -23,7 +23,7 @@ The first stage and the trim DAC form one drawn cell, crest_core, whose layout i
 
 ## Results
 
-The table below comes from one `.ci/run` on a clean clone of this tree (commit 9b6a6d3, 25 December 2026) on all 8 cores of an otherwise idle machine, which took 2,445 s and ended with exit 1 because model_agreement missed at one sample and was not yet on the pending list. Commit d42f9a4 adds that row to `signoff/pending` and changes nothing else. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and the other blocks from their schematics; signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes, and offset, trim and model rows on 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md).
+The table below comes from one `.ci/run` on a clean clone of this tree (commit b053e69, 25 December 2026) on all 8 cores of an otherwise idle machine. It took 2,426 s and every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and the other blocks from their schematics; signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes, and offset, trim and model rows on 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md).
 
 | Row | Limit | Worst | Where | Netlist and configuration | Status |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The table below comes from one `.ci/run` on a clean clone of this tree (commit 9
 | Offset before trim | -12 to 12 mV | -1.68 mV (range -1.68 to 2.08) | fast, sample 7 | core extracted, crest | met |
 | Trimmed offset over supply | at most 1.0 mV | 0.302 mV | tt, sample 20 | core extracted, crest | met |
 | Trimmed offset over temperature | at most 2.0 mV | 0.420 mV | slow, sample 13 | core extracted, crest | met |
-| Model agreement | at most 0.2 mV | 0.291 mV (59 of 60 samples at most 0.19) | slow, sample 17 | model against the extracted core, crest | missed, pending |
+| Model agreement | at most 0.2 mV | 0.140 mV | slow, sample 6 | model against the extracted core, crest | met |
 | Open-loop gain | at least 80 dB | 121.3 dB | fast | core extracted, crest | met |
 | Phase margin | at least 55 deg | 73.9 deg | fast | core extracted, crest and crest_core | met |
 | Settling to 1 mV | at most 1000 ns | 356 ns | slow | core extracted, crest | met |
@@ -44,17 +44,18 @@ The table below comes from one `.ci/run` on a clean clone of this tree (commit 9
 | Function, typical | at most 2 mV | 0.224 mV | tt | core extracted, crest | met |
 | Function, every corner | at most 5 mV | 0.246 mV | slow | core extracted, crest | met |
 | Start-up | at most 10 us | 3.28 us | slow | core extracted, crest | met |
-| Input noise at 10 kHz (stretch) | at most 30 nV/rtHz | 51.6 nV/rtHz (45.7 at tt) | fast | core extracted, crest | missed, pending |
+| Input noise at 10 kHz (stretch) | at most 30 nV/rtHz | 51.6 nV/rtHz (45.7 at tt) | fast | core extracted, crest | missed, on the pending list (a stretch row gates nothing) |
 | PSRR at 100 kHz (stretch) | at least 40 dB | 73.8 dB | slow | core extracted, crest | met |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | no corner | RTL in Icarus, crest | met |
 | Logic setup and hold slack, 5 % derate | at least 0 ns | 2.52 ns and 6.22 ns | slow and fast Liberty | routed logic, crest | met |
 | Logic routing and antenna violations | 0 | 0 | | routed logic, crest | met |
 
-The same run ended SIGNOFF PASS for `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads: stress_enabled 1.893 V (fast), stress_disabled 1.938 V (slow), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.942 and 1.890 V, and supply current 302.4 uA. It ended SIGNOFF PASS for `signoff/crest_core.toml` too: DRC clean in KLayout and Magic, LVS matched, and phase margin 73.9 deg at fast with the extracted core in the loop. Three planted faults ran and were caught (the Miller plates typed a quarter of their area, by phase margin; the sign bit of the trim code, by the logic bench; the steering pair's gates swapped in the layout, by LVS). The fourth, the V0 divider with its resistors swapped, runs with `--release` only, because it reruns the model bench on 60 samples. On a copy with that flag removed, `signoff run signoff/crest.toml --only faults` moved model minus transistors to -9.72 to +8.27 mV over 59 of its 60 fault runs; that run was stopped before signoff's own clean baseline finished, so signoff's verdict on it is not recorded. No `signoff run --release` has been made, and with the pending list as it stands it cannot pass.
+The same run ended SIGNOFF PASS for `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads: stress_enabled 1.893 V (fast), stress_disabled 1.938 V (slow), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.942 and 1.890 V, and supply current 302.4 uA. It ended SIGNOFF PASS for `signoff/crest_core.toml` too: DRC clean in KLayout and Magic, LVS matched, and phase margin 73.9 deg at fast with the extracted core in the loop. Three planted faults ran and were caught (the Miller plates typed a quarter of their area, by phase margin; the sign bit of the trim code, by the logic bench; the steering pair's gates swapped in the layout, by LVS). The fourth, the V0 divider with its resistors swapped, runs with `--release` only, because it reruns the model bench on 60 samples. Against the first form of the model, on a copy with that flag removed, `signoff run signoff/crest.toml --only faults` moved model minus transistors to -9.72 to +8.27 mV over 59 of its 60 fault runs; that run was stopped before signoff's own clean baseline finished, so signoff's verdict on it is not recorded, and the fault has not been run against the current model (pending). No `signoff run --release` has been made, and with the pending list as it stands it cannot pass.
 
 | CI run | Cores | Time |
 |---|---|---|
-| commit 9b6a6d3 (this table) | 8 | 2,445 s |
+| commit b053e69 (this table) | 8 | 2,426 s |
+| commit 9b6a6d3, the first form of the model (model_agreement 0.291 mV at slow) | 8 | 2,445 s |
 | commit 0145875, before the model bench, the logic bench and the flow were added | 2 (`taskset -c 0,1`) | 7,807 s |
 
 The first stage and its trim DAC are drawn as crest_core, 64,268 um2 (signoff's area figure). The input pair is a common-centroid array with dummies beside its tracking cascodes, the fold sources and the mirror are interdigitated, and the DAC units and its 144 reference units share one array with a ring of dummies. Every NMOS whose body is its own source has a p-well pocket, and the 16 pockets share one deep n-well.
@@ -120,7 +121,7 @@ en and trim[5:0] have pull-downs of about 3.8 uA, so a floating pin reads as 0. 
 
 ## Error model
 
-`crest/model.py` predicts a part's output error from its block parameters, as in the architecture's model: the error at code 0 at three temperatures, its supply slope and input term at 27 C, the fold gains (about +-1/gm1, measured with 20 nA drawn out of each fold node) and each DAC bit's own current. The model bench (`python3 -m crest.model_bench`, run by `signoff` on every sample at the three corners) measures them in one ngspice session on the sample's whole netlist with the core extracted, trims the transistors, and prints the largest |model - transistors| over the trim grid at the chosen code. `make model-records` writes the records that are too long for CI from the model (`doc/model.md`): the error against input, the noise spectrum, and the trimmed offset of 1,000 drawn parts.
+`crest/model.py` predicts a part's output error from its block parameters, as in the architecture's model: the fold gains (about +-1/gm1, measured with 20 nA drawn out of each fold node), each DAC bit's own current, and the error at code 0, read over the grid of input and supply at -40, 27 and 125 C. The model bench (`python3 -m crest.model_bench`, run by `signoff` on every sample at the three corners) measures them in one ngspice session on the sample's whole netlist with the core extracted, trims the transistors, and prints the largest |model - transistors| over the trim grid at the chosen code. `make model-records` writes the records that are too long for CI from the model (`doc/model.md`): the error against input, the noise spectrum, and the trimmed offset of 1,000 drawn parts. The records in `doc/model.md` were made with the first form of the model, which added a supply slope and an input term taken at 27 C in place of the grid.
 
 ## Layout of the tree
 
