@@ -7,9 +7,9 @@ import sys
 import time
 from pathlib import Path
 
-from crest import model, stress, trim
+from crest import model, stress, trim, trim_bench
 from crest.trim_bench import (INPUTS, SUPPLIES, TEMPERATURES, TRIM_TEMP, TRIM_VDD, TRIM_VIN,
-                              Bench, BenchError, Ngspice, SimulationError, settings)
+                              Bench, BenchError, SimulationError, settings)
 
 # Half the test current drawn out of a fold node, about a third of an LSB
 INJECTION = 20e-9
@@ -23,26 +23,14 @@ LOOP = "xdut.xloop"
 
 
 def write_deck(path, values, noise):
-    lines = [
-        "* crest model bench",
-        f".include {values['SIGNOFF_HEADER']}",
-        f".include {values['SIGNOFF_NETLIST']}",
-        f".include {values['TOP']}",
-        f".include {values['HARNESS']}",
-        "",
-        "xdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest",
-        "",
-        "* test currents drawn out of the fold nodes",
-        f"iinjl {CORE}.fl 0 dc 0",
-        f"iinjr {CORE}.fr 0 dc 0",
-        "",
-    ] + (["* noise runs need the sparse solver", ".options sparse", ""] if noise else []) + [
-        ".control",
-        "set num_threads=1",
-        ".endc",
-        ".end",
-    ]
-    Path(path).write_text("\n".join(lines) + "\n")
+    extra = ["* test currents drawn out of the fold nodes",
+             f"iinjl {CORE}.fl 0 dc 0",
+             f"iinjr {CORE}.fr 0 dc 0",
+             ""]
+    if noise:
+        extra += ["* noise runs need the sparse solver", ".options sparse", ""]
+    trim_bench.write_deck(path, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["TOP"],
+                          values["HARNESS"], title="crest model bench", extra=extra)
 
 
 # Devices of the core, found by their nets
@@ -89,13 +77,10 @@ def parameter(device, name):
 class Session(Bench):
     def value(self, expression):
         self.spice.command(f"let modelvalue = {expression}")
-        info = Ngspice.library.ngGet_Vec_Info(b"modelvalue")
-        if not info or info.contents.v_length != 1 or not info.contents.v_realdata:
-            raise SimulationError(f"no value for {expression}")
-        number = info.contents.v_realdata[0]
-        if not math.isfinite(number):
-            raise SimulationError(f"{expression} is {number}")
-        return number
+        values = self.spice.vector("modelvalue")
+        if len(values) != 1:
+            raise SimulationError(f"{expression} holds {len(values)} values, not 1")
+        return values[0]
 
     def total(self, devices, name):
         return sum(abs(self.value(parameter(device, name))) for device in devices)
@@ -198,12 +183,8 @@ def run(values):
     print("core devices: " + ", ".join(f"{len(m)} {g} {k}" for g, t in devices.items() if g != "switch"
                                        for k, m in t.items()), flush=True)
 
-    os.chdir(folder)
-    spice = Ngspice(folder / "ngspice.log")
+    spice = trim_bench.start_session(folder, deck)
     try:
-        start = time.perf_counter()
-        spice.load(deck)
-        print(f"loaded in {time.perf_counter() - start:.1f} s", flush=True)
         session = Session(spice, values["SIGNOFF_VLOGIC"])
 
         # Measure the blocks, then trim the transistors

@@ -232,9 +232,9 @@ def code_bits(code):
     return [(pattern >> bit) & 1 for bit in range(trim.BITS)]
 
 
-def write_deck(path, header, netlist, top, harness):
+def write_deck(path, header, netlist, top, harness, title="crest trim bench", extra=()):
     lines = [
-        "* crest trim bench",
+        f"* {title}",
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
@@ -242,6 +242,7 @@ def write_deck(path, header, netlist, top, harness):
         "",
         "xdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest",
         "",
+        *extra,
         ".control",
         "set num_threads=1",
         ".endc",
@@ -327,6 +328,23 @@ def settings():
     return values
 
 
+def start_session(folder, deck):
+    """Load the sample once for every reading, from inside its run folder.
+
+    ngspice drops its model check reports in the working folder, so the run folder is made current.
+    """
+    os.chdir(folder)
+    spice = Ngspice(folder / "ngspice.log")
+    try:
+        start = time.perf_counter()
+        spice.load(deck)
+    except SimulationError:
+        spice.close()
+        raise
+    print(f"loaded in {time.perf_counter() - start:.1f} s", flush=True)
+    return spice
+
+
 def run(values):
     folder = values["SIGNOFF_DIR"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -336,14 +354,8 @@ def run(values):
     print(f"trim bench: corner {values['SIGNOFF_CORNER']} ({values['SIGNOFF_VDD']:g} V, "
           f"{values['SIGNOFF_TEMP']:g} C), seed {values['SIGNOFF_SEED']}, deck {deck}", flush=True)
 
-    # Work inside the run folder, where ngspice drops its model check reports
-    os.chdir(folder)
-    spice = Ngspice(folder / "ngspice.log")
+    spice = start_session(folder, deck)
     try:
-        # Load the sample once for every reading
-        start = time.perf_counter()
-        spice.load(deck)
-        print(f"loaded in {time.perf_counter() - start:.1f} s", flush=True)
         bench = Bench(spice, values["SIGNOFF_VLOGIC"])
 
         # Trim at 27 C, 3.3 V, 1.65 V
