@@ -177,7 +177,7 @@ The first version read every grid point and slope with its own operating point, 
 
 **Model agreement at slow (first attempt).** The clean-clone CI run of commit 9b6a6d3 read model_agreement 0.2911 mV at slow sample 17, the one sample of 60 over 0.2 mV (the others 0.0065 to 0.19 mV). The miss is at 125 C, 3.0 V and in 2.3 V, where the transistors read -0.242 mV and the model +0.049 mV. There X sits close to out, the output stage runs short of headroom and the error falls steeply, which a supply slope taken at 1.65 V and an input term taken at 3.3 V, both at 27 C, cannot express. The same point gave the largest differences on every corner (0.103 mV over 20 samples at tt, 0.119 mV over 6 at slow). The next attempt is to take the supply and input terms and their cross term at each temperature from one DC sweep at code 0 a temperature. Note that this absorbs the planted V0 divider fault into the measured terms, so that fault must then be checked again or replaced.
 
-**Model agreement, second attempt.** The model bench now also sweeps the error at code 0 over the grid (in 1.0, 1.65 and 2.3 V by vdd 3.0, 3.3 and 3.6 V) at each temperature, and the model reads the stage's own error from that surface, quadratic in each axis, so that only the trim term is predicted. On slow sample 17, run again by hand from the same header and netlist as the CI run, the largest difference fell from 0.2911 to 0.0765 mV, still at 125 C, 3.0 V and in 2.3 V, where the loop gain is lower than at the point where the fold gains are measured. The clean-clone CI run of commit b053e69 then read model_agreement at most 0.1404 mV over all 60 samples (slow sample 6, code -4, again at 125 C, 3.0 V, in 2.3 V), so the row is met. The planted V0 divider fault was caught by the first model and has not been run against this one, so it stands on the pending list again.
+**Model agreement, second attempt.** The model bench now also sweeps the error at code 0 over the grid (in 1.0, 1.65 and 2.3 V by vdd 3.0, 3.3 and 3.6 V) at each temperature, and the model reads the stage's own error from that surface, quadratic in each axis, so that only the trim term is predicted. On slow sample 17, run again by hand from the same header and netlist as the CI run, the largest difference fell from 0.2911 to 0.0765 mV, still at 125 C, 3.0 V and in 2.3 V, where the loop gain is lower than at the point where the fold gains are measured. The clean-clone CI run of commit b053e69 then read model_agreement at most 0.1404 mV over all 60 samples (slow sample 6, code -4, again at 125 C, 3.0 V, in 2.3 V), so the row is met. Note that a sample which trims to code 0 now reads 0 by construction, because the model then returns the measured grid, so the row tests only the trim term (the DAC bit currents and fold gains) and not the stage's own error. The planted V0 divider fault was caught by the first model and has not been run against this one, so it stands on the pending list again.
 
 ## Figures of the sizing runs
 
