@@ -23,7 +23,7 @@ The first stage and the trim DAC form one drawn cell, crest_core, whose layout i
 
 ## Results
 
-The table below comes from one `.ci/run` on a clean clone of this tree (commit b053e69, 25 December 2026) on all 8 cores of an otherwise idle machine. It took 2,426 s and every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and the other blocks from their schematics; signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes, and offset, trim and model rows on 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md).
+The table below comes from one `.ci/run` on a clean clone of this tree (commit b053e69, 25 December 2026) on all 8 cores of an otherwise idle machine. It took 2,426 s and every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and the other blocks from their schematics; signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes, and offset, trim and model rows on 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md). Two later commits change no circuit: one adds the datasheet and these notes, and one lets the model bench share the trim bench's deck writer and session start, after which `signoff sim signoff/crest.toml model --corner tt --samples 2` and the same for trim printed the figures of that run again. No whole run was made after them.
 
 | Row | Limit | Worst | Where | Netlist and configuration | Status |
 |---|---|---|---|---|---|
