@@ -79,6 +79,16 @@ At the three corners only the pair is under 100 mV at tt (7 mV), and at slow and
 
 The pair runs in weak inversion, where BSIM4 gives a VDSAT of 80 to 130 mV, so it needs 0.18 to 0.23 V of VDS. Its VDS is VGS1 - VGS3, and the two nfet_01v8 devices share one threshold, so even a 960 um tracking cascode gives only about 0.15 V at tt. A tracking cascode of 480 um gained 25 mV, but its gate-drain coupling of the input step and of the disable edge took the tracking and fold devices over 1.95 V, so the tracking cascodes stay at 240 um. The tail sink could not be widened either: it mirrors the bias reference xn1, and 128/1 in place of 32/1 made the tail 160 uA, more than both fold sources, and the operating point collapsed.
 
+Three attempts at the margins are recorded, and none is kept.
+
+| Attempt | Change | Result | Why it is not kept |
+|---|---|---|---|
+| 1 | tracking cascodes 480 um instead of 240 um | pair +25 mV | the tracking and fold devices went over 1.95 V at the input step and the disable edge |
+| 2 | tail sink 128/1 instead of 32/1 | operating point lost | the sink mirrors xn1, so the tail drew 160 uA, more than both fold sources |
+| 3 | tracking cascodes at L 0.15 instead of 0.5 (`make margins` on a copy, schematic) | pair 5 mV at tt in 2.3 V against 7 mV, worst -27 mV against -22 mV (ss, 125 C, 3.0 V), tracking cascodes -20 mV against -16 mV | the margins fell, and in the gm/ID tables of `make gmid` a 0.15 um device needs only 10 mV less VGS than a 0.5 um one at the tracking cascodes' 0.083 uA/um |
+
+In weak inversion VGS1 - VGS3 is about n UT ln 30 = 0.12 V for a 30:1 ratio of W/L, and another 0.1 V would take a ratio near 500, so the pair's margin cannot reach 100 mV with one threshold for both devices. The row stays on the pending list with these figures.
+
 ## X and the output cascode replica
 
 With the old 0.42 um replica (L 0.6) X ran up to 70 mV above V0 at -40 C. The cause is the narrow-width shift of the PMOS threshold: at the same current density and L 0.5, a 0.42 um device has a VSG 94 to 125 mV lower than a 10 um finger, and the gap moves with temperature. The replica is now 2 um wide at L 0.5, like xmpc, and runs at 1.5 uA/um against 0.5 uA/um in xmpc (now 240 um). Its 3 uA would pull V0 down by 0.36 V on the old divider, so the V0 divider is six times stiffer (20 kOhm seen from V0), which keeps V0 where it was. The divider takes 20.8 uA from vlogic (tt), which still only sources current. X then sits 34 mV under V0 at -40 C and 77 mV under it at 125 C.
@@ -177,7 +187,7 @@ The first version read every grid point and slope with its own operating point, 
 
 **Model agreement at slow (first attempt).** The clean-clone CI run of commit 9b6a6d3 read model_agreement 0.2911 mV at slow sample 17, the one sample of 60 over 0.2 mV (the others 0.0065 to 0.19 mV). The miss is at 125 C, 3.0 V and in 2.3 V, where the transistors read -0.242 mV and the model +0.049 mV. There X sits close to out, the output stage runs short of headroom and the error falls steeply, which a supply slope taken at 1.65 V and an input term taken at 3.3 V, both at 27 C, cannot express. The same point gave the largest differences on every corner (0.103 mV over 20 samples at tt, 0.119 mV over 6 at slow). The next attempt is to take the supply and input terms and their cross term at each temperature from one DC sweep at code 0 a temperature. Note that this absorbs the planted V0 divider fault into the measured terms, so that fault must then be checked again or replaced.
 
-**Model agreement, second attempt.** The model bench now also sweeps the error at code 0 over the grid (in 1.0, 1.65 and 2.3 V by vdd 3.0, 3.3 and 3.6 V) at each temperature, and the model reads the stage's own error from that surface, quadratic in each axis, so that only the trim term is predicted. On slow sample 17, run again by hand from the same header and netlist as the CI run, the largest difference fell from 0.2911 to 0.0765 mV, still at 125 C, 3.0 V and in 2.3 V, where the loop gain is lower than at the point where the fold gains are measured. The clean-clone CI run of commit b053e69 then read model_agreement at most 0.1404 mV over all 60 samples (slow sample 6, code -4, again at 125 C, 3.0 V, in 2.3 V), so the row is met. Note that a sample which trims to code 0 now reads 0 by construction, because the model then returns the measured grid, so the row tests only the trim term (the DAC bit currents and fold gains) and not the stage's own error. The planted V0 divider fault was caught by the first model and has not been run against this one, so it stands on the pending list again.
+**Model agreement, second attempt.** The model bench now also sweeps the error at code 0 over the grid (in 1.0, 1.65 and 2.3 V by vdd 3.0, 3.3 and 3.6 V) at each temperature, and the model reads the stage's own error from that surface, quadratic in each axis, so that only the trim term is predicted. On slow sample 17, run again by hand from the same header and netlist as the CI run, the largest difference fell from 0.2911 to 0.0765 mV, still at 125 C, 3.0 V and in 2.3 V, where the loop gain is lower than at the point where the fold gains are measured. The clean-clone CI run of commit b053e69 then read model_agreement at most 0.1404 mV over all 60 samples (slow sample 6, code -4, again at 125 C, 3.0 V, in 2.3 V), so the row is met. Note that a sample which trims to code 0 now reads 0 by construction, because the model then returns the measured grid, so the row tests only the trim term (the DAC bit currents and fold gains) and not the stage's own error. The planted V0 divider fault, run again against this model on a patched copy (`signoff sim signoff/crest.toml model --corner tt --samples 4`), read 0, 0.805, 0.502 and 0.709 mV on samples 1 to 4 (codes 0, -2, +1 and +2), so it is still caught. The largest difference is again at 125 C, 3.0 V and in 2.3 V, where the low V0 leaves the output stage without room, the loop gain falls and a trim step moves out several times further than the fold gains predict (sample 2 read -0.911 mV on the transistors against -0.106 mV in the model). A part trimmed to code 0 hides the fault, as sample 1 shows. A port-order slip that swaps the sel lines of bits 1 and 2 at the core's instance was tried on a copy in the same way and read at most 0.038 mV, because every one of the four samples trimmed to a code whose bits 1 and 2 agree, so it was not planted.
 
 ## Figures of the sizing runs
 
