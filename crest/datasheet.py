@@ -98,6 +98,19 @@ def read_values(folder):
     return values
 
 
+def read_verdict(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} not found")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError:
+        raise DatasheetError(f"{path} is not JSON") from None
+    if not isinstance(report.get("verdict"), str) or not isinstance(report.get("release"), bool):
+        raise DatasheetError(f"{path} has no verdict or release flag")
+    return f"SIGNOFF {report['verdict']}" + (" with --release" if report["release"] else "")
+
+
 def worst(entries, limit_text):
     """The entry nearest its bar: the least for a minimum, else the largest magnitude"""
     if limit_text.startswith("at least"):
@@ -192,12 +205,8 @@ def main(argv=None):
         for name, _ in CONFIGURATIONS:
             limits = Path("signoff") / f"{name}.limits.toml"
             runs[name] = (read_rows(limits), read_values(Path(arguments.signoff) / name))
-        verdicts = {}
-        for name, _ in CONFIGURATIONS:
-            report = Path(arguments.signoff) / name / "report.json"
-            if not report.is_file():
-                raise DatasheetError(f"{report} not found")
-            verdicts[name] = f"SIGNOFF {json.loads(report.read_text())['verdict']}"
+        verdicts = {name: read_verdict(Path(arguments.signoff) / name / "report.json")
+                    for name, _ in CONFIGURATIONS}
         text = build(runs, arguments.run, verdicts)
     except (DatasheetError, corners.CornerError, OSError, ValueError) as problem:
         print(f"datasheet failed: {problem}", file=sys.stderr)

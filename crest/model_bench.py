@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from crest import model, stress, trim, trim_bench
-from crest.trim_bench import (INPUTS, SUPPLIES, TEMPERATURES, TRIM_TEMP, TRIM_VDD, TRIM_VIN,
+from crest.trim_bench import (INPUTS, SUPPLIES, TEMP_LINE, TEMPERATURES, TRIM_TEMP, TRIM_VDD, TRIM_VIN,
                               Bench, BenchError, SimulationError, settings)
 
 # Half the test current drawn out of a fold node, about a third of an LSB
@@ -88,11 +88,25 @@ class Session(Bench):
     def error_at(self, vin, vdd):
         return self.read(vin, vdd) - vin
 
-    def fold_gain(self, source, base):
-        self.spice.alter(source, INJECTION)
-        moved = self.read(TRIM_VIN, TRIM_VDD)
-        self.spice.alter(source, 0.0)
-        return (moved - TRIM_VIN - base) / INJECTION
+    def fold_gains(self):
+        # Sweep the two test currents nested, so that only the first point starts from scratch:
+        # none, left, right, both
+        spice = self.spice
+        spice.alter("vin", TRIM_VIN)
+        spice.alter("vsup", TRIM_VDD)
+        spice.command("destroy all")
+        start = time.perf_counter()
+        output = spice.command(f"dc iinjl 0 {INJECTION:g} {INJECTION:g} iinjr 0 {INJECTION:g} {INJECTION:g}")
+        self.times.append(time.perf_counter() - start)
+        reported = [float(match.group(1)) for line in output for match in [TEMP_LINE.search(line)] if match]
+        if not reported or abs(reported[-1] - spice.temperature) > 1e-6:
+            raise SimulationError(f"test-current sweep did not run at {spice.temperature:g} C")
+        outs = spice.vector("v(out)")
+        if len(outs) != 4:
+            raise SimulationError(f"test-current sweep gave {len(outs)} points, not 4")
+        spice.alter("iinjl", 0.0)
+        spice.alter("iinjr", 0.0)
+        return (outs[1] - outs[0]) / INJECTION, (outs[2] - outs[0]) / INJECTION
 
     def sweep(self):
         start = time.perf_counter()
@@ -121,17 +135,14 @@ def measure(session, devices):
                            "mirror": session.total(devices["mirror"]["left"], "gm")}
         grid = session.sweep()
         table.setdefault("code0_grid", {})[temperature] = [[vin, vdd, e] for (vin, vdd), e in grid.items()]
-        base = table["reference_error"][temperature]
-        table["left_gain"][temperature] = session.fold_gain("iinjl", base)
-        table["right_gain"][temperature] = session.fold_gain("iinjr", base)
+        table["left_gain"][temperature], table["right_gain"][temperature] = session.fold_gains()
         bits = ", ".join(f"{1e9 * current:.2f}" for current in table["bit_current"][temperature])
         print(f"{temperature:g} C: error {1e3 * table['reference_error'][temperature]:+.4f} mV, "
               f"fold gains {table['left_gain'][temperature]:.4g} and {table['right_gain'][temperature]:.4g} V/A, "
               f"bits {bits} nA", flush=True)
 
-    # Slopes at 27 C, from one sweep at code 0
-    session.spice.set_temperature(TRIM_TEMP)
-    errors = session.sweep()
+    # Slopes at 27 C, from the grid at code 0
+    errors = {(vin, vdd): e for vin, vdd, e in table["code0_grid"][TRIM_TEMP]}
     low, high = SUPPLIES[0], SUPPLIES[-1]
     table["supply_slope"] = (errors[(TRIM_VIN, high)] - errors[(TRIM_VIN, low)]) / (high - low)
     table["input_error"] = {vin: errors[(vin, TRIM_VDD)] - errors[(TRIM_VIN, TRIM_VDD)] for vin in INPUTS}

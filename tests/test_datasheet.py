@@ -30,6 +30,22 @@ def test_values_must_exist_and_parse(tmp_path):
     assert datasheet.read_values(tmp_path) == {"gain": [("tt", 121.3)]}
 
 
+def test_verdict_names_a_release_run(tmp_path):
+    report = tmp_path / "report.json"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_verdict(report)
+    report.write_text('{"verdict": "PASS", "release": true}')
+    assert datasheet.read_verdict(report) == "SIGNOFF PASS with --release"
+    report.write_text('{"verdict": "OPEN", "release": false}')
+    assert datasheet.read_verdict(report) == "SIGNOFF OPEN"
+    report.write_text('{"verdict": "PASS"}')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_verdict(report)
+    report.write_text('{"verdict": ')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_verdict(report)
+
+
 def test_records_need_samples(tmp_path):
     with pytest.raises(model_records.RecordError):
         model_records.load(tmp_path)

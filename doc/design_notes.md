@@ -213,6 +213,16 @@ The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 1
 
 ## Known misses
 
+**Whole-run time.** The plan gives a whole run 30 minutes on 8 cores. The clean-clone run of commit b053e69 took 2,426 s on 8 idle cores, and the spec check of crest alone took 1,992 s of it. That check is bound by the sum of its runs, about 15,700 s of one core by the file times of that run (model 5,981 s, trim 3,035 s, stress_off 2,691 s, ramp 1,514 s, stress_on 1,504 s, the rest under 260 s each), so 8 cores cannot bring it under about 1,960 s while the locked rows ask for 20 samples at three corners and the stress conditions they name. Three cuts are recorded:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | stress benches: the fine windows cut to each edge's own transient, 500 ps after each edge | one stress_off condition from 28.5 to 15 minutes with the same worst device (see Failures met and their fixes), and 526 to 588 s in the run of commit b053e69 after a further cut of the fine windows |
+| 2 | trim and model benches: the grids read from DC sweeps instead of one operating point each | a model sample from 3.5 minutes to about 1.5 minutes, the same readings to the printed digit |
+| 3 | model bench: both fold gains from one nested sweep of the two test currents, and the slopes at 27 C from the grid already read | 23 analyses at 3.33 s on average to 19 at 3.76 s on tt sample 2, error_mv 0.0379 mV before and 0.0382 mV after (`signoff sim signoff/crest.toml model --corner tt --samples 2`) |
+
+The planted V0 divider fault, which reruns the model bench on 60 samples, runs with `--release` only for the same reason. The time stays on the pending list.
+
 **DAC cascode midpoints floated in a disabled supply ramp, on the extracted core.** In the disabled ramps of `signoff run signoff/crest.toml`, the lower DAC cascodes xcasl and xcasr (x226 and x695 of the extracted core) saw 2.12 V gate to drain at tt and slow and 1.98 V at fast, and 2.12 to 2.13 V at -40 C. While disabled, dis pulls vcd to vss, so the lower cascode is off, and the upper cascode (gate on vcn2 at 1.5 V) is off too once its source cl passes vcn2. cl and cr then had no DC path. The extracted netlist shows why they rose: each sits in its own p-well pocket (the body of the upper cascode), and the pocket couples 5.7 fF to the deep n-well on vdd, against about 6 fF to everything else, so the ramp lifted them to 2.1 V and nothing brought them down (2.05 V at 20 us, ss, -40 C). The schematic has no such coupling and read 1.814 V.
 
 A first keeper, an NMOS from cl to vcn2 with its gate on dis, did not hold: dis and vcn2 both end near 1.8 and 1.5 V, so its gate sat only 0.28 V over its source, and at ss, -40 C it was off (2.14 V on xcasl). The keeper is now a PMOS from each midpoint to vcn2 with its gate on vcd and its n-well on vcn2 (xkpl and xkpr in crest_trimdac, drawn in a well of their own beside the fold pull-ups). With vcd at vss it is fully on whenever the midpoint is more than a threshold above vss, so cl and cr stay at vcn2. Enabled, its gate sits about 0.25 V under its source and its leakage is far below a unit's 70 nA and equal on both sides; function reads 0.2243 mV at tt as before (`signoff sim signoff/crest.toml function --corner tt`). `signoff sim signoff/crest.toml ramp --corner C` with the core extracted now reads, disabled at in 1.0 V: 1.814 V (tt), 1.814 V (slow), 1.910 V (fast, xpc3r of the bias), and 1.89 V at -40 C on all three, the logic rail itself; enabled: at most 1.827 V, and 1.890 V at -40 C. crest_core still ended SIGNOFF PASS (DRC, LVS and phase margin 73.9 deg), at 63,737 um2.
