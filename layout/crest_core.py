@@ -29,6 +29,9 @@ DEVICES = {
     "xcaul": dict(kind="n", w=2, l=0.5, fingers=1, d="fl", g="vcn2", s="cl"),
     "xcaur": dict(kind="n", w=2, l=0.5, fingers=1, d="fr", g="vcn2", s="cr"),
     "xmtk": dict(kind="n", w=0.42, l=1, fingers=1, d="vmid", g="dis", s="t"),
+    "xmbc": dict(kind="n", w=0.42, l=0.5, fingers=1, d="s", g="vcn2", s="bx"),
+    "xmbs": dict(kind="n", w=0.42, l=0.5, fingers=1, d="bx", g="t", s="by"),
+    "xmbl": dict(kind="n", w=0.42, l=8, fingers=1, d="by", g="vct", s="vss"),
     "xkpl": dict(kind="p", w=1, l=0.5, fingers=1, d="cl", g="vcd", s="vcn2"),
     "xkpr": dict(kind="p", w=1, l=0.5, fingers=1, d="cr", g="vcd", s="vcn2"),
 }
@@ -673,7 +676,7 @@ def build():
         ])
         y = stripe.y1 + STRIPE_GAP
 
-    # pockets: DAC switches and cascodes, tail cascode, mirror cascodes
+    # pockets: DAC switches and cascodes, tail cascode, pair-source bleed, mirror cascodes
     groups = [(("ring",), [("tap", "p", "vdd", False)])]
     for b in range(DAC["bits"]):
         a = SWITCH["s"].format(b)
@@ -687,7 +690,7 @@ def build():
         spec = DEVICES[name]
         dev = simple(name)
         groups.append((("hole", spec["s"]), tapped("n", spec["s"], True, (dev, {spec["s"], spec["d"]}))))
-    for name in ("xmtc", "xncl", "xncr"):
+    for name in ("xmtc", "xmbc", "xmbs", "xncl", "xncr"):
         spec = DEVICES[name]
         devices = [(simple(name), {spec["d"]})]
         if name == "xmtc":
@@ -706,13 +709,13 @@ def build():
     shapes["nwell"] += gdstk.boolean(ring, cut, "not", layer=LAYERS["nwell"][0],
                                      datatype=LAYERS["nwell"][1])
 
-    # substrate NMOS: tail sink, mirror, switches that stop the tail and the DAC
+    # substrate NMOS: tail sink, mirror, switches that stop the tail and the DAC, bleed limiter
     y = max(y, dn[3] + DNWELL_RING + 1.0)
     n_up = {"vss"}
     for row in range(MIRROR["rows"]):
         devices = [(interdigitated(MIRROR, row), n_up)]
         if row == 0:
-            devices += [(simple(name), n_up) for name in ("xmt", "xtoff", "xoff")]
+            devices += [(simple(name), n_up) for name in ("xmt", "xtoff", "xoff", "xmbl")]
         y = place_stripe(y, [(("substrate",), tapped("n", "vss", True, *devices))]).y1 + STRIPE_GAP
 
     # PMOS: fold sources and pull-ups in the vdd well, cascodes in wells on their sources
