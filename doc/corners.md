@@ -74,7 +74,25 @@ The table below is the summary of one `make crossings` run of 25 December 2026 o
 
 ## Misses
 
-**Tail cascode at the enable edge, ff with high R and C, -40 C, 3.6 V.** stress_disabled_cold reads 2.0116 V and stress_ramp_cold 1.9635 V (disabled ramp, in 2.3 V), both on VDS of the core's tail cascode xmtc, 1.2 us after the enable edge. While disabled, the pair source s rests near in, and when the tail starts, t falls to its running level within 0.1 us while s takes about 0.5 us to come down through the pair's large source capacitance. At the three sign-off corners the same device reads at most 1.94 V. The fix belongs in the core (a bleed that holds s lower while disabled, or a slower tail start), so it changes the drawn cell. It is not built, and the miss stands on the pending list.
+**Tail cascode at the enable edge, ff with high R and C, -40 C, 3.6 V.** The run above read stress_disabled_cold 2.0116 V and stress_ramp_cold 1.9635 V (disabled ramp, in 2.3 V), both on VDS of the core's tail cascode xmtc about 1.2 us after the enable edge. While disabled, the pair source s rested near in, and when the tail started, t fell to its running level within 0.1 us while s took about 0.5 us to come down through the pair's large source capacitance. A bleed on s, switched by t, now holds s near its running level while the tail is stopped (see doc/design_notes.md). You repeat the crossing with
+
+```
+python3 -m crest.crossings --only ff_high_rc_v3p6 --bench stress_off --jobs 1
+python3 -m crest.crossings --only ff_high_rc_v3p6 --bench ramp --jobs 1
+```
+
+With `--schematic` the first command simulates the core from its schematic. The crossing then reads as below (ngspice 45, one job).
+
+| Run | Core | stress_disabled or stress_ramp (125 C) | Cold row (-40 C) | Worst device of the cold row | Time |
+|---|---|---|---|---|---|
+| stress_off, before the bleed | extracted | 1.913 V | 1.9884 V | xmtc, 1.56 us after the enable edge | 14 min |
+| stress_off, before the bleed | schematic | 1.9102 V | 2.0161 V | xmtc, 1.26 us after the enable edge | 6 min |
+| stress_off | extracted | 1.913 V | 1.9224 V | xm3b, at the disable edge, in 1.0 V | 18 min |
+| stress_off | schematic | 1.9102 V | 1.913 V | xm3b, at the disable edge, in 1.0 V | 7 min |
+| ramp | extracted | 1.8919 V | 1.8905 V | xmdn of the bias, the logic rail | 10 min |
+| ramp | schematic | 1.8919 V | 1.89 V | the logic rail | 4 min |
+
+The "before" rows are the design with the tail keeper and without the bleed, which is why they differ from the table above. With the bleed, the 500 ps enable transient of the cold condition puts 1.675 V on xmtc (schematic, in 2.3 V). The other crossings have not been run again with the bleed.
 
 **stage1 windows.** The stage-1 block bench marks three of its design windows at most crossings: the pair's VDS at 0.07 to 0.09 V against 0.1 V, F - D at 0.09 to 0.27 V at in 2.3 V against 0.15 V at 3.0 V, and X under its 2.45 V window at 3.0 V (2.33 to 2.42 V). These are the saturation margins of the pending list (see Saturation margins in doc/design_notes.md). The gain, loop, step and function rows are met at every crossing.
 

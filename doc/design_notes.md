@@ -169,6 +169,33 @@ On the extracted core, `signoff sim signoff/crest.toml stress_off --corner C` re
 
 **Tail cascode in a disabled ramp, on the extracted core.** With the DAC keepers in, the CI run of commit 0145875 on 2 cores read stress_ramp 1.9688 V and stress_ramp_cold 1.9742 V at slow, disabled, in 2.3 V, on VDS of the tail cascode xmtc 20 us after the ramp. While disabled the pair source s rests near in, and the stopped sink leaks t down to about 0.3 V, so the cascode took nearly all of s. A keeper (xmtk, 0.42/1) from vmid to t with its gate on dis now holds t about a threshold under dis while disabled, and the sink and the cascode share the drop. Enabled, its gate is at vss and its drain at vmid, 1.83 V at most from gate to drain. `signoff sim signoff/crest.toml ramp --corner C --at enable=0` then reads 1.8144, 1.8141 and 1.9099 V at tt, slow and fast (xpc3r of the bias at fast), and 1.89 V cold at each, and crest_core still ends SIGNOFF PASS, now 64,268 um2. The keeper does not help the enable edge at ff with high R and C (see doc/corners.md), where t falls to its running level before s follows.
 
+**Tail cascode at the enable edge, ff with high R and C, -40 C.** `python3 -m crest.crossings --only ff_high_rc_v3p6 --bench stress_off --jobs 1` read stress_disabled_cold 1.9884 V on the extracted core (x255, VDS of xmtc, 1.56 us after the enable edge at in 2.3 V) in 14 minutes for both conditions, and 2.0161 V with `--schematic` (xmtc_0, 1.26 us after the edge) in 6 minutes. stress_disabled at 125 C read 1.913 and 1.910 V. While the tail is stopped nothing draws current from s, so s sits a leakage VGS under the higher pair gate: 2.0 V at in 2.3 V, and 2.3 V once out overshoots to 2.45 V about 0.5 us after the edge. The keeper holds t near 1.55 V until vbnt has risen far enough, and then t falls to 0.29 V within 0.15 us while s can only come down through the cascode that has just turned on. An ngspice run of the 500 ps enable transient (schematic, deck from the crossing's cold condition) gave s 2.29 V and t 0.29 V at the peak, 2.004 V.
+
+s now has a bleed to vss that runs while the tail is stopped. A few hundred nA hold s about 0.5 V under the higher pair gate, near the level it runs at, so the cascode's drop at the edge is small. The switch has its gate on t, which the keeper holds high until the sink pulls t down, so the bleed lasts exactly as long as the tail is stopped and needs no timing of its own. Enabled, t sits near 0.2 V (0.18 V at ff, -40 C, in 2.3 V) and the switch is off.
+
+| Device | Size | Gate | Role |
+|---|---|---|---|
+| xmbc | 0.42/0.5 | vcn2 | cascode from s, holds the two lower devices under 1.4 V |
+| xmbs | 0.42/0.5 | t | switch |
+| xmbl | 0.42/8 | vct | limiter at vss, a long copy of the vct diode (about 0.25 uA disabled) |
+
+Attempt 1 had the limiter (gate vct) in the middle and the switch at vss. With the tail running the switch was off and the limiter's source floated, so its channel was gone. At the disable edge the switch pulled that source down, the limiter's channel formed and drew its charge out of bx, which carries only a few fF, and bx rose to 2.5 V. The same crossing with `--schematic` read 2.1473 V (3.6 V, 125 C) and 2.4464 V (cold) on VDS of xmbl at the disable edge. Attempt 2, which is built, puts the limiter at vss, where it stays on, and the short switch in the middle.
+
+The bleed draws its current from the fold node on the side of the higher pair gate, which lowers that node by 64 mV while disabled (1.942 against 2.006 V at ff, -40 C, in 2.3 V). At the disable edge at in 1.0 V it holds s and db lower while F rises, and the tracking cascode xm3b reads 1.910 V against 1.906 V before in the same ngspice run. With the tail running it draws nothing. `signoff sim signoff/crest.toml function --corner tt` reads 0.22426 mV as before. `untrimmed --corner tt --samples 2` reads 1.040 and 0.441 mV against -0.039 and 0.985 mV before, because the extracted core numbers its devices anew and the mismatch draws fall on other devices. On a copy with the three devices at the end of the schematic subcircuit, where every other device keeps its draw, the same command with `--schematic` reads 0.329362 and -1.02504 mV against 0.329388 and -1.02503 mV.
+
+crest_core ends SIGNOFF PASS (`signoff run signoff/crest_core.toml`: DRC, LVS, extraction and phase margin 73.8 deg at fast), at 65,689 um2 against 64,268 um2, with 18 p-well pockets. The figures below come from the core extracted unless marked.
+
+| Bench (`signoff sim signoff/crest.toml BENCH --corner C`) | tt | slow | fast |
+|---|---|---|---|
+| stress_off, 3.6 V | 1.8927 V (xn2_0 of the bias, after vlogic returns) | 1.9113 V (xcaul, after vlogic returns) | 1.9123 V (xpc3r of the bias) |
+| stress_off, -40 C, 3.6 V, vlogic 1.89 V | 1.9001 V (xmiq of stage 2) | 1.8991 V (xmiq) | 1.9013 V (xmiq) |
+| stress_on, 3.6 V | 1.8305 V | 1.8304 V | 1.8925 V |
+| stress_on, -40 C, 3.6 V, vlogic 1.89 V | 1.8948 V | 1.8942 V | 1.8951 V |
+| ramp, worst of 4 | 1.8259 V (xpc1r of the bias, enabled) | 1.8275 V (xpc1r, enabled) | 1.9099 V (xpc3r) |
+| ramp, cold, worst of 4 | 1.8906 V (xmdn of the bias) | 1.8906 V (xmdn) | 1.89 V (the logic rail) |
+
+The last whole run read at most 1.920 V (stress_off, slow), 1.922 V (its cold row), 1.893 and 1.895 V (stress_on) and 1.910 V (ramp, fast), so no row's worst figure rose. Each run above also runs the cold row, so the cold conditions at slow and fast were not run again with `--at`. At tt, `signoff sim signoff/crest.toml startup step loop --corner tt` reads start-up 2.457 us, settling 247.1 ns and phase margin 77.1 deg, against 2.482 us, 246.4 ns and 77.11 deg typical in the datasheet.
+
 ## Error model
 
 crest/model.py predicts the output error of a part from parameters that the model bench (`python3 -m crest.model_bench`) measures in one ngspice session on the sample's own netlist, with the core extracted. At -40, 27 and 125 C it reads the error at code 0 (3.3 V, 1.65 V), each bit's current from its two switch devices, and the output's move for 20 nA drawn out of fl and out of fr (about +-1/gm1 each). At 27 C one DC sweep at code 0 gives the supply slope and the input term. The error at a code is then the error at code 0, plus the input term and the supply slope, plus the change of the sum of I_k times the fold gain of the side that bit k is steered to, with each term taken quadratically over temperature. The bench trims the transistors with the product search, reads them over the trim grid at the chosen code, and prints the largest difference. On samples 1 and 2 it read 0.034 and 0.011 mV at tt and 0.010 and 0.013 mV at fast (`signoff sim signoff/crest.toml model --corner C --samples 2`); the largest differences are at 3.0 V and in 2.3 V, where the supply and input terms interact.
@@ -207,7 +234,7 @@ The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 1
 
 A first keeper, an NMOS from cl to vcn2 with its gate on dis, did not hold: dis and vcn2 both end near 1.8 and 1.5 V, so its gate sat only 0.28 V over its source, and at ss, -40 C it was off (2.14 V on xcasl). The keeper is now a PMOS from each midpoint to vcn2 with its gate on vcd and its n-well on vcn2 (xkpl and xkpr in crest_trimdac, drawn in a well of their own beside the fold pull-ups). With vcd at vss it is fully on whenever the midpoint is more than a threshold above vss, so cl and cr stay at vcn2. Enabled, its gate sits about 0.25 V under its source and its leakage is far below a unit's 70 nA and equal on both sides; function reads 0.2243 mV at tt as before (`signoff sim signoff/crest.toml function --corner tt`). `signoff sim signoff/crest.toml ramp --corner C` with the core extracted now reads, disabled at in 1.0 V: 1.814 V (tt), 1.814 V (slow), 1.910 V (fast, xpc3r of the bias), and 1.89 V at -40 C on all three, the logic rail itself; enabled: at most 1.827 V, and 1.890 V at -40 C. crest_core still ended SIGNOFF PASS (DRC, LVS and phase margin 73.9 deg), at 63,737 um2.
 
-The core's tail cascode (xmtc) reads 1.939 V at ss, -40 C, 3.6 V, vlogic 1.89 V, 1.936 V at vlogic 1.71 V and 1.934 V at ff, -40 C, about 0.8 us after the enable edge at in 2.3 V (the 100 ps runs of the table above). It is under the 1.95 V row, but above the 1.92 V kept for extraction. While disabled the pair source s rests near in (2.26 V), and when the tail starts t falls to its running level (0.32 V) within 0.1 us while s takes about 0.5 us to come down. The coupled dip of vct (18 mV) adds to it. The fix belongs in the core (a bleed on s, or a slower tail start), since raising vct would take the tail cascode's saturation margin hot (20 mV at ss, 125 C, 3.6 V). The same cause gave 2.02 V on xmt at ss, 125 C, 3.6 V in the `make crossings` runs, which were not repeated here.
+The core's tail cascode (xmtc) read up to 1.939 V in the sign-off cold conditions and 2.016 V at the crossing of ff with high R and C, -40 C and 3.6 V, about 1 us after the enable edge at in 2.3 V, because s rested near in while t fell to its running level. The pair-source bleed (see Mid-rail and edges) mends it. The same cause gave 2.02 V on xmt at ss, 125 C, 3.6 V in an earlier `make crossings` run, and that crossing has not been run again with the bleed.
 
 The input noise at 10 kHz is 45.7 nV/rtHz at tt (42.4 and 51.8 at slow and fast) against the 30 nV/rtHz stretch row. The three recorded sizings above show that the pair and fold sources that meet it break the stress rows.
 
@@ -215,4 +242,4 @@ Not every signal-path device keeps 100 mV of VDS - VDSAT over the corners and cr
 
 Untrimmed sigma read 1.24 mV on 20 samples of the schematic against a design target of 1.2 mV. Over 200 samples of the extracted core it is 1.175 mV (`doc/mismatch.md`), so the target is met, and the trimmed drift over temperature correlates with the magnitude of the code by 0.53 over 60 samples, against 0.74 before the noise sizing.
 
-The crossings in `doc/corners.md` were run again on the current design (schematic, commit 0145875). Only the tail cascode at ff with high R and C, -40 C and 3.6 V misses a stress row there (2.01 V); it stands on the pending list.
+The crossings in `doc/corners.md` were run again on commit 0145875 (schematic). Only the tail cascode at ff with high R and C, -40 C and 3.6 V missed a stress row there (2.01 V). With the pair-source bleed that crossing meets its stress rows (see doc/corners.md), and the other crossings have not been run again.
