@@ -19,7 +19,7 @@ Findings of the first review
      - At code 0 the 32-unit bit faces the other 31 units. A unit sigma that leaves the 31/32 carry at more than 1 LSB makes the trim non-monotonic on some samples, and one sample in 60 misses 1.0 mV after trim.
      - breaks the trimmed-offset rows
      - Every unit is its own instance of W = 1 um, L = 20 um (sigma(dI/I) about 1.6 %). The model will use each bit's measured current.
-     - trim rows on 20 samples a corner (covered); the carry DNL print of ``benches/blocks/dac.sp`` (covered); model row (pending)
+     - trim rows on 20 samples a corner (covered); the carry DNL print of ``benches/blocks/dac.sp`` (covered); model_agreement row (covered)
    * - DR-2
      - Stopping the search at the last code that kept its sign leaves up to 1 LSB, which with supply drift passes 1.0 mV.
      - breaks offset_trimmed_supply
@@ -74,7 +74,7 @@ Findings of the first review
      - The whole verification may exceed the CI time on a 2-core machine.
      - CI may time out
      - The trim search reads DC operating points in one ngspice process a sample.
-     - the CI times recorded in the README (run). With the extracted core and the edge-resolved stress benches the crest configuration alone took 3,332 s of simulation on 6 shared cores, and a run on 2 cores has not been timed, so this finding is open again on the pending list
+     - the CI times recorded in the README (run). A whole run took 2,426 s on 8 idle cores (commit b053e69) and 7,807 s on 2 cores (commit 0145875, before the model bench and the flow), against the plan's 30 minutes on 8 cores, so this finding stays open on the pending list (ci_time)
 
 Cases of the second review
 --------------------------
@@ -97,7 +97,7 @@ Cases of the second review
      - Nothing in the plan holds V0 and X inside their absolute windows over supply, process and temperature.
      - stress or headroom at crossed corners
      - V0 = 0.6 vdd + 0.4 vlogic from a divider, and X = V0 through a replica. This holds at the three corners. At the crossings the block bench still misses: at ss, 125 C, 3.0 V the tracking cascodes keep only 0.13 V (F - D at in = 2.3 V), and at ff, -40 C, 3.6 V X is 2.91 V and F - D reaches 1.85 V at in = 1.0 V, both still under 1.95 V.
-     - stress_on and the ramp at every corner (covered); window table of ``benches/blocks/stage1.sp`` at ss 125 C and ff -40 C (run; the crossings stay open on the pending list)
+     - stress_on and the ramp at every corner (covered); window table of ``benches/blocks/stage1.sp`` at ss 125 C and ff -40 C, and ``make crossings`` (run; its window misses are the saturation margins, which stay on the pending list)
    * - R2-3
      - 50 us of disabled state ends before nodes that only leakage sets have settled, so the measured disabled stress is not the settled one.
      - stress_disabled reads low
@@ -164,7 +164,7 @@ These findings come from runs of the first circuit (schematic) at the three corn
      - The model bench (crest/model_bench.py) measures every block parameter in one ngspice session on the whole buffer's netlist of the sample, with the core extracted: fold gains by test currents drawn out of fl and fr, each bit's current from its switch devices.
      - model_agreement row of ``signoff/crest.toml`` (60 samples), and the planted V0 divider fault (``--release``)
    * - DR-22
-     - The core has 16 isolated p-well pockets, about 3 mm of res_high_po and three MIMs.
+     - The core has 18 isolated p-well pockets, about 3 mm of res_high_po and three MIMs.
      - medium
      - The pockets share one deep n-well and are split by n-well strips, and the resistors are straight segments joined in metal. No pocket is tied to vss.
      - crest_core DRC and LVS, and its layout fault

@@ -23,52 +23,55 @@ The first stage and the trim DAC form one drawn cell, crest_core, whose layout i
 
 ## Results
 
-The table below comes from one `.ci/run` on a clean clone of this tree (commit b053e69, 25 December 2026) on all 8 cores of an otherwise idle machine. It took 2,426 s and every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and the other blocks from their schematics; signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes, and offset, trim and model rows on 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md). Two later commits change no circuit: one adds the datasheet and these notes, and one lets the model bench share the trim bench's deck writer and session start, after which `signoff sim signoff/crest.toml model --corner tt --samples 2` and the same for trim printed the figures of that run again. No whole run was made after them.
+The table below comes from one `.ci/run` on a clean clone of commit d745daf (26 December 2026) on 8 cores. It shared the machine with `signoff run --release` of the same commit, so its time is not that of an idle machine. Every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and the other blocks from their schematics. signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md).
 
 | Row | Limit | Worst | Where | Netlist and configuration | Status |
 |---|---|---|---|---|---|
 | Stress, enabled (stress_enabled) | at most 1.95 V | 1.893 V | fast | core extracted, crest | met |
 | Stress, enabled, cold (stress_enabled_cold) | at most 1.95 V | 1.895 V | fast | core extracted, crest | met |
-| Stress, disabled (stress_disabled) | at most 1.95 V | 1.920 V | slow | core extracted, crest | met |
-| Stress, disabled, cold (stress_disabled_cold) | at most 1.95 V | 1.922 V | slow | core extracted, crest | met |
+| Stress, disabled (stress_disabled) | at most 1.95 V | 1.912 V | fast | core extracted, crest | met |
+| Stress, disabled, cold (stress_disabled_cold) | at most 1.95 V | 1.901 V | fast | core extracted, crest | met |
 | Stress, supply ramp (stress_ramp) | at most 1.95 V | 1.910 V | fast, disabled | core extracted, crest | met |
-| Stress, supply ramp, cold (stress_ramp_cold) | at most 1.95 V | 1.894 V | slow | core extracted, crest | met |
-| Offset before trim | -12 to 12 mV | -1.68 mV (range -1.68 to 2.08) | fast, sample 7 | core extracted, crest | met |
-| Trimmed offset over supply | at most 1.0 mV | 0.302 mV | tt, sample 20 | core extracted, crest | met |
-| Trimmed offset over temperature | at most 2.0 mV | 0.420 mV | slow, sample 13 | core extracted, crest | met |
-| Model agreement | at most 0.2 mV | 0.140 mV | slow, sample 6 | model against the extracted core, crest | met |
+| Stress, supply ramp, cold (stress_ramp_cold) | at most 1.95 V | 1.891 V | slow | core extracted, crest | met |
+| Offset before trim | -12 to 12 mV | 2.50 mV (range -1.54 to 2.50) | slow, sample 4 | core extracted, crest | met |
+| Trimmed offset over supply | at most 1.0 mV | 0.369 mV | slow, sample 20 | core extracted, crest | met |
+| Trimmed offset over temperature | at most 2.0 mV | 0.370 mV | slow, sample 13 | core extracted, crest | met |
+| Model agreement | at most 0.2 mV | 0.132 mV | slow, sample 6 | model against the extracted core, crest | met |
 | Open-loop gain | at least 80 dB | 121.3 dB | fast | core extracted, crest | met |
-| Phase margin | at least 55 deg | 73.9 deg | fast | core extracted, crest and crest_core | met |
-| Settling to 1 mV | at most 1000 ns | 356 ns | slow | core extracted, crest | met |
+| Phase margin | at least 55 deg | 73.8 deg | fast | core extracted, crest and crest_core | met |
+| Settling to 1 mV | at most 1000 ns | 357 ns | slow | core extracted, crest | met |
 | Supply current | at most 450 uA | 302.5 uA | tt | core extracted, crest | met |
 | Function, typical | at most 2 mV | 0.224 mV | tt | core extracted, crest | met |
 | Function, every corner | at most 5 mV | 0.246 mV | slow | core extracted, crest | met |
-| Start-up | at most 10 us | 3.28 us | slow | core extracted, crest | met |
-| Input noise at 10 kHz (stretch) | at most 30 nV/rtHz | 51.6 nV/rtHz (45.7 at tt) | fast | core extracted, crest | missed, on the pending list (a stretch row gates nothing) |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 73.8 dB | slow | core extracted, crest | met |
+| Start-up | at most 10 us | 3.22 us | slow | core extracted, crest | met |
+| Input noise at 10 kHz (stretch) | at most 30 nV/rtHz | 51.6 nV/rtHz (42.5 at slow) | fast | core extracted, crest | missed, on the pending list (a stretch row gates nothing) |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 74.0 dB | slow | core extracted, crest | met |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | no corner | RTL in Icarus, crest | met |
 | Logic setup and hold slack, 5 % derate | at least 0 ns | 2.52 ns and 6.22 ns | slow and fast Liberty | routed logic, crest | met |
 | Logic routing and antenna violations | 0 | 0 | | routed logic, crest | met |
 
-The same run ended SIGNOFF PASS for `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads: stress_enabled 1.893 V (fast), stress_disabled 1.938 V (slow), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.942 and 1.890 V, and supply current 302.4 uA. It ended SIGNOFF PASS for `signoff/crest_core.toml` too: DRC clean in KLayout and Magic, LVS matched, and phase margin 73.9 deg at fast with the extracted core in the loop. Three planted faults ran and were caught (the Miller plates typed a quarter of their area, by phase margin; the sign bit of the trim code, by the logic bench; the steering pair's gates swapped in the layout, by LVS). The fourth, the V0 divider with its resistors swapped, runs with `--release` only, because it reruns the model bench on 60 samples. Against the first form of the model, on a copy with that flag removed, `signoff run signoff/crest.toml --only faults` moved model minus transistors to -9.72 to +8.27 mV over 59 of its 60 fault runs; that run was stopped before signoff's own clean baseline finished, so signoff's verdict on it is not recorded, and the fault has not been run against the current model (pending). No `signoff run --release` has been made, and with the pending list as it stands it cannot pass.
+The same run ended SIGNOFF PASS for `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads: stress_enabled 1.893 V (fast), stress_disabled 1.919 V (tt), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.901 and 1.890 V, and supply current 302.4 uA. It ended SIGNOFF PASS for `signoff/crest_core.toml` too: DRC clean in KLayout and Magic, LVS matched, and phase margin 73.8 deg at fast with the extracted core in the loop. Three planted faults ran and were caught: the Miller plates typed a quarter of their area (by phase margin), the sign bit of the trim code (by the logic bench), and the steering pair's gates swapped in the layout (by LVS). The fourth, the V0 divider with its resistors swapped, runs with `--release` only, because it reruns the model bench on 60 samples.
+
+`signoff run --release` of the same commit, on its own clean clones, ended SIGNOFF PASS for `signoff/crest_schematic.toml` and for `signoff/crest_core.toml`. For `signoff/crest.toml` its spec check passed 22 of 22 rows, and it was still planting the V0 divider fault when this README was written, so its verdict is not recorded here. The fault's runs that had finished by then read model minus transistors up to 1.56 mV against the 0.2 mV limit, and 0 on the samples that trimmed to code 0, where the model returns the measured grid. A first release run, of commit 7d07f16, filled the disk during the fault's runs and signoff stopped with an error. 50 of the 56 fault runs that finished there read over 0.2 mV, up to 2.62 mV. The fault stays on the pending list until a release run of crest records signoff's verdict on it.
 
 | CI run | Cores | Time |
 |---|---|---|
-| commit b053e69 (this table) | 8 | 2,426 s |
+| commit d745daf (this table), beside a release run of the same commit | 8, shared | 6,310 s |
+| commit b053e69, before the pair-source bleed | 8 | 2,426 s |
 | commit 9b6a6d3, the first form of the model (model_agreement 0.291 mV at slow) | 8 | 2,445 s |
 | commit 0145875, before the model bench, the logic bench and the flow were added | 2 (`taskset -c 0,1`) | 7,807 s |
 
-The first stage and its trim DAC are drawn as crest_core, 64,268 um2 (signoff's area figure). The input pair is a common-centroid array with dummies beside its tracking cascodes, the fold sources and the mirror are interdigitated, and the DAC units and its 144 reference units share one array with a ring of dummies. Every NMOS whose body is its own source has a p-well pocket, and the 16 pockets share one deep n-well.
+The first stage and its trim DAC are drawn as crest_core, 65,689 um2 (signoff's area figure). The input pair is a common-centroid array with dummies beside its tracking cascodes, the fold sources and the mirror are interdigitated, and the DAC units and its 144 reference units share one array with a ring of dummies. Every NMOS whose body is its own source has a p-well pocket, and the 18 pockets share one deep n-well.
 
 ![crest_core layout](doc/img/crest_core_layout.png)
 
-The plots below come from `make plots` (schematic, ngspice 45, no mismatch) on commit 9f10c6c, which differs from the current design only by the tail keeper, a device that acts while the buffer is disabled.
+The plots below come from `make plots` (schematic, ngspice 45, no mismatch) on commit 9f10c6c, which differs from the current design only by the tail keeper and the pair-source bleed, devices that act only while the buffer is disabled.
 
 | Error against input | Loop gain | Step response | Input noise |
 |---|---|---|---|
 | ![out - in against the input](doc/img/error_vs_input.png) | ![loop gain](doc/img/loop_gain.png) | ![step](doc/img/step.png) | ![noise](doc/img/noise.png) |
 
-Everything that does not meet its limit, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints. The design failures met so far and their fixes are in `doc/design_notes.md`, the review findings and what covers them in `doc/design_review.rst`, the crossed corners in `doc/corners.md`, the model's records in `doc/model.md` (20 samples at tt, made before the tail keeper was added, and 1,000 drawn parts: trimmed offset at most 0.281 mV over supply and 0.370 mV over temperature), the output stage's oxide-breakdown record in `doc/breakdown.md` and the mismatch record in `doc/mismatch.md` (200 untrimmed samples at tt: sigma 1.175 mV, worst -4.06 mV; 60 trimmed: worst 0.277 mV over supply and 0.328 mV over temperature; made before the DAC and tail keepers were added).
+Everything that does not meet its limit, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints. The design failures met so far and their fixes are in `doc/design_notes.md`, the review findings and what covers them in `doc/design_review.rst`, the crossed corners in `doc/corners.md`, the model's records in `doc/model.md` (20 samples at tt, made with the first form of the model before the tail keeper and the pair-source bleed were added, and 1,000 drawn parts: trimmed offset at most 0.281 mV over supply and 0.370 mV over temperature), the output stage's oxide-breakdown record in `doc/breakdown.md` and the mismatch record in `doc/mismatch.md` (200 untrimmed samples at tt: sigma 1.175 mV, worst -4.06 mV; 60 trimmed: worst 0.277 mV over supply and 0.328 mV over temperature; made before the DAC and tail keepers and the pair-source bleed were added, which also changed the order in which ngspice draws each device's mismatch).
 
 
 ## Quick start
