@@ -23,7 +23,7 @@ The first stage and the trim DAC form one drawn cell, crest_core, whose layout i
 
 ## Results
 
-The table below comes from one `.ci/run` on a clean clone of commit d745daf (26 December 2026) on 8 cores. It shared the machine with `signoff run --release` of the same commit, so its time is not that of an idle machine. Every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and the other blocks from their schematics. signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md).
+The table below comes from one `.ci/run` on a clean clone of commit d745daf (26 December 2026) on 8 cores. It shared the machine with `signoff run --release` of the same commit, so its time is not that of an idle machine. Every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and the other blocks from their schematics. signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md), made from the release run of the same commit.
 
 | Row | Limit | Worst | Where | Netlist and configuration | Status |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ The table below comes from one `.ci/run` on a clean clone of commit d745daf (26 
 
 The same run ended SIGNOFF PASS for `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads: stress_enabled 1.893 V (fast), stress_disabled 1.919 V (tt), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.901 and 1.890 V, and supply current 302.4 uA. It ended SIGNOFF PASS for `signoff/crest_core.toml` too: DRC clean in KLayout and Magic, LVS matched, and phase margin 73.8 deg at fast with the extracted core in the loop. Three planted faults ran and were caught: the Miller plates typed a quarter of their area (by phase margin), the sign bit of the trim code (by the logic bench), and the steering pair's gates swapped in the layout (by LVS). The fourth, the V0 divider with its resistors swapped, runs with `--release` only, because it reruns the model bench on 60 samples.
 
-`signoff run --release` of the same commit, on its own clean clones, ended SIGNOFF PASS for `signoff/crest_schematic.toml` and for `signoff/crest_core.toml`. For `signoff/crest.toml` its spec check passed 22 of 22 rows, and it was still planting the V0 divider fault when this README was written, so its verdict is not recorded here. The fault's runs that had finished by then read model minus transistors up to 1.56 mV against the 0.2 mV limit, and 0 on the samples that trimmed to code 0, where the model returns the measured grid. A first release run, of commit 7d07f16, filled the disk during the fault's runs and signoff stopped with an error. 50 of the 56 fault runs that finished there read over 0.2 mV, up to 2.62 mV. The fault stays on the pending list until a release run of crest records signoff's verdict on it.
+`signoff run --release` of the same commit, on its own clean clones, ended SIGNOFF PASS for `signoff/crest_schematic.toml` and for `signoff/crest_core.toml`. It ended SIGNOFF PASS for `signoff/crest.toml` too. Its spec check passed 22 of 22 rows, and the V0 divider fault, planted only at a release, was caught by model_agreement, which read up to 2.80 mV against the 0.2 mV limit (42 of 60 runs outside it, slow sample 20). The samples that trim to code 0 read 0, because there the model returns the measured grid. A first release run, of commit 7d07f16, filled the disk during the fault's runs and signoff stopped with an error. 50 of the 56 fault runs that finished there read over 0.2 mV, up to 2.62 mV.
 
 | CI run | Cores | Time |
 |---|---|---|
