@@ -29,16 +29,11 @@ xmtc_7 s vct t t sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=1
 * the cascode 1.97 V drain to source in a disabled ramp at in 2.3 V on the extracted core. dis ties t
 * up towards vmid, so the cascode and the sink share the drop. Enabled, its gate sits at vss.
 xmtk vmid dis t t sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pair-source bleed: while the tail is stopped a few hundred nA hold s about 0.5 V under the higher
-* pair gate instead of on leakage, so that the cascode does not take s from near in down to the
-* running t when the sink starts (2.0 V at ff, -40 C, 3.6 V). The switch has its gate on t, which
-* the keeper holds high until the sink pulls t down, so the bleed lasts as long as the tail is
-* stopped and is off with t near 0.2 V while the tail runs.
-* xmbc: cascode on vcn2, so that the two lower devices see 1.4 V at most
-* xmbs: the switch, short so that its channel charge does not kick bx at the disable edge
-* xmbl: sets the current as a long copy of the vct diode (xntd 0.55/1), about 0.25 uA disabled.
-* It stays on, because a limiter whose channel forms at the disable edge draws its charge out of
-* bx and lifted it to 2.5 V.
+* pair-source bleed: while the tail is stopped about 0.25 uA holds s near its running level, so the
+* tail cascode does not take s from near in down to t when the sink starts. The switch's gate is t,
+* which the keeper holds high only while the tail is stopped.
+* xmbc: cascode on vcn2, so the two lower devices see 1.4 V at most
+* xmbl: always on, because a limiter switched at the disable edge drew its channel charge out of bx
 xmbc s vcn2 bx bx sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbs bx t by by sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbl by vct vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -74,7 +74,7 @@ The table below is the summary of one `make crossings` run of 25 December 2026 o
 
 ## Misses
 
-**Tail cascode at the enable edge, ff with high R and C, -40 C, 3.6 V.** The run above read stress_disabled_cold 2.0116 V and stress_ramp_cold 1.9635 V (disabled ramp, in 2.3 V), both on VDS of the core's tail cascode xmtc about 1.2 us after the enable edge. While disabled, the pair source s rested near in, and when the tail started, t fell to its running level within 0.1 us while s took about 0.5 us to come down through the pair's large source capacitance. A bleed on s, switched by t, now holds s near its running level while the tail is stopped (see doc/design_notes.md). You repeat the crossing with
+**Tail cascode at the enable edge, ff with high R and C, -40 C, 3.6 V.** The run above read stress_disabled_cold 2.0116 V and stress_ramp_cold 1.9635 V (disabled ramp, in 2.3 V), both on VDS of the core's tail cascode xmtc about 1.2 us after the enable edge. While disabled, the pair source s rested near in, and when the tail started, t fell to its running level within 0.1 us while s took about 0.5 us to come down through the pair's large source capacitance. A bleed on s, switched by t, now holds s near its running level while the tail is stopped (see Mid-rail and edges in the design notes). You repeat the crossing with
 
 ```
 python3 -m crest.crossings --only ff_high_rc_v3p6 --bench stress_off --jobs 1
@@ -94,6 +94,6 @@ With `--schematic` the first command simulates the core from its schematic. The 
 
 The "before" rows are the design with the tail keeper and without the bleed, which is why they differ from the table above. With the bleed, the 500 ps enable transient of the cold condition puts 1.675 V on xmtc (schematic, in 2.3 V). The other crossings have not been run again with the bleed.
 
-**stage1 windows.** The stage-1 block bench marks three of its design windows at most crossings: the pair's VDS at 0.07 to 0.09 V against 0.1 V, F - D at 0.09 to 0.27 V at in 2.3 V against 0.15 V at 3.0 V, and X under its 2.45 V window at 3.0 V (2.33 to 2.42 V). These are the saturation margins of the pending list (see Saturation margins in doc/design_notes.md). The gain, loop, step and function rows are met at every crossing.
+**stage1 windows.** The stage-1 block bench marks three of its design windows at most crossings: the pair's VDS at 0.07 to 0.09 V against 0.1 V, F - D at 0.09 to 0.27 V at in 2.3 V against 0.15 V at 3.0 V, and X under its 2.45 V window at 3.0 V (2.33 to 2.42 V). These are the saturation margins of the pending list (see Saturation margins in the design notes). The gain, loop, step and function rows are met at every crossing.
 
 **Earlier run.** The crossings were first run before the noise sizing, the new taps and the tap-leg keepers (82 minutes, 3 jobs), when stress_off missed at every crossing with vdd 3.6 V (1.95 to 2.13 V) on the bias tap-leg cascodes and stress_on missed at ss, -40 C, 3.6 V (1.958 V on xmpc). The keepers on the tap legs and the X replica mended both.

@@ -262,4 +262,4 @@ Not every signal-path device keeps 100 mV of VDS - VDSAT over the corners and cr
 
 Untrimmed sigma read 1.24 mV on 20 samples of the schematic against a design target of 1.2 mV. Over 200 samples of the extracted core it is 1.175 mV (`doc/mismatch.md`), so the target is met, and the trimmed drift over temperature correlates with the magnitude of the code by 0.53 over 60 samples, against 0.74 before the noise sizing.
 
-The crossings in `doc/corners.md` were run again on commit 0145875 (schematic). Only the tail cascode at ff with high R and C, -40 C and 3.6 V missed a stress row there (2.01 V). With the pair-source bleed that crossing meets its stress rows (see doc/corners.md), and the other crossings have not been run again.
+The crossings in `doc/corners.md` were run again on commit 0145875 (schematic). Only the tail cascode at ff with high R and C, -40 C and 3.6 V missed a stress row there (2.01 V). With the pair-source bleed that crossing meets its stress rows (see Misses in the corner record), and the other crossings have not been run again.
