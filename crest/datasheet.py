@@ -112,8 +112,22 @@ def read_verdict(path):
 
 
 def worst(entries, limit_text):
-    """The entry nearest its bar: the least for a minimum, else the largest magnitude"""
-    if limit_text.startswith("at least"):
+    """The entry nearest its bar.
+
+    Between two bars, that is the entry with the least room to the nearer bar. Against a lone
+    minimum it is the least entry, and against a lone maximum the largest magnitude.
+    """
+    low = re.search(r"at least (\S+)", limit_text)
+    high = re.search(r"at most (\S+)", limit_text)
+    if not low and not high:
+        raise DatasheetError(f"no bar in the limit '{limit_text}'")
+    try:
+        low, high = (float(match.group(1)) if match else None for match in (low, high))
+    except ValueError:
+        raise DatasheetError(f"unreadable bar in the limit '{limit_text}'") from None
+    if low is not None and high is not None:
+        return min(entries, key=lambda entry: min(entry[1] - low, high - entry[1]))
+    if low is not None:
         return min(entries, key=lambda entry: entry[1])
     return max(entries, key=lambda entry: abs(entry[1]))
 

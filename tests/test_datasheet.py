@@ -14,6 +14,27 @@ def test_worst_picks_the_entry_nearest_its_bar_in_both_orders():
     assert datasheet.worst(list(reversed(signed)), "at most 12") == ("slow", 3.42)
 
 
+def test_worst_of_a_two_sided_row_is_the_entry_nearest_either_bar():
+    limit = "at least -12 and at most 12"
+    entries = [("fast sample 6", -1.536), ("slow sample 4", 2.503), ("tt sample 3", 0.2)]
+    assert datasheet.worst(entries, limit) == ("slow sample 4", 2.503)
+    assert datasheet.worst(list(reversed(entries)), limit) == ("slow sample 4", 2.503)
+    entries = [("fast sample 6", -9.0), ("slow sample 4", 2.503)]
+    assert datasheet.worst(entries, limit) == ("fast sample 6", -9.0)
+    assert datasheet.worst(list(reversed(entries)), limit) == ("fast sample 6", -9.0)
+    # relative to each bar: -1.5 is 0.5 from -2, while 10 is 2 from 12
+    entries = [("tt", 10.0), ("slow", -1.5)]
+    assert datasheet.worst(entries, "at least -2 and at most 12") == ("slow", -1.5)
+    assert datasheet.worst(list(reversed(entries)), "at least -2 and at most 12") == ("slow", -1.5)
+
+
+def test_worst_needs_a_readable_bar():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst([("tt", 1.0)], "")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.worst([("tt", 1.0)], "at most twelve")
+
+
 def test_typical_is_the_tt_entry():
     assert datasheet.typical([("slow", 2.0), ("tt sample 1", 1.0)]) == 1.0
     assert datasheet.typical([("slow", 2.0)]) is None
