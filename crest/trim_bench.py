@@ -1,6 +1,6 @@
 # Trim bench
 
-import ctypes
+import json
 import math
 import os
 import re
@@ -8,11 +8,11 @@ import sys
 import time
 from pathlib import Path
 
-from crest import trim
+from crest import model, stress, trim
+from crest.ngspice import Ngspice, SimulationError
 
-LIBRARY = "/usr/local/lib/libngspice.so"
 TOP_CELL = "cells/crest.spice"
-HARNESS = "benches/harness.inc"
+PINS = "benches/pins.inc"
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
@@ -21,208 +21,34 @@ INPUTS = (1.0, 1.65, 2.3)
 SUPPLIES = (3.0, 3.3, 3.6)
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
-# Untrimmed code 0 read again at the end must match its first reading
-RESTORE_TOLERANCE = 50e-6
+# Half the test current drawn out of a fold node, about a third of an LSB
+INJECTION = 20e-9
+
+# A sweep point must read as its operating point does
+SWEEP_TOLERANCE = 10e-6
+
+NOISE_FREQUENCIES = (1e3, 1e4, 1e5)
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
                "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VLOGIC")
 
-ERROR_LINE = re.compile(r"error|abort|interrupt|cannot recover", re.IGNORECASE)
-TEMP_LINE = re.compile(r"Doing analysis at TEMP = ([-+0-9.eE]+)")
-
-
-class SimulationError(RuntimeError):
-    pass
+LOOP = "xdut.xloop"
+CORE = "xdut.xloop.xcore"
+STAGE2 = "xdut.xloop.xs2"
+NODES = {"fl": f"{CORE}.fl", "fr": f"{CORE}.fr", "yl": f"{CORE}.yl", "yr": f"{CORE}.yr",
+         "mt": f"{CORE}.mt", "ml": f"{CORE}.ml", "sl": f"{CORE}.sl", "sr": f"{CORE}.sr",
+         "o1": f"{LOOP}.o1", "da": f"{CORE}.da", "db": f"{CORE}.db", "s": f"{CORE}.s",
+         "vmid": f"{LOOP}.vmid", "out": "out", "in": "in"}
+QUANTITIES = ("gm", "gds", "id", "vth", "vds", "vdsat")
+SIDES = (("none", 0.0, 0.0), ("left", INJECTION, 0.0), ("right", 0.0, INJECTION))
+RECORD_FIELDS = ("corner", "seed", "code", "injection", "temperatures", "inputs", "supplies",
+                 "devices", "points")
+POINT_FIELDS = ("temperature", "code", "vin", "vdd", "out", "out_left", "out_right", "nodes", "op",
+                "bits")
 
 
 class BenchError(RuntimeError):
     pass
-
-
-class VectorInfo(ctypes.Structure):
-    _fields_ = [("v_name", ctypes.c_char_p),
-                ("v_type", ctypes.c_int),
-                ("v_flags", ctypes.c_short),
-                ("v_realdata", ctypes.POINTER(ctypes.c_double)),
-                ("v_compdata", ctypes.c_void_p),
-                ("v_length", ctypes.c_int)]
-
-
-SEND_CHAR = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
-CONTROLLED_EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
-                                   ctypes.c_int, ctypes.c_void_p)
-BACKGROUND = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
-
-
-class Ngspice:
-    """One shared ngspice in this process, driven command by command.
-
-    The library keeps global state, so it is initialised once per process and
-    every Ngspice object talks to the same simulator. Its output goes to a log
-    file and never to stdout, where lines such as "TEMP = 27" would be taken
-    for figures.
-    """
-
-    library = None
-    callbacks = None
-    active = None
-    stopped = False
-
-    def __init__(self, log_path, library=LIBRARY):
-        self.log = open(log_path, "w")
-        self.lines = []
-        self.temperature = None
-        self.loaded = False
-        Ngspice.active = self
-        if Ngspice.library is None:
-            Ngspice.library = self.open_library(library)
-
-    @staticmethod
-    def open_library(path):
-        if not Path(path).exists():
-            raise SimulationError(f"ngspice library {path} not found")
-        spice = ctypes.CDLL(path)
-        spice.ngSpice_Init.argtypes = [SEND_CHAR, SEND_STAT, CONTROLLED_EXIT, ctypes.c_void_p,
-                                       ctypes.c_void_p, BACKGROUND, ctypes.c_void_p]
-        spice.ngSpice_Command.argtypes = [ctypes.c_char_p]
-        spice.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
-        spice.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
-
-        # Keep the callbacks referenced for the life of the process
-        Ngspice.callbacks = (SEND_CHAR(Ngspice.on_text), SEND_STAT(Ngspice.on_status),
-                             CONTROLLED_EXIT(Ngspice.on_exit), BACKGROUND(Ngspice.on_background))
-        spice.ngSpice_Init(Ngspice.callbacks[0], Ngspice.callbacks[1], Ngspice.callbacks[2],
-                           None, None, Ngspice.callbacks[3], None)
-        return spice
-
-    @staticmethod
-    def on_text(text, ident, user):
-        session = Ngspice.active
-        if session is not None:
-            line = text.decode(errors="replace")
-            session.lines.append(line)
-            session.log.write(line + "\n")
-        return 0
-
-    @staticmethod
-    def on_status(text, ident, user):
-        return 0
-
-    @staticmethod
-    def on_exit(status, unload, quit, ident, user):
-        Ngspice.stopped = True
-        session = Ngspice.active
-        if session is not None:
-            session.log.write(f"ngspice asked to exit with status {status}\n")
-        return 0
-
-    @staticmethod
-    def on_background(running, ident, user):
-        return 0
-
-    def command(self, text):
-        if Ngspice.stopped:
-            raise SimulationError(f"ngspice has stopped, cannot run '{text}'")
-        self.log.write(f"> {text}\n")
-        first = len(self.lines)
-        Ngspice.library.ngSpice_Command(text.encode())
-        self.log.flush()
-        output = self.lines[first:]
-        errors = [line for line in output
-                  if line.startswith("stderr") and ERROR_LINE.search(line)]
-        if errors or Ngspice.stopped:
-            detail = "; ".join(line.removeprefix("stderr ").strip() for line in errors[:4])
-            raise SimulationError(f"'{text}' failed: {detail or 'ngspice stopped'}")
-        return output
-
-    def load(self, deck):
-        if not Path(deck).is_file():
-            raise SimulationError(f"deck {deck} not found")
-        self.command("set num_threads=1")
-        output = self.command(f"source {deck}")
-        if not any(line.startswith("stdout Circuit:") for line in output):
-            raise SimulationError(f"ngspice loaded no circuit from {deck}")
-        self.loaded = True
-
-    def alter(self, device, value):
-        self.command(f"alter {device} {value:.6g}")
-
-    def set_temperature(self, celsius):
-        # option temp is applied to every device at the next analysis, and the
-        # netlist is not parsed again, so the mismatch draw stays as it is
-        self.command(f"option temp={celsius:g}")
-        self.temperature = celsius
-
-    def op(self, vector):
-        """Run one operating point and return the real value of vector."""
-        if not self.loaded:
-            raise SimulationError("no circuit loaded")
-
-        # Drop old plots so that a failed op can't leave a stale vector behind
-        self.command("destroy all")
-        output = self.command("op")
-
-        # Confirm the temperature that ngspice reports for this op
-        reported = [float(match.group(1)) for line in output
-                    for match in [TEMP_LINE.search(line)] if match]
-        if not reported:
-            raise SimulationError("op reported no temperature")
-        if self.temperature is not None and abs(reported[-1] - self.temperature) > 1e-6:
-            raise SimulationError(f"op ran at {reported[-1]:g} C, not {self.temperature:g} C")
-
-        info = Ngspice.library.ngGet_Vec_Info(vector.encode())
-        if not info:
-            raise SimulationError(f"op gave no vector {vector}")
-        data = info.contents
-        if data.v_length != 1 or not data.v_realdata:
-            raise SimulationError(f"vector {vector} holds {data.v_length} real values, not 1")
-        value = data.v_realdata[0]
-        if not math.isfinite(value):
-            raise SimulationError(f"vector {vector} is {value}")
-        return value
-
-    def vector(self, name):
-        info = Ngspice.library.ngGet_Vec_Info(name.encode())
-        if not info:
-            raise SimulationError(f"no vector {name}")
-        data = info.contents
-        if data.v_length < 1 or not data.v_realdata:
-            raise SimulationError(f"vector {name} holds no real values")
-        values = [data.v_realdata[k] for k in range(data.v_length)]
-        if not all(math.isfinite(value) for value in values):
-            raise SimulationError(f"vector {name} is not finite")
-        return values
-
-    def sweep(self, inputs, supplies):
-        """Output at every input and supply, from one DC sweep of vin inside vsup.
-
-        Each point starts from the one before, so only the first needs gmin stepping.
-        """
-        if not self.loaded:
-            raise SimulationError("no circuit loaded")
-        self.command("destroy all")
-        output = self.command(f"dc vin {inputs[0]:g} {inputs[-1]:g} {inputs[1] - inputs[0]:g} "
-                              f"vsup {supplies[0]:g} {supplies[-1]:g} {supplies[1] - supplies[0]:g}")
-        reported = [float(match.group(1)) for line in output
-                    for match in [TEMP_LINE.search(line)] if match]
-        if self.temperature is not None and (not reported or abs(reported[-1] - self.temperature) > 1e-6):
-            raise SimulationError(f"dc sweep did not run at {self.temperature:g} C")
-        outs, levels, rails = self.vector("v(out)"), self.vector("v(vs)"), self.vector("v(vdd)")
-        readings = {}
-        for out, level, rail in zip(outs, levels, rails):
-            key = (min(inputs, key=lambda v: abs(v - level)), min(supplies, key=lambda v: abs(v - rail)))
-            if abs(key[0] - level) > 1e-6 or abs(key[1] - rail) > 1e-6:
-                raise SimulationError(f"dc sweep point at in {level:g} V, vdd {rail:g} V is off the grid")
-            readings[key] = out
-        if len(outs) != len(inputs) * len(supplies) or len(readings) != len(outs):
-            raise SimulationError(f"dc sweep gave {len(outs)} points, not {len(inputs) * len(supplies)}")
-        return readings
-
-    def close(self):
-        if Ngspice.active is self:
-            Ngspice.active = None
-        self.log.close()
 
 
 def code_bits(code):
@@ -232,29 +58,247 @@ def code_bits(code):
     return [(pattern >> bit) & 1 for bit in range(trim.BITS)]
 
 
-def write_deck(path, header, netlist, top, harness, title="crest trim bench", extra=()):
+# Sweep order
+
+def sweep_points():
+    """Points of one sweep, in the order the index visits them.
+
+    Input and supply are snake-ordered and the test currents stepped at each grid point, so
+    that every step is small and only the first point starts from scratch.
+    """
+    points = []
+    for row, vdd in enumerate(SUPPLIES):
+        for vin in (INPUTS if row % 2 == 0 else INPUTS[::-1]):
+            for side, left, right in SIDES:
+                points.append({"vin": vin, "vdd": vdd, "side": side, "left": left, "right": right})
+    return points
+
+
+def trim_index(points):
+    for index, point in enumerate(points):
+        if (point["vin"], point["vdd"], point["side"]) == (TRIM_VIN, TRIM_VDD, "none"):
+            return index
+    raise BenchError("the sweep holds no trim point")
+
+
+def pwl(values):
+    return ", ".join(f"{index}, {value:.12g}" for index, value in enumerate(values))
+
+
+def write_deck(path, values, points, noise=False):
+    supply = pwl(point["vdd"] for point in points)
     lines = [
-        f"* {title}",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {top}",
-        f".include {harness}",
+        "* crest trim bench",
+        f".include {values['SIGNOFF_HEADER']}",
+        f".include {values['SIGNOFF_NETLIST']}",
+        f".include {values['TOP']}",
+        f".include {values['PINS']}",
+        "",
+        "* supply, input and fold test currents, all set by the sweep index",
+        "vindex index 0 0",
+        f"bsup vdd 0 v=pwl(v(index), {supply})",
+        f"brefsup refsup 0 v=pwl(v(index), {supply})",
+        f"bin drive 0 v=pwl(v(index), {pwl(point['vin'] for point in points)})",
+        "vnoise vs drive 0",
+        f"binjl {NODES['fl']} 0 i=pwl(v(index), {pwl(point['left'] for point in points)})",
+        f"binjr {NODES['fr']} 0 i=pwl(v(index), {pwl(point['right'] for point in points)})",
         "",
         "xdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest",
         "",
-        *extra,
-        ".control",
-        "set num_threads=1",
-        ".endc",
-        ".end",
     ]
+    if noise:
+        lines += ["* noise runs need the sparse solver", ".options sparse", ""]
+    lines += [".control", "set num_threads=1", ".endc", ".end"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def read_sweep(vectors, points, temperature, code):
+    """Readings of one sweep, keyed by (vin, vdd), from its vectors.
+
+    vectors maps each saved name to its values along the sweep; "index", "vs" and "vdd" say
+    which point a row belongs to. Rows may come in any order, but every point must be there
+    exactly once and at its own input and supply.
+    """
+    rows = len(vectors["index"])
+    for name, column in vectors.items():
+        if len(column) != rows:
+            raise SimulationError(f"vector {name} holds {len(column)} points, not {rows}")
+    found = {}
+    for row in range(rows):
+        index = vectors["index"][row]
+        number = round(index)
+        if abs(index - number) > 1e-6 or not 0 <= number < len(points):
+            raise SimulationError(f"sweep point at index {index:g} is off the sweep")
+        point = points[number]
+        if abs(vectors["vs"][row] - point["vin"]) > 1e-6 or abs(vectors["vdd"][row] - point["vdd"]) > 1e-6:
+            raise SimulationError(f"sweep point {number} ran at in {vectors['vs'][row]:g} V, "
+                                  f"vdd {vectors['vdd'][row]:g} V, not {point['vin']:g} and {point['vdd']:g} V")
+        if number in found:
+            raise SimulationError(f"sweep point {number} was read twice")
+        found[number] = row
+    missing = [number for number in range(len(points)) if number not in found]
+    if missing:
+        raise SimulationError(f"{len(missing)} of {len(points)} sweep points missing, first at "
+                              f"in {points[missing[0]]['vin']:g} V, vdd {points[missing[0]]['vdd']:g} V")
+
+    readings = {}
+    for number, point in enumerate(points):
+        key = (point["vin"], point["vdd"])
+        reading = readings.setdefault(key, {"temperature": temperature, "code": code,
+                                            "vin": point["vin"], "vdd": point["vdd"]})
+        values = {name: column[found[number]] for name, column in vectors.items()}
+        if point["side"] == "none":
+            reading["values"] = values
+            reading["out"] = values["out"]
+        else:
+            reading[f"out_{point['side']}"] = values["out"]
+    return readings
+
+
+# Devices of the core and the second stage, found by their nets
+
+def find_devices(devices):
+    core = {name: f"{CORE}.{name}" for name in ("da", "db", "s", "t", "fl", "fr", "yl", "yr", "mt",
+                                                "ml", "sl", "sr")}
+    rules = {
+        "pair_in": lambda g, ends: g == "in" and ends == {core["da"], core["s"]},
+        "pair_out": lambda g, ends: g == "out" and ends == {core["db"], core["s"]},
+        "cascode_in": lambda g, ends: core["da"] in ends and core["s"] not in ends,
+        "cascode_out": lambda g, ends: core["db"] in ends and core["s"] not in ends,
+        "fold_left": lambda g, ends: g == f"{LOOP}.vbp" and ends == {core["fl"], "vdd"},
+        "fold_right": lambda g, ends: g == f"{LOOP}.vbp" and ends == {core["fr"], "vdd"},
+        "fold_cascode_left": lambda g, ends: ends in ({core["fl"], core["yl"]}, {core["yl"], core["mt"]}),
+        "fold_cascode_right": lambda g, ends: ends in ({core["fr"], core["yr"]}, {core["yr"], f"{LOOP}.o1"}),
+        "mirror_left": lambda g, ends: g == core["ml"] and ends == {core["sl"], "0"},
+        "mirror_right": lambda g, ends: g == core["ml"] and ends == {core["sr"], "0"},
+        "mirror_cascode_left": lambda g, ends: g == core["mt"] and core["sl"] in ends,
+        "mirror_cascode_right": lambda g, ends: g == core["mt"] and core["sr"] in ends,
+        "pullup_left": lambda g, ends: g == f"{LOOP}.vmid" and ends == {core["fl"], "vdd"},
+        "pullup_right": lambda g, ends: g == f"{LOOP}.vmid" and ends == {core["fr"], "vdd"},
+        "tail": lambda g, ends: ends == {core["t"], "0"},
+    }
+    for bit in range(trim.BITS):
+        rules[f"switch_{bit}"] = (lambda b: lambda g, ends: g in (f"{LOOP}.sel{b}", f"{LOOP}.selb{b}"))(bit)
+
+    groups = {name: [] for name in rules}
+    for device in devices:
+        drain, gate, source, _ = device.nodes
+        ends = {drain, source}
+        if device.name.startswith(f"{STAGE2}."):
+            base = re.sub(r"_\d+$", "", device.name[len(STAGE2) + 1:])
+            groups.setdefault(f"stage2_{base.removeprefix('x')}", []).append(device)
+            continue
+        if not device.name.startswith(f"{CORE}.") or drain == source:
+            continue
+        matched = [name for name, rule in rules.items() if rule(gate, ends)]
+        if len(matched) > 1:
+            raise BenchError(f"device {device.name} fits the groups {', '.join(matched)}")
+        if matched:
+            groups[matched[0]].append(device)
+
+    for name, members in groups.items():
+        if not members:
+            raise BenchError(f"no {name} device found")
+        members.sort(key=lambda device: device.name)
+    for bit in range(trim.BITS):
+        if len(groups[f"switch_{bit}"]) != 2:
+            raise BenchError(f"bit {bit} has {len(groups[f'switch_{bit}'])} switch devices, not 2")
+    return groups
+
+
+def core_devices(folder, values):
+    # The netlist reader leaves absolute includes alone, so give it the cells inline
+    listing = folder / "devices.sp"
+    parts = [Path(values[name]).read_text() for name in ("SIGNOFF_NETLIST", "TOP")]
+    listing.write_text("* crest trim bench devices\n" + "\n".join(parts)
+                       + "\nxdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest\n.end\n")
+    devices, _ = stress.flatten(stress.parse_netlist(listing))
+    return find_devices(devices)
+
+
+def parameter(device, name):
+    inner = "msky130_fd_pr__pfet_01v8" if "pfet" in device.cell else "msky130_fd_pr__nfet_01v8"
+    return f"@m.{device.name}.{inner}[{name}]"
+
+
+def node_vector(net):
+    return f"v({net})"
+
+
+# Record
+
+def point_record(reading, groups):
+    values = reading["values"]
+    op = {name: {quantity: [values[parameter(device, quantity)] for device in members]
+                 for quantity in QUANTITIES}
+          for name, members in groups.items()}
+    bits = [sum(abs(current) for current in op[f"switch_{bit}"]["id"]) for bit in range(trim.BITS)]
+    return {"temperature": reading["temperature"], "code": reading["code"],
+            "vin": reading["vin"], "vdd": reading["vdd"], "out": reading["out"],
+            "out_left": reading["out_left"], "out_right": reading["out_right"],
+            "nodes": {name: values[node_vector(net)] for name, net in NODES.items()},
+            "op": op, "bits": bits}
+
+
+def check_record(record):
+    """Fail on a record that lacks a field of the model's contract or holds a bad number."""
+    def number(value, what):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"record {what} is not a finite number: {value!r}")
+
+    missing = [name for name in RECORD_FIELDS if name not in record]
+    if missing:
+        raise BenchError(f"record has no {', '.join(missing)}")
+    groups = record["devices"]
+    if not groups:
+        raise BenchError("record has no devices")
+    for name, members in groups.items():
+        for device in members:
+            if "name" not in device or "delvto" not in device:
+                raise BenchError(f"record device of {name} lacks its name or delvto")
+            number(device["delvto"], f"delvto of {device['name']}")
+    wanted = {(t, c, v, d) for t in record["temperatures"] for c in {0, record["code"]}
+              for v in record["inputs"] for d in record["supplies"]}
+    seen = set()
+    for point in record["points"]:
+        missing = [name for name in POINT_FIELDS if name not in point]
+        if missing:
+            raise BenchError(f"record point lacks {', '.join(missing)}")
+        key = (point["temperature"], point["code"], point["vin"], point["vdd"])
+        for name in ("out", "out_left", "out_right"):
+            number(point[name], f"{name} at {key}")
+        for net in NODES:
+            if net not in point["nodes"]:
+                raise BenchError(f"record point {key} has no node {net}")
+            number(point["nodes"][net], f"node {net} at {key}")
+        for name, members in groups.items():
+            table = point["op"].get(name)
+            if table is None:
+                raise BenchError(f"record point {key} has no op of {name}")
+            for quantity in QUANTITIES:
+                column = table.get(quantity)
+                if column is None or len(column) != len(members):
+                    raise BenchError(f"record point {key}: {name} {quantity} does not match its devices")
+                for value in column:
+                    number(value, f"{name} {quantity} at {key}")
+        if len(point["bits"]) != trim.BITS:
+            raise BenchError(f"record point {key} holds {len(point['bits'])} bit currents")
+        for value in point["bits"]:
+            number(value, f"bit current at {key}")
+        seen.add(key)
+    if seen != wanted:
+        raise BenchError(f"record holds {len(seen)} of its {len(wanted)} points")
+    return record
+
+
+# Session
+
 class Bench:
-    def __init__(self, spice, vlogic):
+    def __init__(self, spice, vlogic, points, groups):
         self.spice = spice
         self.vlogic = vlogic
+        self.points = points
+        self.groups = groups
         self.code = None
         self.times = []
 
@@ -263,33 +307,89 @@ class Bench:
             self.spice.alter(f"vt{bit}", self.vlogic if level else 0.0)
         self.code = code
 
-    def read(self, vin, vdd):
-        self.spice.alter("vin", vin)
-        self.spice.alter("vsup", vdd)
+    def read_code(self, code, stage="trim"):
+        self.set_code(code)
+        self.spice.alter("vindex", trim_index(self.points))
         start = time.perf_counter()
         out = self.spice.op("v(out)")
         self.times.append(time.perf_counter() - start)
-        return out
-
-    def read_code(self, code, stage="trim"):
-        self.set_code(code)
-        out = self.read(TRIM_VIN, TRIM_VDD)
         print(f"{stage} code {code:+d}: error {1e3 * (out - TRIM_VIN):+.4f} mV", flush=True)
         return out
 
-    def grid(self, temperature, supplies=SUPPLIES, inputs=INPUTS):
+    def vectors(self):
+        names = {"index": "v(index)", "vs": "v(vs)", "vdd": "v(vdd)", "out": "v(out)"}
+        names.update({node_vector(net): node_vector(net) for net in NODES.values()})
+        for members in self.groups.values():
+            for device in members:
+                for quantity in QUANTITIES + ("delvto",):
+                    names[parameter(device, quantity)] = parameter(device, quantity)
+        return names
+
+    def sweep(self, temperature, code):
         self.spice.set_temperature(temperature)
+        self.set_code(code)
         start = time.perf_counter()
-        outputs = self.spice.sweep(inputs, supplies)
+        self.spice.dc("vindex", 0, len(self.points) - 1, 1)
         self.times.append(time.perf_counter() - start)
-        readings = []
-        for vdd in supplies:
-            for vin in inputs:
-                out = outputs[(vin, vdd)]
-                label = f"{temperature:g} C, vdd {vdd:.2f} V, in {vin:.2f} V"
-                print(f"{label}: error {1e3 * (out - vin):+.4f} mV", flush=True)
-                readings.append((label, out, vin))
+        vectors = {key: self.spice.vector(name) for key, name in self.vectors().items()}
+        readings = read_sweep(vectors, self.points, temperature, code)
+        for (vin, vdd), reading in readings.items():
+            print(f"{temperature:g} C, code {code:+d}, vdd {vdd:.2f} V, in {vin:.2f} V: "
+                  f"error {1e3 * (reading['out'] - vin):+.4f} mV", flush=True)
         return readings
+
+    def delvto(self, readings):
+        values = next(iter(readings.values()))["values"]
+        return {name: [{"name": device.name, "delvto": values[parameter(device, "delvto")]}
+                       for device in members]
+                for name, members in self.groups.items()}
+
+    def noise(self, code):
+        spice = self.spice
+        spice.set_temperature(TRIM_TEMP)
+        self.set_code(code)
+        spice.alter("vindex", trim_index(self.points))
+
+        # Drop the sweep's save list, which would leave the noise plot without its spectra
+        spice.command("delete all")
+        spice.command("alter @vnoise[acmag] = 1")
+        spice.command("alter @rin[noisy] = 0")
+        densities = {}
+        for frequency in NOISE_FREQUENCIES:
+            spice.run(f"noise v(out) vnoise lin 1 {frequency:g} {frequency:g}")
+            spice.command("setplot noise1")
+            values = spice.vector("inoise_spectrum")
+            if len(values) != 1:
+                raise SimulationError(f"noise at {frequency:g} Hz gave {len(values)} values")
+            densities[f"{frequency:g}"] = values[0]
+            print(f"input noise at {frequency:g} Hz: {1e9 * values[0]:.2f} nV/rtHz", flush=True)
+        return densities
+
+
+# Model against transistors
+
+def compare(record):
+    params = model.Parameters.from_record(record)
+    measured, predicted = {}, {}
+    for code in sorted({0, record["code"]}):
+        measured[code], predicted[code] = {}, {}
+        for point in record["points"]:
+            if point["code"] != code:
+                continue
+            label = f"code {code:+d}, {point['temperature']:g} C, vdd {point['vdd']:.2f} V, in {point['vin']:.2f} V"
+            measured[code][label] = point["out"] - point["vin"]
+            predicted[code][label] = model.error(params, code, point["vin"], point["vdd"], point["temperature"])
+            print(f"{label}: transistors {1e3 * measured[code][label]:+.4f} mV, "
+                  f"model {1e3 * predicted[code][label]:+.4f} mV", flush=True)
+    worst = {}
+    for code in measured:
+        label, difference = model.largest_difference(predicted[code], measured[code])
+        print(f"largest model - transistors at code {code:+d}: {1e3 * difference:+.4f} mV at {label}", flush=True)
+        worst[code] = abs(difference)
+    terms = model.offset_terms(params)
+    print("offset at code 0 by group: " + ", ".join(f"{name} {1e3 * value:+.4f} mV"
+                                                    for name, value in terms.items()), flush=True)
+    return worst[0], worst[record["code"]]
 
 
 def settings():
@@ -320,8 +420,8 @@ def settings():
     values["SIGNOFF_DIR"] = Path(values["SIGNOFF_DIR"]).resolve()
 
     # The top cell only wires the listed blocks, so it is not in the sign-off netlist, and the
-    # pins are driven by the same harness as the decks
-    for name, path in (("TOP", TOP_CELL), ("HARNESS", HARNESS)):
+    # pins are driven and loaded as in the decks
+    for name, path in (("TOP", TOP_CELL), ("PINS", PINS)):
         values[name] = Path(path).resolve()
         if not values[name].is_file():
             raise BenchError(f"{path} not found")
@@ -349,14 +449,18 @@ def run(values):
     folder = values["SIGNOFF_DIR"]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "trim.sp"
-    write_deck(deck, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], values["TOP"],
-               values["HARNESS"])
+    noise = os.environ.get("CREST_MODEL_NOISE") == "1"
+    points = sweep_points()
+    write_deck(deck, values, points, noise)
     print(f"trim bench: corner {values['SIGNOFF_CORNER']} ({values['SIGNOFF_VDD']:g} V, "
           f"{values['SIGNOFF_TEMP']:g} C), seed {values['SIGNOFF_SEED']}, deck {deck}", flush=True)
+    groups = core_devices(folder, values)
+    print("devices: " + ", ".join(f"{len(members)} {name}" for name, members in groups.items()), flush=True)
 
     spice = start_session(folder, deck)
     try:
-        bench = Bench(spice, values["SIGNOFF_VLOGIC"])
+        bench = Bench(spice, values["SIGNOFF_VLOGIC"], points, groups)
+        spice.save(dict.fromkeys(bench.vectors().values()))
 
         # Trim at 27 C, 3.3 V, 1.65 V
         spice.set_temperature(TRIM_TEMP)
@@ -366,42 +470,67 @@ def run(values):
         print(f"trimmed to code {result.code:+d}, error {1e3 * result.error:+.4f} mV "
               f"after {len(result.readings)} readings", flush=True)
 
-        # Sweep supply and input at 27 C, then temperature
-        bench.set_code(result.code)
-        supply_grid = bench.grid(TRIM_TEMP)
-        temp_grid = list(supply_grid)
+        # Sweep the grid at the chosen code, then at code 0 with 27 C last, so that its trim
+        # point also shows that the conditions of the search came back
+        order = [(TRIM_TEMP, result.code), (TEMPERATURES[0], result.code), (TEMPERATURES[-1], result.code)]
+        order = [step for step in order if result.code != 0]
+        order += [(TEMPERATURES[0], 0), (TEMPERATURES[-1], 0), (TRIM_TEMP, 0)]
+        readings = {}
+        for temperature, code in order:
+            readings[(temperature, code)] = bench.sweep(temperature, code)
+        for code in {0, result.code}:
+            again = readings[(TRIM_TEMP, code)][(TRIM_VIN, TRIM_VDD)]["out"]
+            if abs(again - first[code].out) > SWEEP_TOLERANCE:
+                raise SimulationError(f"code {code:+d} reads {1e3 * (again - TRIM_VIN):+.4f} mV in the sweep "
+                                      f"but {1e3 * first[code].error:+.4f} mV in the search")
+
+        supply_grid, temp_grid = [], []
         for temperature in TEMPERATURES:
-            if temperature != TRIM_TEMP:
-                temp_grid += bench.grid(temperature)
+            for (vin, vdd), reading in readings[(temperature, result.code)].items():
+                label = f"{temperature:g} C, vdd {vdd:.2f} V, in {vin:.2f} V"
+                temp_grid.append((label, reading["out"], vin))
+                if temperature == TRIM_TEMP:
+                    supply_grid.append((label, reading["out"], vin))
         supply_label, supply_error = trim.worst(supply_grid)
         temp_label, temp_error = trim.worst(temp_grid)
         print(f"worst over supply: {1e3 * supply_error:+.4f} mV at {supply_label}", flush=True)
         print(f"worst over temperature: {1e3 * temp_error:+.4f} mV at {temp_label}", flush=True)
 
-        # Restore 27 C and read code 0
-        spice.set_temperature(TRIM_TEMP)
-        untrimmed = bench.read_code(0, "untrimmed") - TRIM_VIN
-        if abs(untrimmed - first[0].error) > RESTORE_TOLERANCE:
-            raise SimulationError(
-                f"code 0 reads {1e3 * untrimmed:+.4f} mV after the sweeps but "
-                f"{1e3 * first[0].error:+.4f} mV before, so the conditions were not restored")
-        print(f"{len(bench.times)} analyses, {1e3 * sum(bench.times) / len(bench.times):.1f} ms each",
-              flush=True)
+        record = {"corner": values["SIGNOFF_CORNER"], "seed": values["SIGNOFF_SEED"], "code": result.code,
+                  "injection": INJECTION, "temperatures": list(TEMPERATURES), "inputs": list(INPUTS),
+                  "supplies": list(SUPPLIES),
+                  "devices": bench.delvto(readings[(TRIM_TEMP, 0)]),
+                  "points": [point_record(reading, groups)
+                             for (temperature, code) in sorted(readings)
+                             for reading in readings[(temperature, code)].values()]}
+
+        # Noise runs only for the records, since they need the slower sparse solver
+        if noise:
+            record["noise"] = bench.noise(result.code)
+        print(f"{spice.analyses} analyses, {spice.cold_starts} started from scratch, "
+              f"{sum(bench.times):.1f} s in all", flush=True)
     finally:
         spice.close()
+
+    check_record(record)
+    (folder / "model.json").write_text(json.dumps(record, indent=1))
+    code0, chosen = compare(record)
 
     return {
         "offset_supply_mv": 1e3 * abs(supply_error),
         "offset_temp_mv": 1e3 * abs(temp_error),
         "trim_code": result.code,
-        "untrimmed_mv": 1e3 * untrimmed,
+        "untrimmed_mv": 1e3 * first[0].error,
+        "model_error_mv": 1e3 * max(code0, chosen),
+        "code0_mv": 1e3 * code0,
+        "chosen_code_mv": 1e3 * chosen,
     }
 
 
 def main():
     try:
         figures = run(settings())
-    except (BenchError, SimulationError, trim.ReadingError) as problem:
+    except (BenchError, SimulationError, trim.ReadingError, model.ModelError, stress.StressError) as problem:
         print(f"trim bench failed: {problem}", file=sys.stderr, flush=True)
         return 1
 
@@ -409,6 +538,9 @@ def main():
     print(f"offset_temp_mv = {figures['offset_temp_mv']:.4f}")
     print(f"trim_code = {figures['trim_code']}")
     print(f"untrimmed_mv = {figures['untrimmed_mv']:.4f}")
+    print(f"model_error_mv = {figures['model_error_mv']:.4f}")
+    print(f"code0_mv = {figures['code0_mv']:.4f}")
+    print(f"chosen_code_mv = {figures['chosen_code_mv']:.4f}")
     return 0
 
 

@@ -13,12 +13,12 @@ DATASHEET_RUN ?= the sign-off run in $(DATASHEET_SIGNOFF)
 
 .PHONY: model-records datasheet
 
-# Run outside CI: the model bench on 20 samples at tt with its noise runs, then the records
+# Run outside CI: the trim bench on 20 samples at tt with its noise runs, then the records
 model-records: logic layout
-	CREST_MODEL_NOISE=1 signoff sim -j $(MODEL_JOBS) signoff/crest.toml model --corner tt \
+	CREST_MODEL_NOISE=1 signoff sim -j $(MODEL_JOBS) signoff/crest.toml trim --corner tt \
 		--samples $(MODEL_SAMPLES) --out $(MODEL_RUN)
-	$(PYTHON) -m crest.model_records $(MODEL_RUN)/spec/model \
-		--run "CREST_MODEL_NOISE=1 signoff sim signoff/crest.toml model --corner tt --samples $(MODEL_SAMPLES)"
+	$(PYTHON) -m crest.model_records $(MODEL_RUN)/spec/trim \
+		--run "CREST_MODEL_NOISE=1 signoff sim signoff/crest.toml trim --corner tt --samples $(MODEL_SAMPLES)"
 
 datasheet:
 	$(PYTHON) -m crest.datasheet $(DATASHEET_SIGNOFF) --run "$(DATASHEET_RUN)"

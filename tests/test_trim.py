@@ -1,5 +1,6 @@
 # Trim search and trim bench tests
 
+import json
 import math
 import os
 import re
@@ -9,8 +10,9 @@ from pathlib import Path
 
 import pytest
 
-from crest import trim
-from crest.trim_bench import Ngspice, SimulationError, code_bits
+from crest import stress, trim, trim_bench
+from crest.ngspice import Ngspice, SimulationError
+from crest.trim_bench import BenchError, code_bits
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -276,23 +278,249 @@ def test_unknown_source_raises(spice):
         spice.alter("vnowhere", 1.0)
 
 
-# Whole bench on a behavioural stand-in for crest
+# Sweep order and reading
+
+def test_sweep_visits_every_point_once_in_small_steps():
+    points = trim_bench.sweep_points()
+    keys = [(point["vin"], point["vdd"], point["side"]) for point in points]
+    assert len(keys) == 27 and len(set(keys)) == 27
+    assert points[trim_bench.trim_index(points)]["vin"] == 1.65
+    for before, after in zip(points, points[1:]):
+        steps = (abs(after["vin"] - before["vin"]) > 1e-9) + (abs(after["vdd"] - before["vdd"]) > 1e-9)
+        assert steps <= 1
+        assert abs(after["vin"] - before["vin"]) < 0.66 and abs(after["vdd"] - before["vdd"]) < 0.31
+
+
+def known_out(point):
+    return point["vin"] + 1e-3 * point["vdd"] + {"none": 0.0, "left": -2e-5, "right": 3e-5}[point["side"]]
+
+
+def sweep_vectors(points, order):
+    return {"index": [float(k) for k in order],
+            "vs": [points[k]["vin"] for k in order],
+            "vdd": [points[k]["vdd"] for k in order],
+            "out": [known_out(points[k]) for k in order]}
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse", "shuffled"])
+def test_sweep_reading_in_any_order(order):
+    points = trim_bench.sweep_points()
+    count = len(points)
+    rows = {"forward": list(range(count)), "reverse": list(range(count - 1, -1, -1)),
+            "shuffled": [(7 * k + 3) % count for k in range(count)]}[order]
+    readings = trim_bench.read_sweep(sweep_vectors(points, rows), points, 125.0, 5)
+    assert len(readings) == 9
+    corner = readings[(2.3, 3.0)]
+    assert (corner["temperature"], corner["code"]) == (125.0, 5)
+    assert corner["out"] == pytest.approx(2.303, abs=1e-12)
+    assert corner["out_left"] - corner["out"] == pytest.approx(-2e-5, abs=1e-12)
+    assert corner["out_right"] - corner["out"] == pytest.approx(3e-5, abs=1e-12)
+    assert readings[(1.0, 3.6)]["out"] == pytest.approx(1.0036, abs=1e-12)
+
+
+def test_sweep_with_a_missing_point_fails():
+    points = trim_bench.sweep_points()
+    with pytest.raises(SimulationError, match="missing"):
+        trim_bench.read_sweep(sweep_vectors(points, [k for k in range(len(points)) if k != 13]), points, 27.0, 0)
+
+
+def test_sweep_point_twice_or_off_its_level_fails():
+    points = trim_bench.sweep_points()
+    with pytest.raises(SimulationError):
+        trim_bench.read_sweep(sweep_vectors(points, list(range(len(points) - 1)) + [5]), points, 27.0, 0)
+    vectors = sweep_vectors(points, list(range(len(points))))
+    vectors["vs"][4] += 0.01
+    with pytest.raises(SimulationError):
+        trim_bench.read_sweep(vectors, points, 27.0, 0)
+    vectors = sweep_vectors(points, list(range(len(points))))
+    vectors["out"].pop()
+    with pytest.raises(SimulationError):
+        trim_bench.read_sweep(vectors, points, 27.0, 0)
+
+
+# Device groups
+
+def test_devices_sorted_into_groups_by_their_nets():
+    core, loop = "xdut.xloop.xcore", "xdut.xloop"
+    nets = {name: f"{core}.{name}" for name in ("da", "db", "s", "t", "fl", "fr", "yl", "yr", "mt", "ml", "sl", "sr")}
+    wanted = {
+        "pair_in": (nets["s"], "in", nets["da"]),
+        "pair_out": (nets["db"], "out", nets["s"]),
+        "cascode_in": (nets["fr"], "in", nets["da"]),
+        "cascode_out": (nets["db"], "out", nets["fl"]),
+        "fold_left": (nets["fl"], f"{loop}.vbp", "vdd"),
+        "fold_right": ("vdd", f"{loop}.vbp", nets["fr"]),
+        "fold_cascode_left": (nets["yl"], f"{loop}.vcp1", nets["fl"]),
+        "fold_cascode_right": (f"{loop}.o1", f"{loop}.vcp2", nets["yr"]),
+        "mirror_left": (nets["sl"], nets["ml"], "0"),
+        "mirror_right": ("0", nets["ml"], nets["sr"]),
+        "mirror_cascode_left": (nets["sl"], nets["mt"], nets["ml"]),
+        "mirror_cascode_right": (f"{loop}.o1", nets["mt"], nets["sr"]),
+        "pullup_left": (nets["fl"], f"{loop}.vmid", "vdd"),
+        "pullup_right": (nets["fr"], f"{loop}.vmid", "vdd"),
+        "tail": (nets["t"], f"{core}.vbnt", "0"),
+    }
+    devices = [stress.Device(f"{core}.x{k}", "sky130_fd_pr__nfet_01v8", [d, g, s, "0"])
+               for k, (d, g, s) in enumerate(wanted.values())]
+    for bit in range(6):
+        devices.append(stress.Device(f"{core}.xa{bit}", "sky130_fd_pr__nfet_01v8",
+                                     [nets["fl"], f"{loop}.sel{bit}", f"{core}.c{bit}", "0"]))
+        devices.append(stress.Device(f"{core}.xb{bit}", "sky130_fd_pr__nfet_01v8",
+                                     [f"{core}.c{bit}", f"{loop}.selb{bit}", nets["fr"], "0"]))
+    # a dummy, a device of no group and two fingers of the second stage
+    devices.append(stress.Device(f"{core}.xd", "sky130_fd_pr__nfet_01v8", ["0", "0", "0", "0"]))
+    devices.append(stress.Device(f"{core}.xo", "sky130_fd_pr__nfet_01v8", ["vdd", "in", f"{core}.q", "0"]))
+    devices.append(stress.Device("xdut.xloop.xs2.xmps_1", "sky130_fd_pr__pfet_01v8", ["x", "vbp", "vdd", "vdd"]))
+    devices.append(stress.Device("xdut.xloop.xs2.xmps_0", "sky130_fd_pr__pfet_01v8", ["x", "vbp", "vdd", "vdd"]))
+
+    groups = trim_bench.find_devices(devices)
+    for k, name in enumerate(wanted):
+        assert [device.name for device in groups[name]] == [f"{core}.x{k}"], name
+    for bit in range(6):
+        assert [device.name for device in groups[f"switch_{bit}"]] == [f"{core}.xa{bit}", f"{core}.xb{bit}"]
+    assert [device.name for device in groups["stage2_mps"]] == ["xdut.xloop.xs2.xmps_0", "xdut.xloop.xs2.xmps_1"]
+    assert len(groups) == len(wanted) + 6 + 1
+
+    with pytest.raises(BenchError, match="tail"):
+        trim_bench.find_devices([device for device in devices if device.nodes[0] != nets["t"]])
+
+
+# Record
+
+def small_record(code=3):
+    devices = {"pair_in": [{"name": "xa", "delvto": 1e-3}, {"name": "xb", "delvto": -2e-3}],
+               "switch_0": [{"name": "xc", "delvto": 0.0}, {"name": "xd", "delvto": 5e-4}]}
+    points = []
+    for temperature in (-40.0, 27.0, 125.0):
+        for point_code in sorted({0, code}):
+            for vin in (1.0, 1.65, 2.3):
+                for vdd in (3.0, 3.3, 3.6):
+                    op = {name: {quantity: [1e-6, 2e-6] for quantity in trim_bench.QUANTITIES}
+                          for name in devices}
+                    points.append({"temperature": temperature, "code": point_code, "vin": vin, "vdd": vdd,
+                                   "out": vin + 1e-4, "out_left": vin, "out_right": vin + 2e-4,
+                                   "nodes": {net: 1.0 for net in trim_bench.NODES}, "op": op,
+                                   "bits": [1e-7 * 2 ** bit for bit in range(6)]})
+    return {"corner": "tt", "seed": "1", "code": code, "injection": 2e-8,
+            "temperatures": [-40.0, 27.0, 125.0], "inputs": [1.0, 1.65, 2.3], "supplies": [3.0, 3.3, 3.6],
+            "devices": devices, "points": points}
+
+
+def test_complete_record_passes():
+    record = small_record()
+    assert len(record["points"]) == 54
+    assert trim_bench.check_record(record) is record
+    assert len(trim_bench.check_record(small_record(code=0))["points"]) == 27
+
+
+@pytest.mark.parametrize("field", trim_bench.RECORD_FIELDS)
+def test_record_without_a_field_fails(field):
+    record = small_record()
+    del record[field]
+    with pytest.raises(BenchError):
+        trim_bench.check_record(record)
+
+
+@pytest.mark.parametrize("field", trim_bench.POINT_FIELDS)
+def test_record_point_without_a_field_fails(field):
+    record = small_record()
+    del record["points"][40][field]
+    with pytest.raises(BenchError):
+        trim_bench.check_record(record)
+
+
+@pytest.mark.parametrize("garble", ["point", "node", "op", "bits", "delvto", "out"])
+def test_record_with_a_missing_or_garbled_value_fails(garble):
+    record = small_record()
+    point = record["points"][7]
+    if garble == "point":
+        record["points"].pop(7)
+    elif garble == "node":
+        del point["nodes"]["fl"]
+    elif garble == "op":
+        point["op"]["pair_in"]["gm"].pop()
+    elif garble == "bits":
+        point["bits"][2] = float("nan")
+    elif garble == "delvto":
+        record["devices"]["switch_0"][1]["delvto"] = None
+    else:
+        point["out"] = "1.65"
+    with pytest.raises(BenchError):
+        trim_bench.check_record(record)
+
+
+# Whole bench on behavioural stand-ins for the blocks
 
 OFFSET_MV = -3.05
 STEP_MV = 0.5
 SUPPLY_MV_PER_V = 0.2
 INPUT_MV_PER_V = 0.4
 TC1 = -0.005
+FOLD_GAIN = 5.0
+FOLD_RESISTANCE = 1e3
 
-STAND_IN = f"""* behavioural stand-in for crest
-.subckt crest vdd vss vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en
-rsense iref vss 100 tc1={TC1}
-bcode code vss v=-32*u(v(trim5)-v(vlogic)/2)+16*u(v(trim4)-v(vlogic)/2)+8*u(v(trim3)-v(vlogic)/2)
-+ +4*u(v(trim2)-v(vlogic)/2)+2*u(v(trim1)-v(vlogic)/2)+u(v(trim0)-v(vlogic)/2)
-bout out vss v=u(v(en)-v(vlogic)/2)*(v(in)+{OFFSET_MV}m+{STEP_MV}m*(v(code)+0.5)
-+ +{SUPPLY_MV_PER_V}m*(v(vdd)-3.3)+{INPUT_MV_PER_V}m*(v(in)-1.65)+3*(v(iref)-1m){{extra}})
-.ends crest
-"""
+
+def nfet(name, drain, gate, source, body="vss", kind="nfet"):
+    return (f"{name} {drain} {gate} {source} {body} sky130_fd_pr__{kind}_01v8 w=1 l=1 "
+            "ad=0.29 as=0.29 pd=2.58 ps=2.58")
+
+
+def pfet(name, drain, gate, source):
+    return nfet(name, drain, gate, source, "vdd", "pfet")
+
+
+BITS = range(6)
+STAND_IN = "\n".join([
+    "* behavioural stand-ins for the blocks of crest",
+    ".subckt crest_midrail vdd vss vmid",
+    "evmid vmid vss vdd vss 1",
+    ".ends crest_midrail",
+    "",
+    ".subckt crest_trim_ctrl vlogic vss en trim5 trim4 trim3 trim2 trim1 trim0 ena enb "
+    "sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0",
+    *[f"esel{bit} sel{bit} vss trim{bit} vss 1" for bit in BITS],
+    *[f"bselb{bit} selb{bit} vss v=v(vlogic)-v(trim{bit})" for bit in BITS],
+    "eena ena vss en vss 1",
+    "benb enb vss v=v(vlogic)-v(en)",
+    ".ends crest_trim_ctrl",
+    "",
+    ".subckt crest_bias vdd vss vlogic vmid ena dis vbn vbp vct vcn2 vcn3 vcd vcp1 vcp2 vcp3",
+    *[f"e{net} {net} vss vdd vss 1" for net in ("vbp", "vcp1", "vcp2", "vcp3")],
+    *[f"r{net} {net} vss 1k" for net in ("vbn", "dis", "vct", "vcn2", "vcn3", "vcd")],
+    ".ends crest_bias",
+    "",
+    ".subckt crest_core vdd vss in inn o1 vbn vbp vct vcp1 vcp2 vmid dis iref vcd vcn2 "
+    "sel5 sel4 sel3 sel2 sel1 sel0 selb5 selb4 selb3 selb2 selb1 selb0",
+    "* every device sits where it stays off",
+    "vhigh high vss 3.0",
+    *[f"r{net} {net} high {FOLD_RESISTANCE:g}" for net in ("fl", "fr", "da", "db", "s", "yl", "yr")],
+    *[f"rc{bit} c{bit} high 1k" for bit in BITS],
+    *[f"r{net} {net} vss 1k" for net in ("mt", "ml", "sl", "sr", "t")],
+    nfet("xpi", "da", "in", "s"), nfet("xpo", "db", "inn", "s"),
+    nfet("xci", "fr", "in", "da"), nfet("xco", "fl", "inn", "db"),
+    pfet("xfl", "fl", "vbp", "vdd"), pfet("xfr", "fr", "vbp", "vdd"),
+    pfet("xcl1", "yl", "vcp1", "fl"), pfet("xcl2", "mt", "vcp2", "yl"),
+    pfet("xcr1", "yr", "vcp1", "fr"), pfet("xcr2", "o1", "vcp2", "yr"),
+    nfet("xml", "sl", "ml", "vss"), nfet("xmr", "sr", "ml", "vss"),
+    nfet("xmcl", "ml", "mt", "sl"), nfet("xmcr", "o1", "mt", "sr"),
+    pfet("xpul", "fl", "vmid", "vdd"), pfet("xpur", "fr", "vmid", "vdd"),
+    nfet("xt", "t", "vbn", "vss"),
+    *[nfet(f"xsl{bit}", "fl", f"sel{bit}", f"c{bit}") for bit in BITS],
+    *[nfet(f"xsr{bit}", "fr", f"selb{bit}", f"c{bit}") for bit in BITS],
+    f"rsense iref vss 100 tc1={TC1}",
+    "bcode code vss v=-32*u(v(sel5)-0.9)+16*u(v(sel4)-0.9)+8*u(v(sel3)-0.9)+4*u(v(sel2)-0.9)"
+    "+2*u(v(sel1)-0.9)+u(v(sel0)-0.9)",
+    f"bo1 o1 vss v=v(in)+{OFFSET_MV}m+{STEP_MV}m*(v(code)+0.5)+{SUPPLY_MV_PER_V}m*(v(vdd)-3.3)"
+    f"+{INPUT_MV_PER_V}m*(v(in)-1.65)+3*(v(iref)-1m)+{FOLD_GAIN:g}*(v(fl)-v(fr)){{extra}}",
+    ".ends crest_core",
+    "",
+    ".subckt crest_stage2 vdd vss vlogic o1 out vmid ena vbp vcn3 vcp3",
+    "eout out vss o1 vss 1",
+    nfet("xmcs", "cs", "o1", "vss"),
+    "rcs cs vss 1k",
+    ".ends crest_stage2",
+    "",
+])
 
 
 def stand_in_error_mv(code, vin, vdd, temperature):
@@ -300,7 +528,35 @@ def stand_in_error_mv(code, vin, vdd, temperature):
             + INPUT_MV_PER_V * (vin - 1.65) + 3 * 1e3 * 10e-6 * 100 * TC1 * (temperature - 27))
 
 
-def run_bench(folder, extra="", environment=None):
+# The model is replaced by the stand-in's own error, off by a known amount at one point of each code
+STUB_MODEL = f"""
+import json, sys
+from crest import model, trim_bench
+
+misses = {{int(code): (tuple(point), value) for code, (point, value) in json.loads(sys.argv[1]).items()}}
+
+
+class Parameters:
+    @staticmethod
+    def from_record(record):
+        return record
+
+
+def error(params, code, vin, vdd, temperature):
+    value = ({OFFSET_MV} + {STEP_MV} * (code + 0.5) + {SUPPLY_MV_PER_V} * (vdd - 3.3)
+             + {INPUT_MV_PER_V} * (vin - 1.65) + 3 * 1e3 * 10e-6 * 100 * {TC1} * (temperature - 27))
+    point, miss = misses[code]
+    return 1e-3 * (value + (miss if (vin, vdd, temperature) == point else 0.0))
+
+
+model.Parameters = Parameters
+model.error = error
+model.offset_terms = lambda params: {{"pair": -3e-3, "fold": 1e-4}}
+sys.exit(trim_bench.main())
+"""
+
+
+def run_bench(folder, extra="", environment=None, misses=None):
     header = folder / "header.sp"
     header.write_text(f"* sample header\n.lib {kit_library()} tt\n.temp -40\n"
                       ".param vdd=3.0\n.param vlogic=1.71\n")
@@ -311,18 +567,23 @@ def run_bench(folder, extra="", environment=None):
                     SIGNOFF_TEMP="-40", SIGNOFF_VLOGIC="1.71", SIGNOFF_SEED="1")
     settings.update(environment or {})
     settings = {name: value for name, value in settings.items() if value is not None}
-    run = subprocess.run([sys.executable, "-m", "crest.trim_bench"], cwd=ROOT, env=settings,
+    misses = misses or {0: [[2.3, 3.0, 125.0], 0.05], 6: [[1.0, 3.6, -40.0], -0.03]}
+    run = subprocess.run([sys.executable, "-c", STUB_MODEL, json.dumps(misses)], cwd=ROOT, env=settings,
                          capture_output=True, text=True, timeout=600)
-    print(run.stdout[-2000:], run.stderr[-2000:])
+    print(run.stdout[-3000:], run.stderr[-2000:])
     figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
     return run, figures
 
 
-def test_bench_figures_on_stand_in(tmp_path):
+FIGURES = ["chosen_code_mv", "code0_mv", "model_error_mv", "offset_supply_mv", "offset_temp_mv",
+           "trim_code", "untrimmed_mv"]
+
+
+def test_bench_figures_and_record_on_stand_in(tmp_path):
     run, figures = run_bench(tmp_path)
     assert run.returncode == 0, run.stderr
-    assert sorted(figures) == ["offset_supply_mv", "offset_temp_mv", "trim_code", "untrimmed_mv"]
-    assert len(re.findall(r"=", run.stdout)) == 4
+    assert sorted(figures) == FIGURES
+    assert len(re.findall(r"=", run.stdout)) == len(FIGURES)
 
     code = 6
     supply = max(abs(stand_in_error_mv(code, vin, vdd, 27))
@@ -336,9 +597,38 @@ def test_bench_figures_on_stand_in(tmp_path):
     assert float(figures["offset_temp_mv"]) == pytest.approx(temp, abs=1e-3)
     assert supply == pytest.approx(0.52, abs=1e-9)
     assert temp == pytest.approx(1.59, abs=1e-9)
+    assert float(figures["code0_mv"]) == pytest.approx(0.05, abs=1e-3)
+    assert float(figures["chosen_code_mv"]) == pytest.approx(0.03, abs=1e-3)
+    assert float(figures["model_error_mv"]) == pytest.approx(0.05, abs=1e-3)
+    assert "pair -3.0000 mV, fold +0.1000 mV" in run.stdout
+
+    # Fold gains of -+ FOLD_GAIN * FOLD_RESISTANCE, from the test currents
+    record = json.loads((tmp_path / "run" / "model.json").read_text())
+    assert len(record["points"]) == 54
+    assert {point["code"] for point in record["points"]} == {0, code}
+    for point in record["points"]:
+        assert (point["out_left"] - point["out"]) / record["injection"] == pytest.approx(
+            -FOLD_GAIN * FOLD_RESISTANCE, rel=0.01)
+        assert (point["out_right"] - point["out"]) / record["injection"] == pytest.approx(
+            FOLD_GAIN * FOLD_RESISTANCE, rel=0.01)
+        error = 1e3 * (point["out"] - point["vin"])
+        assert error == pytest.approx(stand_in_error_mv(point["code"], point["vin"], point["vdd"],
+                                                        point["temperature"]), abs=1e-3)
+        assert point["nodes"]["in"] == pytest.approx(point["vin"], abs=1e-6)
+        assert point["nodes"]["fl"] == pytest.approx(3.0, abs=1e-6)
+    assert [device["name"] for device in record["devices"]["pair_in"]] == ["xdut.xloop.xcore.xpi"]
+    assert [device["name"] for device in record["devices"]["stage2_mcs"]] == ["xdut.xloop.xs2.xmcs"]
 
 
-def test_bench_fails_without_figures_when_op_fails(tmp_path):
+def test_bench_picks_the_larger_miss_of_either_code(tmp_path):
+    run, figures = run_bench(tmp_path, misses={0: [[1.65, 3.3, 27.0], -0.02], 6: [[2.3, 3.6, 125.0], 0.07]})
+    assert run.returncode == 0, run.stderr
+    assert float(figures["code0_mv"]) == pytest.approx(0.02, abs=1e-3)
+    assert float(figures["chosen_code_mv"]) == pytest.approx(0.07, abs=1e-3)
+    assert float(figures["model_error_mv"]) == pytest.approx(0.07, abs=1e-3)
+
+
+def test_bench_fails_without_figures_when_a_sweep_fails(tmp_path):
     run, figures = run_bench(tmp_path, extra="+0*sqrt(2.0-v(in))")
     assert run.returncode != 0
     assert figures == {}
