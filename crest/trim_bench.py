@@ -44,7 +44,8 @@ SIDES = (("none", 0.0, 0.0), ("left", INJECTION, 0.0), ("right", 0.0, INJECTION)
 RECORD_FIELDS = ("corner", "seed", "code", "injection", "temperatures", "inputs", "supplies",
                  "devices", "points")
 POINT_FIELDS = ("temperature", "code", "vin", "vdd", "out", "out_left", "out_right", "nodes", "op",
-                "bits")
+                "bits", "bleed")
+DEVICE_FIELDS = ("name", "delvto", "w", "l")
 
 
 class BenchError(RuntimeError):
@@ -68,7 +69,11 @@ def sweep_points():
     """
     points = []
     for row, vdd in enumerate(SUPPLIES):
-        for vin in (INPUTS if row % 2 == 0 else INPUTS[::-1]):
+        for column, vin in enumerate(INPUTS if row % 2 == 0 else INPUTS[::-1]):
+            # Solve the first point after a supply step twice and read the second, because the
+            # first lands up to 2 uV off its operating point at 125 C
+            if row > 0 and column == 0:
+                points.append({"vin": vin, "vdd": vdd, "side": "settle", "left": 0.0, "right": 0.0})
             for side, left, right in SIDES:
                 points.append({"vin": vin, "vdd": vdd, "side": side, "left": left, "right": right})
     return points
@@ -144,6 +149,8 @@ def read_sweep(vectors, points, temperature, code):
 
     readings = {}
     for number, point in enumerate(points):
+        if point["side"] == "settle":
+            continue
         key = (point["vin"], point["vdd"])
         reading = readings.setdefault(key, {"temperature": temperature, "code": code,
                                             "vin": point["vin"], "vdd": point["vdd"]})
@@ -168,8 +175,10 @@ def find_devices(devices):
         "cascode_out": lambda g, ends: core["db"] in ends and core["s"] not in ends,
         "fold_left": lambda g, ends: g == f"{LOOP}.vbp" and ends == {core["fl"], "vdd"},
         "fold_right": lambda g, ends: g == f"{LOOP}.vbp" and ends == {core["fr"], "vdd"},
-        "fold_cascode_left": lambda g, ends: ends in ({core["fl"], core["yl"]}, {core["yl"], core["mt"]}),
-        "fold_cascode_right": lambda g, ends: ends in ({core["fr"], core["yr"]}, {core["yr"], f"{LOOP}.o1"}),
+        "fold_cascode_left": lambda g, ends: ends == {core["fl"], core["yl"]},
+        "fold_cascode_right": lambda g, ends: ends == {core["fr"], core["yr"]},
+        "fold_cascode2_left": lambda g, ends: ends == {core["yl"], core["mt"]},
+        "fold_cascode2_right": lambda g, ends: ends == {core["yr"], f"{LOOP}.o1"},
         "mirror_left": lambda g, ends: g == core["ml"] and ends == {core["sl"], "0"},
         "mirror_right": lambda g, ends: g == core["ml"] and ends == {core["sr"], "0"},
         "mirror_cascode_left": lambda g, ends: g == core["mt"] and core["sl"] in ends,
@@ -177,6 +186,8 @@ def find_devices(devices):
         "pullup_left": lambda g, ends: g == f"{LOOP}.vmid" and ends == {core["fl"], "vdd"},
         "pullup_right": lambda g, ends: g == f"{LOOP}.vmid" and ends == {core["fr"], "vdd"},
         "tail": lambda g, ends: ends == {core["t"], "0"},
+        "dac_cascode_left": lambda g, ends: g == f"{LOOP}.vcn2" and core["fl"] in ends,
+        "dac_cascode_right": lambda g, ends: g == f"{LOOP}.vcn2" and core["fr"] in ends,
     }
     for bit in range(trim.BITS):
         rules[f"switch_{bit}"] = (lambda b: lambda g, ends: g in (f"{LOOP}.sel{b}", f"{LOOP}.selb{b}"))(bit)
@@ -207,14 +218,43 @@ def find_devices(devices):
     return groups
 
 
+def find_bleeds(core):
+    """Current probes of the poly resistors on fl and fr, with the sign that makes a current out
+    of the fold node positive.
+
+    core is the crest_core subcircuit. The extracted core splits a resistor into segments of
+    sky130_fd_pr__res_high_po_0p35, which wraps the kit's resistor once more.
+    """
+    bleeds = {"left": [], "right": []}
+    for words, origin in core.elements:
+        if words[0][0] != "x":
+            continue
+        positional = stress.positional_words(words[1:], origin)
+        cell = positional[-1]
+        if not cell.startswith("sky130_fd_pr__res_high_po"):
+            continue
+        inner = ".rbody" if cell == "sky130_fd_pr__res_high_po" else ".x0.rbody"
+        probe = f"@r.{CORE}.{words[0]}{inner}[i]"
+        for side, net in (("left", "fl"), ("right", "fr")):
+            if net in positional[:2]:
+                bleeds[side].append((probe, 1.0 if positional[0] == net else -1.0))
+    for side, probes in bleeds.items():
+        if not probes:
+            raise BenchError(f"no bleed resistor found on the {side} fold node")
+    return bleeds
+
+
 def core_devices(folder, values):
     # The netlist reader leaves absolute includes alone, so give it the cells inline
     listing = folder / "devices.sp"
     parts = [Path(values[name]).read_text() for name in ("SIGNOFF_NETLIST", "TOP")]
     listing.write_text("* crest trim bench devices\n" + "\n".join(parts)
                        + "\nxdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest\n.end\n")
-    devices, _ = stress.flatten(stress.parse_netlist(listing))
-    return find_devices(devices)
+    netlist = stress.parse_netlist(listing)
+    if "crest_core" not in netlist.subckts:
+        raise BenchError("the netlist holds no crest_core")
+    devices, _ = stress.flatten(netlist)
+    return find_devices(devices), find_bleeds(netlist.subckts["crest_core"])
 
 
 def parameter(device, name):
@@ -228,7 +268,7 @@ def node_vector(net):
 
 # Record
 
-def point_record(reading, groups):
+def point_record(reading, groups, bleeds):
     values = reading["values"]
     op = {name: {quantity: [values[parameter(device, quantity)] for device in members]
                  for quantity in QUANTITIES}
@@ -238,7 +278,9 @@ def point_record(reading, groups):
             "vin": reading["vin"], "vdd": reading["vdd"], "out": reading["out"],
             "out_left": reading["out_left"], "out_right": reading["out_right"],
             "nodes": {name: values[node_vector(net)] for name, net in NODES.items()},
-            "op": op, "bits": bits}
+            "op": op, "bits": bits,
+            "bleed": {side: sum(sign * values[probe] for probe, sign in probes)
+                      for side, probes in bleeds.items()}}
 
 
 def check_record(record):
@@ -255,9 +297,11 @@ def check_record(record):
         raise BenchError("record has no devices")
     for name, members in groups.items():
         for device in members:
-            if "name" not in device or "delvto" not in device:
-                raise BenchError(f"record device of {name} lacks its name or delvto")
-            number(device["delvto"], f"delvto of {device['name']}")
+            missing = [field for field in DEVICE_FIELDS if field not in device]
+            if missing:
+                raise BenchError(f"record device of {name} lacks {', '.join(missing)}")
+            for field in DEVICE_FIELDS[1:]:
+                number(device[field], f"{field} of {device['name']}")
     wanted = {(t, c, v, d) for t in record["temperatures"] for c in {0, record["code"]}
               for v in record["inputs"] for d in record["supplies"]}
     seen = set()
@@ -286,6 +330,8 @@ def check_record(record):
             raise BenchError(f"record point {key} holds {len(point['bits'])} bit currents")
         for value in point["bits"]:
             number(value, f"bit current at {key}")
+        for side in ("left", "right"):
+            number(point["bleed"].get(side), f"{side} bleed at {key}")
         seen.add(key)
     if seen != wanted:
         raise BenchError(f"record holds {len(seen)} of its {len(wanted)} points")
@@ -295,11 +341,12 @@ def check_record(record):
 # Session
 
 class Bench:
-    def __init__(self, spice, vlogic, points, groups):
+    def __init__(self, spice, vlogic, points, groups, bleeds):
         self.spice = spice
         self.vlogic = vlogic
         self.points = points
         self.groups = groups
+        self.bleeds = bleeds
         self.code = None
         self.times = []
 
@@ -322,8 +369,11 @@ class Bench:
         names.update({node_vector(net): node_vector(net) for net in NODES.values()})
         for members in self.groups.values():
             for device in members:
-                for quantity in QUANTITIES + ("delvto",):
+                for quantity in QUANTITIES + ("delvto", "w", "l"):
                     names[parameter(device, quantity)] = parameter(device, quantity)
+        for probes in self.bleeds.values():
+            for probe, _ in probes:
+                names[probe] = probe
         return names
 
     def sweep(self, temperature, code):
@@ -339,9 +389,11 @@ class Bench:
                   f"error {1e3 * (reading['out'] - vin):+.4f} mV", flush=True)
         return readings
 
-    def delvto(self, readings):
+    def devices(self, readings):
+        # W and L come back in metres
         values = next(iter(readings.values()))["values"]
-        return {name: [{"name": device.name, "delvto": values[parameter(device, "delvto")]}
+        return {name: [{"name": device.name, "delvto": values[parameter(device, "delvto")],
+                        "w": 1e6 * values[parameter(device, "w")], "l": 1e6 * values[parameter(device, "l")]}
                        for device in members]
                 for name, members in self.groups.items()}
 
@@ -455,12 +507,13 @@ def run(values):
     write_deck(deck, values, points, noise)
     print(f"trim bench: corner {values['SIGNOFF_CORNER']} ({values['SIGNOFF_VDD']:g} V, "
           f"{values['SIGNOFF_TEMP']:g} C), seed {values['SIGNOFF_SEED']}, deck {deck}", flush=True)
-    groups = core_devices(folder, values)
+    groups, bleeds = core_devices(folder, values)
     print("devices: " + ", ".join(f"{len(members)} {name}" for name, members in groups.items()), flush=True)
+    print("bleeds: " + ", ".join(f"{side} {len(probes)} segment" for side, probes in bleeds.items()), flush=True)
 
     spice = start_session(folder, deck)
     try:
-        bench = Bench(spice, values["SIGNOFF_VLOGIC"], points, groups)
+        bench = Bench(spice, values["SIGNOFF_VLOGIC"], points, groups, bleeds)
         spice.save(dict.fromkeys(bench.vectors().values()))
 
         # Trim at 27 C, 3.3 V, 1.65 V
@@ -500,8 +553,8 @@ def run(values):
         record = {"corner": values["SIGNOFF_CORNER"], "seed": values["SIGNOFF_SEED"], "code": result.code,
                   "injection": INJECTION, "temperatures": list(TEMPERATURES), "inputs": list(INPUTS),
                   "supplies": list(SUPPLIES),
-                  "devices": bench.delvto(readings[(TRIM_TEMP, 0)]),
-                  "points": [point_record(reading, groups)
+                  "devices": bench.devices(readings[(TRIM_TEMP, 0)]),
+                  "points": [point_record(reading, groups, bleeds)
                              for (temperature, code) in sorted(readings)
                              for reading in readings[(temperature, code)].values()]}
 

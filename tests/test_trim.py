@@ -282,8 +282,11 @@ def test_unknown_source_raises(spice):
 
 def test_sweep_visits_every_point_once_in_small_steps():
     points = trim_bench.sweep_points()
-    keys = [(point["vin"], point["vdd"], point["side"]) for point in points]
+    keys = [(point["vin"], point["vdd"], point["side"]) for point in points if point["side"] != "settle"]
     assert len(keys) == 27 and len(set(keys)) == 27
+    assert [k for k, point in enumerate(points) if point["side"] == "settle"] == [9, 19]
+    for k in (9, 19):
+        assert (points[k]["vin"], points[k]["vdd"]) == (points[k + 1]["vin"], points[k + 1]["vdd"])
     assert points[trim_bench.trim_index(points)]["vin"] == 1.65
     for before, after in zip(points, points[1:]):
         steps = (abs(after["vin"] - before["vin"]) > 1e-9) + (abs(after["vdd"] - before["vdd"]) > 1e-9)
@@ -292,7 +295,7 @@ def test_sweep_visits_every_point_once_in_small_steps():
 
 
 def known_out(point):
-    return point["vin"] + 1e-3 * point["vdd"] + {"none": 0.0, "left": -2e-5, "right": 3e-5}[point["side"]]
+    return point["vin"] + 1e-3 * point["vdd"] + {"none": 0.0, "left": -2e-5, "right": 3e-5, "settle": 1.0}[point["side"]]
 
 
 def sweep_vectors(points, order):
@@ -351,7 +354,9 @@ def test_devices_sorted_into_groups_by_their_nets():
         "fold_left": (nets["fl"], f"{loop}.vbp", "vdd"),
         "fold_right": ("vdd", f"{loop}.vbp", nets["fr"]),
         "fold_cascode_left": (nets["yl"], f"{loop}.vcp1", nets["fl"]),
-        "fold_cascode_right": (f"{loop}.o1", f"{loop}.vcp2", nets["yr"]),
+        "fold_cascode_right": (nets["fr"], f"{loop}.vcp1", nets["yr"]),
+        "fold_cascode2_left": (nets["yl"], f"{loop}.vcp2", nets["mt"]),
+        "fold_cascode2_right": (f"{loop}.o1", f"{loop}.vcp2", nets["yr"]),
         "mirror_left": (nets["sl"], nets["ml"], "0"),
         "mirror_right": ("0", nets["ml"], nets["sr"]),
         "mirror_cascode_left": (nets["sl"], nets["mt"], nets["ml"]),
@@ -359,6 +364,8 @@ def test_devices_sorted_into_groups_by_their_nets():
         "pullup_left": (nets["fl"], f"{loop}.vmid", "vdd"),
         "pullup_right": (nets["fr"], f"{loop}.vmid", "vdd"),
         "tail": (nets["t"], f"{core}.vbnt", "0"),
+        "dac_cascode_left": (nets["fl"], f"{loop}.vcn2", f"{core}.cl"),
+        "dac_cascode_right": (f"{core}.cr", f"{loop}.vcn2", nets["fr"]),
     }
     devices = [stress.Device(f"{core}.x{k}", "sky130_fd_pr__nfet_01v8", [d, g, s, "0"])
                for k, (d, g, s) in enumerate(wanted.values())]
@@ -388,8 +395,10 @@ def test_devices_sorted_into_groups_by_their_nets():
 # Record
 
 def small_record(code=3):
-    devices = {"pair_in": [{"name": "xa", "delvto": 1e-3}, {"name": "xb", "delvto": -2e-3}],
-               "switch_0": [{"name": "xc", "delvto": 0.0}, {"name": "xd", "delvto": 5e-4}]}
+    devices = {"pair_in": [{"name": "xa", "delvto": 1e-3, "w": 8.0, "l": 4.0},
+                           {"name": "xb", "delvto": -2e-3, "w": 8.0, "l": 4.0}],
+               "switch_0": [{"name": "xc", "delvto": 0.0, "w": 1.0, "l": 0.5},
+                            {"name": "xd", "delvto": 5e-4, "w": 1.0, "l": 0.5}]}
     points = []
     for temperature in (-40.0, 27.0, 125.0):
         for point_code in sorted({0, code}):
@@ -400,7 +409,8 @@ def small_record(code=3):
                     points.append({"temperature": temperature, "code": point_code, "vin": vin, "vdd": vdd,
                                    "out": vin + 1e-4, "out_left": vin, "out_right": vin + 2e-4,
                                    "nodes": {net: 1.0 for net in trim_bench.NODES}, "op": op,
-                                   "bits": [1e-7 * 2 ** bit for bit in range(6)]})
+                                   "bits": [1e-7 * 2 ** bit for bit in range(6)],
+                                   "bleed": {"left": 1.3e-6, "right": 1.2e-6}})
     return {"corner": "tt", "seed": "1", "code": code, "injection": 2e-8,
             "temperatures": [-40.0, 27.0, 125.0], "inputs": [1.0, 1.65, 2.3], "supplies": [3.0, 3.3, 3.6],
             "devices": devices, "points": points}
@@ -429,7 +439,7 @@ def test_record_point_without_a_field_fails(field):
         trim_bench.check_record(record)
 
 
-@pytest.mark.parametrize("garble", ["point", "node", "op", "bits", "delvto", "out"])
+@pytest.mark.parametrize("garble", ["point", "node", "op", "bits", "delvto", "width", "bleed", "out"])
 def test_record_with_a_missing_or_garbled_value_fails(garble):
     record = small_record()
     point = record["points"][7]
@@ -443,6 +453,10 @@ def test_record_with_a_missing_or_garbled_value_fails(garble):
         point["bits"][2] = float("nan")
     elif garble == "delvto":
         record["devices"]["switch_0"][1]["delvto"] = None
+    elif garble == "width":
+        del record["devices"]["pair_in"][0]["w"]
+    elif garble == "bleed":
+        del point["bleed"]["right"]
     else:
         point["out"] = "1.65"
     with pytest.raises(BenchError):
@@ -458,6 +472,7 @@ INPUT_MV_PER_V = 0.4
 TC1 = -0.005
 FOLD_GAIN = 5.0
 FOLD_RESISTANCE = 1e3
+BLEED_LENGTH = 300
 
 
 def nfet(name, drain, gate, source, body="vss", kind="nfet"):
@@ -495,6 +510,10 @@ STAND_IN = "\n".join([
     "vhigh high vss 3.0",
     *[f"r{net} {net} high {FOLD_RESISTANCE:g}" for net in ("fl", "fr", "da", "db", "s", "yl", "yr")],
     *[f"rc{bit} c{bit} high 1k" for bit in BITS],
+    "* bleeds to 2.9 V, the left one turned round and the right one in the extractor's wrapper",
+    "vbleed bleed vss 2.9",
+    f"xrbl bleed fl vss sky130_fd_pr__res_high_po w=0.35 l={BLEED_LENGTH}",
+    f"xrbr fr bleed vss sky130_fd_pr__res_high_po_0p35 l={BLEED_LENGTH}",
     *[f"r{net} {net} vss 1k" for net in ("mt", "ml", "sl", "sr", "t")],
     nfet("xpi", "da", "in", "s"), nfet("xpo", "db", "inn", "s"),
     nfet("xci", "fr", "in", "da"), nfet("xco", "fl", "inn", "db"),
@@ -505,6 +524,7 @@ STAND_IN = "\n".join([
     nfet("xmcl", "ml", "mt", "sl"), nfet("xmcr", "o1", "mt", "sr"),
     pfet("xpul", "fl", "vmid", "vdd"), pfet("xpur", "fr", "vmid", "vdd"),
     nfet("xt", "t", "vbn", "vss"),
+    nfet("xcal", "fl", "vcn2", "cl"), nfet("xcar", "fr", "vcn2", "cr"), "rcl cl high 1k", "rcr cr high 1k",
     *[nfet(f"xsl{bit}", "fl", f"sel{bit}", f"c{bit}") for bit in BITS],
     *[nfet(f"xsr{bit}", "fr", f"selb{bit}", f"c{bit}") for bit in BITS],
     f"rsense iref vss 100 tc1={TC1}",
@@ -615,8 +635,12 @@ def test_bench_figures_and_record_on_stand_in(tmp_path):
         assert error == pytest.approx(stand_in_error_mv(point["code"], point["vin"], point["vdd"],
                                                         point["temperature"]), abs=1e-3)
         assert point["nodes"]["in"] == pytest.approx(point["vin"], abs=1e-6)
-        assert point["nodes"]["fl"] == pytest.approx(3.0, abs=1e-6)
+        # Every bleed current comes through the fold node's own resistor, less the off devices' leakage
+        for side, net in (("left", "fl"), ("right", "fr")):
+            assert point["bleed"][side] == pytest.approx((3.0 - point["nodes"][net]) / FOLD_RESISTANCE, abs=1e-9)
+            assert 0.1e-6 < point["bleed"][side] < 1e-6
     assert [device["name"] for device in record["devices"]["pair_in"]] == ["xdut.xloop.xcore.xpi"]
+    assert (record["devices"]["pair_in"][0]["w"], record["devices"]["pair_in"][0]["l"]) == pytest.approx((1.0, 1.0))
     assert [device["name"] for device in record["devices"]["stage2_mcs"]] == ["xdut.xloop.xs2.xmcs"]
 
 
