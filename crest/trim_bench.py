@@ -310,6 +310,8 @@ def check_record(record):
         if missing:
             raise BenchError(f"record point lacks {', '.join(missing)}")
         key = (point["temperature"], point["code"], point["vin"], point["vdd"])
+        if key in seen:
+            raise BenchError(f"record holds the point {key} twice")
         for name in ("out", "out_left", "out_right"):
             number(point[name], f"{name} at {key}")
         for net in NODES:

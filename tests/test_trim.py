@@ -439,12 +439,14 @@ def test_record_point_without_a_field_fails(field):
         trim_bench.check_record(record)
 
 
-@pytest.mark.parametrize("garble", ["point", "node", "op", "bits", "delvto", "width", "bleed", "out"])
+@pytest.mark.parametrize("garble", ["point", "twice", "node", "op", "bits", "delvto", "width", "bleed", "out"])
 def test_record_with_a_missing_or_garbled_value_fails(garble):
     record = small_record()
     point = record["points"][7]
     if garble == "point":
         record["points"].pop(7)
+    elif garble == "twice":
+        record["points"].append(dict(point))
     elif garble == "node":
         del point["nodes"]["fl"]
     elif garble == "op":
