@@ -75,7 +75,7 @@ export blocks_spread
 noise-rank: $(BLOCKS_DIR)/noise_rank_tt.log
 	@grep '^check: contributor\|^check: devices outside\|^noise:' $<
 
-$(BLOCKS_DIR)/noise_rank_tt.log: benches/blocks/noise_rank.sp benches/harness.inc $(BLOCKS_CELLS) build/logic/trim_ctrl.spice
+$(BLOCKS_DIR)/noise_rank_tt.log: benches/blocks/noise_rank.sp benches/harness.inc benches/pins.inc $(BLOCKS_CELLS) build/logic/trim_ctrl.spice
 	$(call blocks_run,noise_rank,tt,)
 
 blocks: $(BLOCKS_DAC_LOGS) $(BLOCKS_SAMPLE_LOGS) $(BLOCKS_STAGE1_LOGS) $(BLOCKS_MIDRAIL_LOGS)
@@ -93,7 +93,7 @@ $(BLOCKS_DAC_LOGS): $(BLOCKS_DIR)/dac_%.log: benches/blocks/dac.sp cells/crest_t
 $(BLOCKS_SAMPLE_LOGS): $(BLOCKS_DIR)/dac_tt_seed%.log: benches/blocks/dac.sp cells/crest_trimdac.spice signoff/crest.limits.toml
 	$(call blocks_run,dac,tt,$*)
 
-$(BLOCKS_STAGE1_LOGS): $(BLOCKS_DIR)/stage1_%.log: benches/blocks/stage1.sp benches/harness.inc $(BLOCKS_CELLS) build/logic/trim_ctrl.spice signoff/crest.limits.toml
+$(BLOCKS_STAGE1_LOGS): $(BLOCKS_DIR)/stage1_%.log: benches/blocks/stage1.sp benches/harness.inc benches/pins.inc $(BLOCKS_CELLS) build/logic/trim_ctrl.spice signoff/crest.limits.toml
 	$(call blocks_run,stage1,$*,)
 
 $(BLOCKS_MIDRAIL_LOGS): $(BLOCKS_DIR)/midrail_%.log: benches/blocks/midrail.sp cells/crest_midrail.spice signoff/crest.limits.toml

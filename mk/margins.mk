@@ -6,7 +6,7 @@ margins_default_goal := $(.DEFAULT_GOAL)
 PYTHON ?= python3
 MARGINS_DIR := build/margins
 MARGINS_INPUTS := $(patsubst %,cells/%.spice,crest_midrail crest_bias crest_core crest_stage2 crest_trimdac crest) \
-	benches/harness.inc benches/blocks/margins.sp build/logic/trim_ctrl.spice signoff/crest.limits.toml
+	benches/harness.inc benches/pins.inc benches/blocks/margins.sp build/logic/trim_ctrl.spice signoff/crest.limits.toml
 
 # Write one top deck a condition and print their names. The corners come from the locked limits;
 # the crossings take the process of the slow and fast corners at both ends of temperature, vdd and

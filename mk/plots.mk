@@ -8,7 +8,7 @@ PLOTS_DIR := build/plots
 # corners of the locked limits, named as the sign-off names them
 PLOTS_CORNERS := $(shell $(PYTHON) -m crest.corners list)
 PLOTS_INPUTS := $(patsubst %,cells/%.spice,crest_midrail crest_bias crest_core crest_stage2 crest_trimdac crest) \
-	benches/harness.inc build/logic/trim_ctrl.spice
+	benches/harness.inc benches/pins.inc build/logic/trim_ctrl.spice
 PLOTS_IMAGES := $(patsubst %,doc/img/%.png,error_vs_input loop_gain step noise)
 
 .PHONY: plots
