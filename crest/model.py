@@ -1,7 +1,10 @@
 """crest-stack error and noise model"""
 
 import math
+import os
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 BITS = 6
 CODE_OFFSET = 32
@@ -9,63 +12,87 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 TRIM_VIN = 1.65
 BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
 KELVIN = 273.15
+
+QUANTITIES = ("gm", "gds", "id", "vth", "vds", "vdsat")
+PAIRED = ("pair", "cascode", "fold", "fold_cascode", "mirror", "mirror_cascode", "pullup")
+GROUPS = tuple(f"{name}_{side}" for name in ("pair", "cascode") for side in ("in", "out")) \
+    + tuple(f"{name}_{side}" for name in PAIRED[2:] for side in ("left", "right")) \
+    + ("tail",) + tuple(f"switch_{bit}" for bit in range(BITS))
+NODES = ("fl", "fr", "yl", "yr", "mt", "ml", "o1", "vmid")
+TERMS = ("pair", "cascode", "fold", "fold_cascode", "mirror", "mirror_cascode", "pullup", "tail", "dac")
+
+# Devices of each group as drawn (kind, W, L in um), for the kit's mismatch and flicker
+GEOMETRY = {
+    "pair": ("nfet", 8.0, 4.0), "cascode": ("nfet", 10.0, 0.5), "fold": ("pfet", 10.0, 2.0),
+    "fold_cascode": ("pfet", 10.0, 0.5), "mirror": ("nfet", 8.0, 12.0), "mirror_cascode": ("nfet", 10.0, 0.5),
+    "pullup": ("pfet", 0.5, 20.0), "tail": ("nfet", 8.0, 1.0),
+}
+
+# Kit process corners of the project's corners
+PROCESS = {"tt": "tt", "slow": "ss", "fast": "ff"}
+
+# Kit mismatch constants (models_global.spice), V um
+MISMATCH = {"nfet": 3.356e-3, "pfet": 5.856e-3}
+
+# Slope of the flicker density, EF of every bin of the kit's nfet_01v8 and pfet_01v8
+FLICKER_EXPONENT = {"nfet": 0.84, "pfet": 1.0}
+
+# Miller capacitor of the second stage, four 32 um MIM plates
+MILLER_CAPACITANCE = 8.3e-12
+
+# Slope factor for the inversion level of the white-noise interpolation
+SLOPE_FACTOR = 1.3
 
 
 class ModelError(ValueError):
     pass
 
 
-@dataclass
-class Parameters:
-    """Block parameters of one part, measured at one corner and sample.
+def finite(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} is not a finite number: {value!r}")
+    return float(value)
 
-    Errors are out - in in volts. The fold gains are the output's move per ampere drawn out of
-    fl or fr with the loop closed, so one is about +1/gm1 and the other -1/gm1.
-    """
 
-    temperatures: list
-    reference_error: dict          # temperature -> error at code 0, 3.3 V, 1.65 V
-    left_gain: dict                # temperature -> V/A out of fl
-    right_gain: dict               # temperature -> V/A out of fr
-    bit_current: dict              # temperature -> six bit currents, bit 0 first
-    supply_slope: float            # V/V of vdd at 27 C
-    input_error: dict              # input -> error at code 0, 3.3 V, 27 C, less the one at 1.65 V
-    fold_current: dict = field(default_factory=dict)     # side -> A into fl, fr (27 C)
-    mirror_current: dict = field(default_factory=dict)   # side -> A of the fold mirror (27 C)
-    gm: dict = field(default_factory=dict)               # pair, fold, mirror -> S of one side (27 C)
-    code0_grid: dict = field(default_factory=dict)       # temperature -> [vin, vdd, error] at code 0
-    flicker: float = 0.0           # V^2 at 1 Hz, input-referred, from the 100 Hz reading
-    bandwidth: float = 0.0         # closed-loop -3 dB frequency in Hz
+def side_of(group):
+    return group.rsplit("_", 1)
 
-    def check(self):
-        numbers = {"supply_slope": self.supply_slope}
-        if len(self.temperatures) < 1:
-            raise ModelError("no temperatures")
-        for name in ("reference_error", "left_gain", "right_gain", "bit_current"):
-            table = getattr(self, name)
-            for temperature in self.temperatures:
-                if temperature not in table:
-                    raise ModelError(f"{name} has no value at {temperature:g} C")
-                value = table[temperature]
-                if name == "bit_current":
-                    if len(value) != BITS:
-                        raise ModelError(f"bit_current at {temperature:g} C holds {len(value)} bits, not {BITS}")
-                    for bit, current in enumerate(value):
-                        numbers[f"bit {bit} current at {temperature:g} C"] = current
-                else:
-                    numbers[f"{name} at {temperature:g} C"] = value
-        if TRIM_VIN not in self.input_error:
-            raise ModelError(f"input_error has no value at {TRIM_VIN} V")
-        for level, value in self.input_error.items():
-            numbers[f"input_error at {level} V"] = value
-        for name, value in numbers.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ModelError(f"{name} is not a finite number: {value!r}")
-        for temperature in self.temperatures:
-            if self.left_gain[temperature] * self.right_gain[temperature] >= 0:
-                raise ModelError(f"fold gains at {temperature:g} C do not have opposite signs")
-        return self
+
+# Kit threshold shifts
+
+def geometry_factor(kind, width, length):
+    """Scale of the corner shift of the threshold with W and L, from the kit's delvto expression"""
+    if kind == "nfet":
+        return (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+    return (0.0230 * 8 / length + 0.9770) * (0.028 * 7 / width + 0.972) * (0.0005 * 56 / (width * length) + 0.9995)
+
+
+def mismatch_sigma(kind, width, length):
+    """Sigma of one device's threshold shift from the kit's matching constant"""
+    sigma = MISMATCH[kind] / math.sqrt(width * length)
+    if kind == "nfet":
+        sigma *= geometry_factor(kind, width, length)
+    return sigma
+
+
+def corner_shift(corner, kind, width, length, pdk_root=None):
+    """Threshold shift that every device of the kind gets at the corner, read from the kit"""
+    process = PROCESS.get(corner)
+    if process is None:
+        raise ModelError(f"unknown corner {corner!r}")
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    path = root / "sky130A/libs.tech/combined/continuous" / f"parameters_fet_{process}.spice"
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise ModelError(f"kit corner file {path}: {problem}") from None
+    match = re.search(rf"sw_vth0_sky130_fd_pr__{kind}_01v8\s*=\s*\{{\s*([-+.0-9eE]+)\s*\+\s*corner_factor\s*\*\s*([-+.0-9eE]+)\s*\}}",
+                      text)
+    if not match:
+        raise ModelError(f"no threshold shift for {kind}_01v8 in {path}")
+    return (float(match.group(1)) + float(match.group(2))) * geometry_factor(kind, width, length)
 
 
 # Trim code to steering
@@ -76,6 +103,268 @@ def steering(code):
         raise ModelError(f"code {code!r} is outside -32 to 31")
     level = code + CODE_OFFSET
     return [(level >> bit) & 1 for bit in range(BITS)]
+
+
+# Block parameters
+
+@dataclass
+class Point:
+    """Operating point of one grid point at one code: group -> quantity -> one value a device"""
+
+    temperature: float
+    vin: float
+    vdd: float
+    code: int
+    spread: float                     # right minus left fold gain, V/A
+    bits: list
+    nodes: dict
+    op: dict
+
+    def total(self, group, quantity):
+        return sum(abs(value) for value in self.op[group][quantity])
+
+    def gm(self, group):
+        return [abs(value) for value in self.op[group]["gm"]]
+
+
+@dataclass
+class Parameters:
+    """Block parameters of one part, read from its record"""
+
+    corner: str
+    seed: str
+    code: int
+    shifts: dict                      # group -> threshold shift of each device from its reference, V
+    points: dict                      # (code, temperature, vin, vdd) -> Point
+    temperatures: list = field(default_factory=list)
+    inputs: list = field(default_factory=list)
+    supplies: list = field(default_factory=list)
+    noise: dict = field(default_factory=dict)     # frequency -> input noise of the transistors, V/rtHz
+
+    @classmethod
+    def from_record(cls, record):
+        if not isinstance(record, dict):
+            raise ModelError("the record is not a table")
+        try:
+            corner, seed, chosen = record["corner"], str(record["seed"]), record["code"]
+            injection = finite(record["injection"], "injection")
+            axes = [[finite(v, name) for v in record[name]] for name in ("temperatures", "inputs", "supplies")]
+            devices, readings = record["devices"], record["points"]
+        except KeyError as missing:
+            raise ModelError(f"the record has no {missing}") from None
+        except TypeError:
+            raise ModelError("the record's axes are not lists of numbers") from None
+        if injection == 0:
+            raise ModelError("injection is zero")
+        steering(chosen)
+        temperatures, inputs, supplies = axes
+        for name, axis in zip(("temperatures", "inputs", "supplies"), axes):
+            if len(axis) < 3:
+                raise ModelError(f"the record holds {len(axis)} {name}, not 3")
+
+        # Threshold shifts, each against its reference
+        for group in GROUPS:
+            if group not in devices or not devices[group]:
+                raise ModelError(f"the record has no devices of {group}")
+        delvto = {}
+        for group in GROUPS:
+            delvto[group] = []
+            for k, device in enumerate(devices[group]):
+                if not isinstance(device, dict) or "delvto" not in device:
+                    raise ModelError(f"{group} device {k} has no delvto")
+                delvto[group].append(finite(device["delvto"], f"delvto of {group} device {k}"))
+        shifts = reference_shifts(delvto, corner)
+
+        # Operating points
+        points = {}
+        for k, reading in enumerate(readings):
+            point = read_point(reading, k, injection, devices)
+            key = (point.code, point.temperature, point.vin, point.vdd)
+            if key in points:
+                raise ModelError(f"point {k} repeats code {key[0]} at {key[1]:g} C, in {key[2]:g} V, vdd {key[3]:g} V")
+            points[key] = point
+        for code in sorted({0, chosen}):
+            for temperature in temperatures:
+                for vin in inputs:
+                    for vdd in supplies:
+                        if (code, temperature, vin, vdd) not in points:
+                            raise ModelError(f"no point at code {code}, {temperature:g} C, in {vin:g} V, vdd {vdd:g} V")
+
+        noise = {}
+        for frequency, density in (record.get("noise") or {}).items():
+            noise[finite(float(frequency), "noise frequency")] = finite(density, f"noise at {frequency} Hz")
+        return cls(corner=corner, seed=seed, code=chosen, shifts=shifts, points=points,
+                   temperatures=temperatures, inputs=inputs, supplies=supplies, noise=noise)
+
+    def codes(self):
+        return sorted({key[0] for key in self.points})
+
+    def point(self, code, temperature=TRIM_TEMP, vin=TRIM_VIN, vdd=TRIM_VDD):
+        return self.points[(code, temperature, vin, vdd)]
+
+
+def read_point(reading, k, injection, devices):
+    try:
+        temperature = finite(reading["temperature"], f"temperature of point {k}")
+        vin = finite(reading["vin"], f"vin of point {k}")
+        vdd = finite(reading["vdd"], f"vdd of point {k}")
+        code = reading["code"]
+        steering(code)
+        where = f"point {k} (code {code}, {temperature:g} C, in {vin:g} V, vdd {vdd:g} V)"
+
+        # Only the difference of the two test readings is used, so out itself is never read
+        spread = (finite(reading["out_right"], f"out_right of {where}")
+                  - finite(reading["out_left"], f"out_left of {where}")) / injection
+        bits = [finite(current, f"bit {bit} of {where}") for bit, current in enumerate(reading["bits"])]
+        nodes = {net: finite(reading["nodes"][net], f"node {net} of {where}") for net in NODES}
+        op = {}
+        for group in GROUPS:
+            op[group] = {}
+            for quantity in QUANTITIES:
+                values = reading["op"][group][quantity]
+                if len(values) != len(devices[group]):
+                    raise ModelError(f"{where}: {group} {quantity} holds {len(values)} values for "
+                                     f"{len(devices[group])} devices")
+                op[group][quantity] = [finite(v, f"{group} {quantity} of {where}") for v in values]
+    except KeyError as missing:
+        raise ModelError(f"point {k} has no {missing}") from None
+    except TypeError:
+        raise ModelError(f"point {k} is garbled") from None
+    if len(bits) != BITS:
+        raise ModelError(f"{where} holds {len(bits)} bit currents, not {BITS}")
+    if spread <= 0:
+        raise ModelError(f"{where}: out moves down for current drawn out of fr, or not at all")
+    return Point(temperature, vin, vdd, code, spread, bits, nodes, op)
+
+
+def reference_shifts(delvto, corner):
+    """Threshold shifts against a matched reference.
+
+    A side pair is referred to the mean of both sides, so the corner's common shift drops out
+    exactly. The tail has no partner, so it is referred to the kit's corner shift for its size.
+    """
+    shifts = {}
+    for name in PAIRED:
+        sides = [group for group in GROUPS if group.startswith(name + "_")]
+        values = [v for group in sides for v in delvto[group]]
+        mean = sum(values) / len(values)
+        for group in sides:
+            shifts[group] = [v - mean for v in delvto[group]]
+    kind, width, length = GEOMETRY["tail"]
+    reference = corner_shift(corner, kind, width, length)
+    shifts["tail"] = [v - reference for v in delvto["tail"]]
+    return shifts
+
+
+# Error terms
+
+def weighted(point, group, shifts):
+    """Threshold shift of a side: its fingers weighed by their own gm"""
+    gm = point.gm(group)
+    return sum(g * s for g, s in zip(gm, shifts[group])) / sum(gm)
+
+
+def current(point, group, shifts):
+    """Change of a group's current for its threshold shifts, sum of gm times shift"""
+    return sum(g * s for g, s in zip(point.gm(group), shifts[group]))
+
+
+def first_cascodes(point, side):
+    """Devices of the fold cascode next to the fold node, told from the upper ones by their VDS"""
+    fold, middle, top = ("fl", "yl", "mt") if side == "left" else ("fr", "yr", "o1")
+    lower = abs(point.nodes[fold] - point.nodes[middle])
+    upper = abs(point.nodes[middle] - point.nodes[top])
+    group = f"fold_cascode_{side}"
+    return [k for k, vds in enumerate(point.op[group]["vds"]) if abs(abs(vds) - lower) < abs(abs(vds) - upper)]
+
+
+def fold_node(point, side, shifts=None):
+    """gm of the first fold cascode, conductance of the node to the rails, and the cascode's shift"""
+    fold = "fl" if side == "left" else "fr"
+    members = first_cascodes(point, side)
+    if not members:
+        raise ModelError(f"no fold cascode of the {side} side next to its fold node")
+    group = f"fold_cascode_{side}"
+    gm = [abs(point.op[group]["gm"][k]) for k in members]
+
+    # The bleed current is what Kirchhoff's law leaves at the fold node
+    pair = "cascode_out" if side == "left" else "cascode_in"
+    drawn_by_dac = sum(current for current, sel in zip(point.bits, steering(point.code))
+                       if (sel == 1) == (side == "right"))
+    cascode_current = sum(abs(point.op[group]["id"][k]) for k in members)
+    bleed = (point.total(f"fold_{side}", "id") + point.total(f"pullup_{side}", "id")
+             - point.total(pair, "id") - cascode_current - drawn_by_dac)
+    span = point.nodes[fold] - point.nodes["vmid"]
+    if abs(span) < 1e-3:
+        raise ModelError(f"{fold} sits on vmid, so its bleed conductance is unknown")
+    conductance = point.total(f"fold_{side}", "gds") + point.total(f"pullup_{side}", "gds") + bleed / span
+    shift = 0.0
+    if shifts is not None:
+        shift = sum(g * shifts[group][k] for g, k in zip(gm, members)) / sum(gm)
+    return sum(gm), conductance, shift
+
+
+def fold_gains(point):
+    """out's move per ampere drawn out of fl and out of fr.
+
+    Their difference is measured. It is split by the share of each fold node's current that
+    reaches o1: all of fr's past its conductance to the rails, and fl's through the mirror too.
+    """
+    gm_left, conductance_left, _ = fold_node(point, "left")
+    gm_right, conductance_right, _ = fold_node(point, "right")
+    left = gm_left / (gm_left + conductance_left) * point.total("mirror_right", "gm") / point.total("mirror_left", "gm")
+    right = gm_right / (gm_right + conductance_right)
+    return -point.spread * left / (left + right), point.spread * right / (left + right)
+
+
+def terms_at(params, point, code):
+    """Each group's part of out - in at one point, volts"""
+    shifts = params.shifts
+    left, right = fold_gains(point)
+    terms = {}
+
+    # Pair: the tracking cascode holds VDS against in, not against the shared source, so a
+    # threshold shift reaches the output divided by 1 + gds/gm
+    gm_in, gm_out = point.total("pair_in", "gm"), point.total("pair_out", "gm")
+    gds_in, gds_out = point.total("pair_in", "gds"), point.total("pair_out", "gds")
+    terms["pair"] = (-gm_in / (gm_in + gds_in) * weighted(point, "pair_in", shifts)
+                     + gm_out / (gm_out + gds_out) * weighted(point, "pair_out", shifts))
+
+    # Tracking cascodes move the pair's drain
+    terms["cascode"] = (-gds_in / (gm_in + gds_in) * weighted(point, "cascode_in", shifts)
+                        + gds_out / (gm_out + gds_out) * weighted(point, "cascode_out", shifts))
+
+    # Fold sources and pull-ups: a PMOS threshold shift adds gm times the shift into its node
+    terms["fold"] = -left * current(point, "fold_left", shifts) - right * current(point, "fold_right", shifts)
+    terms["pullup"] = -left * current(point, "pullup_left", shifts) - right * current(point, "pullup_right", shifts)
+
+    # Fold cascodes set the fold node's level, and the node's conductance turns it into current
+    cascode_left, conductance_left, shift_left = fold_node(point, "left", shifts)
+    cascode_right, conductance_right, shift_right = fold_node(point, "right", shifts)
+    terms["fold_cascode"] = -left * conductance_left * shift_left - right * conductance_right * shift_right
+
+    # Mirror: its output current acts on o1, past the share of fr's conductance
+    through = (cascode_right + conductance_right) / cascode_right
+    gm_left, gm_right = point.total("mirror_left", "gm"), point.total("mirror_right", "gm")
+    output = gm_right * weighted(point, "mirror_left", shifts) - current(point, "mirror_right", shifts)
+    terms["mirror"] = right * through * output
+    gds_left, gds_right = point.total("mirror_left", "gds"), point.total("mirror_right", "gds")
+    output = (gm_right * gds_left / gm_left * weighted(point, "mirror_cascode_left", shifts)
+              - gds_right * weighted(point, "mirror_cascode_right", shifts))
+    terms["mirror_cascode"] = right * through * output
+
+    # Tail: its current splits by the pair's gm
+    tail = -current(point, "tail", shifts)
+    terms["tail"] = tail * ((right + left) / 2 + (right - left) / 2 * (gm_in - gm_out) / (gm_in + gm_out))
+
+    # Trim DAC: each bit into the fold node it is steered to
+    terms["dac"] = sum(bit * (right if sel else left) for bit, sel in zip(point.bits, steering(code)))
+    return terms
+
+
+def measured_code(params, code):
+    """The recorded code whose operating points stand for code; the nearest one, 0 on a tie"""
+    return min(params.codes(), key=lambda c: (abs(c - code), abs(c)))
 
 
 # Interpolation
@@ -92,99 +381,110 @@ def lagrange(points, x):
     return total
 
 
-def at_temperature(table, temperature):
-    points = sorted(table.items())
-    if len(points) == 1:
-        return points[0][1]
-    return lagrange(points, temperature)
-
-
-# Error terms
-
-def dac_term(params, code, temperature):
-    """sum over bits of I_k times the fold gain of the side that bit k is steered to"""
-    left = at_temperature(params.left_gain, temperature)
-    right = at_temperature(params.right_gain, temperature)
-    currents = [at_temperature({t: c[bit] for t, c in params.bit_current.items()}, temperature)
-                for bit in range(BITS)]
-    return sum(current * (right if sel else left) for current, sel in zip(currents, steering(code)))
-
-
-def gm1(params, temperature=TRIM_TEMP):
-    """Transconductance seen from the fold nodes: 2 / (k_l - k_r)"""
-    left = at_temperature(params.left_gain, temperature)
-    right = at_temperature(params.right_gain, temperature)
-    return 2.0 / abs(left - right)
-
-
-def surface(points, vin, vdd):
-    """Error at code 0 between the points of one temperature's grid, quadratic in each axis"""
-    inputs = sorted({p[0] for p in points})
-    supplies = sorted({p[1] for p in points})
-    table = {(p[0], p[1]): p[2] for p in points}
-    if len(inputs) < 3 or len(supplies) < 3 or len(table) != len(inputs) * len(supplies):
-        raise ModelError("the code-0 grid is not complete")
-    rows = [(rail, lagrange([(level, table[(level, rail)]) for level in inputs], vin)) for rail in supplies]
-    return lagrange(rows, vdd)
-
-
 def error(params, code, vin, vdd, temperature):
-    """Output error out - in of the part at a code, input, supply and temperature.
+    """out - in of the part, volts, from the terms at the grid points around the condition"""
+    base = measured_code(params, code)
+    keys = [(t, v, d) for t in params.temperatures for v in params.inputs for d in params.supplies]
+    if (temperature, vin, vdd) in keys:
+        return sum(terms_at(params, params.point(base, temperature, vin, vdd), code).values())
+    for name, value, axis in (("temperature", temperature, params.temperatures), ("input", vin, params.inputs),
+                              ("supply", vdd, params.supplies)):
+        if not min(axis) - 1e-9 <= value <= max(axis) + 1e-9:
+            raise ModelError(f"{name} {value:g} is outside the grid, {min(axis):g} to {max(axis):g}")
 
-    With a code-0 grid at each temperature, the stage's own error is read from it, and only the
-    trim term is predicted. Without one, the supply and input terms of 27 C are added apart.
-    """
-    if params.code0_grid:
-        own = at_temperature({t: surface(points, vin, vdd) for t, points in params.code0_grid.items()},
-                             temperature)
-        return own - dac_term(params, 0, temperature) + dac_term(params, code, temperature)
-    own = at_temperature(params.reference_error, temperature) - dac_term(params, 0, temperature)
-    level = lagrange(sorted(params.input_error.items()), vin)
-    supply = params.supply_slope * (vdd - TRIM_VDD)
-    return own + level + supply + dac_term(params, code, temperature)
+    def at(t, v, d):
+        return sum(terms_at(params, params.point(base, t, v, d), code).values())
+
+    by_temperature = []
+    for t in params.temperatures:
+        by_supply = [(d, lagrange([(v, at(t, v, d)) for v in params.inputs], vin)) for d in params.supplies]
+        by_temperature.append((t, lagrange(by_supply, vdd)))
+    return lagrange(by_temperature, temperature)
 
 
 def offset_terms(params):
-    """The error at code 0, 27 C, split as fold currents, mirror currents, DAC and pair.
+    """Each group's part of the error at code 0, 27 C, 3.3 V, 1.65 V; they add up to error() there"""
+    point = params.point(measured_code(params, 0))
+    terms = terms_at(params, point, 0)
+    return {name: terms[name] for name in TERMS}
 
-    Each current term is a difference between the sides times half the gap between the fold
-    gains, so about delta I / gm1. A fold source feeds its node, where the mirror and the DAC
-    draw from it. The pair's offset is what is left of the measured error.
-    """
-    half = (params.left_gain[TRIM_TEMP] - params.right_gain[TRIM_TEMP]) / 2
-    fold = -(params.fold_current["left"] - params.fold_current["right"]) * half
-    mirror = (params.mirror_current["left"] - params.mirror_current["right"]) * half
-    currents = params.bit_current[TRIM_TEMP]
-    sides = steering(0)
-    drawn_left = sum(current for current, sel in zip(currents, sides) if not sel)
-    drawn_right = sum(current for current, sel in zip(currents, sides) if sel)
-    dac = (drawn_left - drawn_right) * half
-    pair = params.reference_error[TRIM_TEMP] - fold - mirror - dac
-    return {"pair": pair, "fold": fold, "mirror": mirror, "dac": dac}
+
+def gm1(point):
+    """gm of one side of the pair"""
+    return (point.total("pair_in", "gm") + point.total("pair_out", "gm")) / 2
 
 
 # Noise
 
-def thermal_density(params, temperature=TRIM_TEMP):
-    """e_n^2 = 2 (8kT/3) (1 + gm_fold/gm1 + gm_mirror/gm1) / gm1, in V^2/Hz"""
-    gm = params.gm
-    for name in ("pair", "fold", "mirror"):
-        if gm.get(name, 0) <= 0:
-            raise ModelError(f"gm of the {name} is missing")
+def white_factor(gm, current, temperature):
+    """Channel noise over 4kT gm, from 2qI in weak inversion to 2/3 in strong inversion.
+
+    The weight is the square of the inversion level n Ut gm/ID, which is 1 in weak inversion
+    and falls towards 0 in strong inversion, where 2qI alone would grow without bound.
+    """
+    thermal = BOLTZMANN * (temperature + KELVIN) / CHARGE
+    ratio = gm / current
+    level = min(1.0, max(0.0, SLOPE_FACTOR * thermal * ratio))
+    weak = 1 / (2 * thermal * ratio)
+    return level ** 2 * weak + (1 - level ** 2) * 2 / 3
+
+
+def white_density(params, temperature=TRIM_TEMP):
+    """Input-referred white noise, V^2/Hz: each device's own current noise over gm1 squared"""
+    point = params.point(measured_code(params, 0), temperature)
     kt = BOLTZMANN * (temperature + KELVIN)
-    pair = gm["pair"]
-    return 2 * (8 * kt / 3) * (1 + gm["fold"] / pair + gm["mirror"] / pair) / pair
+    one = gm1(point)
+    total = 0.0
+    for group in ("pair_in", "pair_out", "fold_left", "fold_right", "mirror_left", "mirror_right",
+                  "pullup_left", "pullup_right"):
+        for gm, current in zip(point.op[group]["gm"], point.op[group]["id"]):
+            gm, current = abs(gm), abs(current)
+            if gm <= 0 or current <= 0:
+                continue
+            total += 4 * kt * white_factor(gm, current, temperature) * gm
+    return total / one ** 2
 
 
-def noise_density(params, frequency):
-    """Input noise in V/rtHz, the output's closed-loop roll-off included"""
+def flicker_shares(params):
+    """Share of the flicker power of each kind, nfet or pfet, weighed by (gm/gm1)^2 / (W L)"""
+    point = params.point(measured_code(params, 0))
+    one = gm1(point)
+    shares = {"nfet": 0.0, "pfet": 0.0}
+    for name, groups in (("pair", ("pair_in", "pair_out")), ("fold", ("fold_left", "fold_right")),
+                         ("mirror", ("mirror_left", "mirror_right"))):
+        kind, width, length = GEOMETRY[name]
+        for group in groups:
+            for gm in point.gm(group):
+                shares[kind] += (gm / one) ** 2 / (width * length)
+    return shares
+
+
+def bandwidth(params):
+    """Closed-loop -3 dB frequency of the follower, gm1 over the Miller capacitor"""
+    return gm1(params.point(measured_code(params, 0))) / (2 * math.pi * MILLER_CAPACITANCE)
+
+
+def output_density(params, frequency):
+    """Noise at out, V/rtHz: the input noise under the follower's closed-loop roll-off"""
+    return noise_density(params, frequency) / math.sqrt(1 + (frequency / bandwidth(params)) ** 2)
+
+
+def noise_density(params, frequency, reference=1e3):
+    """Input noise in V/rtHz: white from gm/ID, flicker with the kit's slopes, fixed at one frequency
+
+    The flicker level is set so that the model meets the transistors' .noise at the reference
+    frequency; the other frequencies are then predictions.
+    """
     if frequency <= 0:
         raise ModelError("frequency must be positive")
-    if params.bandwidth <= 0:
-        raise ModelError("closed-loop bandwidth is missing")
-    density = thermal_density(params) + params.flicker / frequency
-    rolloff = 1.0 / math.sqrt(1 + (frequency / params.bandwidth) ** 2)
-    return math.sqrt(density) * rolloff
+    if reference not in params.noise:
+        raise ModelError(f"the record has no .noise reading at {reference:g} Hz")
+    white = white_density(params)
+    shares = flicker_shares(params)
+    total = sum(shares.values())
+    shape = lambda f: sum(share / total * (reference / f) ** FLICKER_EXPONENT[kind] for kind, share in shares.items())
+    flicker = max(params.noise[reference] ** 2 - white, 0.0)
+    return math.sqrt(white + flicker * shape(frequency))
 
 
 # Comparison

@@ -1,8 +1,8 @@
 """Records from the error and noise model"""
 
 import argparse
+import copy
 import json
-import math
 import sys
 from datetime import date
 from pathlib import Path
@@ -14,9 +14,7 @@ from crest import model, trim
 PARTS = 1000
 SEED = 20261225
 INPUT_SWEEP = np.linspace(1.0, 2.3, 27)
-SUPPLIES = (3.0, 3.3, 3.6)
-INPUTS = (1.0, 1.65, 2.3)
-TEMPERATURES = (-40.0, 27.0, 125.0)
+NOISE_FREQUENCIES = (1e3, 1e4, 1e5)
 
 
 class RecordError(ValueError):
@@ -24,7 +22,7 @@ class RecordError(ValueError):
 
 
 def load(folder):
-    """Parameters of every sample that the model bench left under folder"""
+    """Record and parameters of every sample that the trim bench left under folder"""
     paths = sorted(Path(folder).glob("**/model.json"))
     if not paths:
         raise RecordError(f"no model.json under {folder}")
@@ -32,61 +30,56 @@ def load(folder):
     for path in paths:
         try:
             record = json.loads(path.read_text())
-            table = record["parameters"]
-        except (ValueError, KeyError) as problem:
+            params = model.Parameters.from_record(record)
+        except (ValueError, model.ModelError) as problem:
             raise RecordError(f"{path}: {problem}") from None
-        for name in ("reference_error", "left_gain", "right_gain", "bit_current"):
-            table[name] = {float(key): value for key, value in table[name].items()}
-        table["input_error"] = {float(key): value for key, value in table["input_error"].items()}
-        params = model.Parameters(**table).check()
         samples.append((path, record, params))
     print(f"records: {len(samples)} samples read from {folder}", flush=True)
     return samples
 
 
-# Parts drawn from the measured samples
+# Model against transistors
+
+def comparison(record, params):
+    """label -> (transistors, model) over every recorded point"""
+    pairs = {}
+    for point in record["points"]:
+        label = (f"code {point['code']:+d}, {point['temperature']:g} C, vdd {point['vdd']:.2f} V, "
+                 f"in {point['vin']:.2f} V")
+        predicted = model.error(params, point["code"], point["vin"], point["vdd"], point["temperature"])
+        pairs[label] = (point["out"] - point["vin"], predicted)
+    return pairs
+
+
+# Parts drawn from the kit's mismatch
 
 def draw(samples, parts=PARTS, seed=SEED):
-    """Parts whose parameters follow the mean and spread of the measured samples.
+    """Parts with fresh threshold shifts, each on the operating points of one measured sample.
 
-    The error at the three temperatures is drawn with its covariance, so its drift keeps its
-    spread. The other parameters are drawn one by one, each bit current with one draw for all
-    temperatures.
+    Every device's shift is drawn from the kit's sigma for its size, then referred like a
+    recorded one. The DAC keeps the measured sample's bit currents.
     """
-    if len(samples) < 3:
-        raise RecordError("at least three samples are needed to draw parts")
+    if not samples:
+        raise RecordError("no samples to draw parts from")
     generator = np.random.default_rng(seed)
-    params = [p for _, _, p in samples]
-    temperatures = params[0].temperatures
-    errors = np.array([[p.reference_error[t] for t in temperatures] for p in params])
-    mean, covariance = errors.mean(axis=0), np.cov(errors, rowvar=False)
-
-    def spread(values):
-        values = np.array(values)
-        return values.mean(axis=0), values.std(axis=0, ddof=1)
-
     drawn = []
-    for _ in range(parts):
-        reference = generator.multivariate_normal(mean, covariance)
-        table = dict(temperatures=list(temperatures),
-                     reference_error=dict(zip(temperatures, reference)),
-                     left_gain={}, right_gain={}, bit_current={})
-        gain_draw = generator.standard_normal()
-        bit_draw = generator.standard_normal(model.BITS)
-        for t in temperatures:
-            for side in ("left_gain", "right_gain"):
-                centre, sigma = spread([getattr(p, side)[t] for p in params])
-                table[side][t] = float(centre + sigma * gain_draw)
-            centre, sigma = spread([p.bit_current[t] for p in params])
-            table["bit_current"][t] = list(centre + sigma * bit_draw)
-        centre, sigma = spread([p.supply_slope for p in params])
-        table["supply_slope"] = float(centre + sigma * generator.standard_normal())
-        table["input_error"] = {}
-        input_draw = generator.standard_normal()
-        for level in params[0].input_error:
-            centre, sigma = spread([p.input_error[level] for p in params])
-            table["input_error"][level] = float(centre + sigma * input_draw)
-        drawn.append(model.Parameters(**table).check())
+    for index in range(parts):
+        _, _, measured = samples[index % len(samples)]
+        params = copy.copy(measured)
+        delvto = {}
+        for group, values in measured.shifts.items():
+            name = "tail" if group == "tail" else model.side_of(group)[0]
+            kind, width, length = model.GEOMETRY[name]
+            delvto[group] = list(generator.normal(0.0, model.mismatch_sigma(kind, width, length), len(values)))
+        shifts = {}
+        for name in model.PAIRED:
+            sides = [group for group in delvto if group.startswith(name + "_")]
+            mean = np.mean([v for group in sides for v in delvto[group]])
+            for group in sides:
+                shifts[group] = [v - mean for v in delvto[group]]
+        shifts["tail"] = delvto["tail"]
+        params.shifts = shifts
+        drawn.append(params)
     return drawn
 
 
@@ -95,9 +88,10 @@ def trimmed(params):
     result = trim.search(lambda code: model.TRIM_VIN + model.error(params, code, model.TRIM_VIN,
                                                                     model.TRIM_VDD, model.TRIM_TEMP),
                          model.TRIM_VIN)
-    supply = [model.error(params, result.code, vin, vdd, model.TRIM_TEMP) for vdd in SUPPLIES for vin in INPUTS]
+    supply = [model.error(params, result.code, vin, vdd, model.TRIM_TEMP)
+              for vdd in params.supplies for vin in params.inputs]
     every = [model.error(params, result.code, vin, vdd, t)
-             for t in TEMPERATURES for vdd in SUPPLIES for vin in INPUTS]
+             for t in params.temperatures for vdd in params.supplies for vin in params.inputs]
     return result.code, max(map(abs, supply)), max(map(abs, every))
 
 
@@ -132,25 +126,26 @@ def plot_error_against_input(samples, path):
 
 
 def plot_noise(samples, path):
-    with_noise = [p for _, r, p in samples if r.get("noise_10k") and p.bandwidth > 0]
+    with_noise = [params for _, _, params in samples if all(f in params.noise for f in NOISE_FREQUENCIES)]
     if not with_noise:
-        raise RecordError("no sample has noise figures; run the bench with CREST_MODEL_NOISE=1")
-    frequencies = np.logspace(0, 7, 141)
+        raise RecordError("no sample has .noise at 1, 10 and 100 kHz; run the trim bench with CREST_MODEL_NOISE=1")
+    frequencies = np.logspace(2, 6, 81)
     plt, plot, axes = figure()
     for params in with_noise:
         axes.loglog(frequencies, [1e9 * model.noise_density(params, f) for f in frequencies],
-                    color="tab:blue", alpha=0.5, linewidth=1)
+                    color="tab:blue", alpha=0.4, linewidth=1)
+        axes.loglog(NOISE_FREQUENCIES, [1e9 * params.noise[f] for f in NOISE_FREQUENCIES], "o",
+                    color="tab:orange", markersize=3)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
-    axes.set_title("Model: input noise, tt, 27 C", fontsize=9)
+    axes.set_title("Input noise, tt, 27 C: model (lines), .noise (dots)", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     save(plt, plot, path)
     return with_noise
 
 
-def plot_comparison(samples, path):
+def plot_comparison(pairs, path):
     plt, plot, axes = figure()
-    pairs = [pair for _, record, _ in samples for pair in record["comparison"].values()]
     measured = [1e3 * m for m, _ in pairs]
     predicted = [1e3 * p for _, p in pairs]
     axes.plot(measured, predicted, ".", markersize=3)
@@ -161,7 +156,6 @@ def plot_comparison(samples, path):
     axes.set_title("Model against transistors over the trim grid", fontsize=9)
     axes.grid(True, alpha=0.3)
     save(plt, plot, path)
-    return max(abs(p - m) for m, p in zip(measured, predicted))
 
 
 def plot_histogram(values, path, title, limit):
@@ -175,8 +169,8 @@ def plot_histogram(values, path, title, limit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the model's records from the model bench's samples.")
-    parser.add_argument("folder", help="run folder of the model bench")
+    parser = argparse.ArgumentParser(description="Write the model's records from the trim bench's samples.")
+    parser.add_argument("folder", help="run folder of the trim bench")
     parser.add_argument("--images", default="doc/img")
     parser.add_argument("--report", default="doc/model.md")
     parser.add_argument("--run", required=True, help="the command that made the samples")
@@ -185,11 +179,26 @@ def main(argv=None):
         samples = load(arguments.folder)
         images = Path(arguments.images)
         images.mkdir(parents=True, exist_ok=True)
+
+        # Compare with the transistors
+        pairs, worst = [], {}
+        for path, record, params in samples:
+            table = comparison(record, params)
+            pairs += table.values()
+            for code in sorted({0, record["code"]}):
+                labelled = {label: value for label, value in table.items() if label.startswith(f"code {code:+d},")}
+                label, difference = model.largest_difference({k: v[1] for k, v in labelled.items()},
+                                                             {k: v[0] for k, v in labelled.items()})
+                keys = ["code 0"] * (code == 0) + ["chosen code"] * (code == record["code"])
+                for key in keys:
+                    if key not in worst or abs(difference) > abs(worst[key][0]):
+                        worst[key] = (difference, f"seed {record['seed']}, {label}")
+            print(f"records: {path}: code {record['code']:+d}", flush=True)
+        plot_comparison(pairs, images / "model_vs_transistors.png")
         plot_error_against_input(samples, images / "model_error_vs_input.png")
         noisy = plot_noise(samples, images / "model_noise.png")
-        worst_difference = plot_comparison(samples, images / "model_vs_transistors.png")
 
-        print(f"records: trimming {PARTS} parts drawn from the samples", flush=True)
+        print(f"records: trimming {PARTS} parts drawn from the kit's mismatch", flush=True)
         results = [trimmed(params) for params in draw(samples)]
         supply = [1e3 * r[1] for r in results]
         every = [1e3 * r[2] for r in results]
@@ -201,42 +210,55 @@ def main(argv=None):
         print(f"records failed: {problem}", file=sys.stderr)
         return 1
 
-    noise_10k = [1e9 * model.noise_density(p, 1e4) for p in noisy]
-    measured_10k = [1e9 * r["noise_10k"] for _, r, _ in samples if r.get("noise_10k")]
+    noise_rows = []
+    for frequency in NOISE_FREQUENCIES:
+        predicted = [1e9 * model.noise_density(p, frequency) for p in noisy]
+        measured = [1e9 * p.noise[frequency] for p in noisy]
+        ratio = [a / b for a, b in zip(predicted, measured)]
+        noise_rows.append(f"| {frequency / 1e3:g} kHz | {min(measured):.1f} to {max(measured):.1f} | "
+                          f"{min(predicted):.1f} to {max(predicted):.1f} | {min(ratio):.3f} to {max(ratio):.3f} |")
     lines = [
         "# Model records",
         "",
-        f"These records come from the error and noise model (crest/model.py), not from transistor runs. "
-        f"They are generated by crest/model_records.py (`make model-records`) from {len(samples)} samples of the "
-        f"model bench, made on {date.today().isoformat()} by `{arguments.run}` with the core extracted "
-        f"(ngspice 45). Do not edit this file by hand.",
+        f"These records come from the error and noise model (crest/model.py), which predicts out - in of a part "
+        f"from its threshold shifts and the operating points of its own netlist. They are generated by "
+        f"crest/model_records.py (`make model-records`) from {len(samples)} samples of the trim bench, made on "
+        f"{date.today().isoformat()} by `{arguments.run}` with the core extracted (ngspice 45). Do not edit this "
+        f"file by hand.",
         "",
         "## Model against transistors",
         "",
-        f"Over the trim grid (27 points a sample, at the code that the transistors chose) the model is at most "
-        f"{worst_difference:.4f} mV from the transistors in these samples.",
+        "Over the trim grid (27 points a sample) the model is this far from the transistors:",
+        "",
+        "| Code | Largest model - transistors | Where |",
+        "|---|---|---|",
+        *[f"| {key} | {1e3 * value[0]:+.4f} mV | {value[1]} |" for key, value in sorted(worst.items())],
         "",
         "![Model against transistors](img/model_vs_transistors.png)",
         "",
         "## Error against input",
         "",
-        "Each line is one sample after trim, at 27 C and 3.3 V, with the input swept from 1.0 to 2.3 V.",
+        "Each line is one sample at its trim code, at 27 C and 3.3 V, with the input swept from 1.0 to 2.3 V.",
         "",
         "![Error against input](img/model_error_vs_input.png)",
         "",
         "## Noise",
         "",
-        f"At 10 kHz the model gives {min(noise_10k):.1f} to {max(noise_10k):.1f} nV/rtHz and the transistors "
-        f"({'.noise' if measured_10k else 'not run'}) {min(measured_10k, default=float('nan')):.1f} to "
-        f"{max(measured_10k, default=float('nan')):.1f} nV/rtHz. The model's flicker term is fitted at 100 Hz and "
-        f"falls as 1/f, and its white term counts channel noise only, so it reads low between the two.",
+        f"The white term of each device comes from its own gm/ID, and the flicker term falls with the kit's slopes "
+        f"(f^-{model.FLICKER_EXPONENT['nfet']} for nfet_01v8, f^-{model.FLICKER_EXPONENT['pfet']:g} for "
+        f"pfet_01v8). The flicker level is set at 1 kHz from .noise, so the 1 kHz row agrees by construction.",
+        "",
+        "| Frequency | .noise (nV/rtHz) | Model (nV/rtHz) | Model / .noise |",
+        "|---|---|---|---|",
+        *noise_rows,
         "",
         "![Input noise](img/model_noise.png)",
         "",
         "## Trimmed offset of 1,000 parts",
         "",
-        f"{PARTS} parts are drawn from the mean and spread of the samples' parameters (seed {SEED}) and trimmed "
-        f"by the product search (crest/trim.py) on the model.",
+        f"{PARTS} parts get fresh threshold shifts from the kit's mismatch sigma for each device's size (seed "
+        f"{SEED}), each on the operating points and fold gains of one measured sample in turn, and are trimmed by "
+        f"the product search (crest/trim.py) on the model. The DAC keeps the measured samples' bit currents.",
         "",
         "| Figure | Limit | Mean | Largest | Parts over the limit |",
         "|---|---|---|---|---|",

@@ -1,37 +1,141 @@
 # Error and noise model tests
 
+import copy
 import math
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
 from crest import model
 
-ROOT = Path(__file__).resolve().parents[1]
 TEMPERATURES = [-40.0, 27.0, 125.0]
+INPUTS = [1.0, 1.65, 2.3]
+SUPPLIES = [3.0, 3.3, 3.6]
+INJECTION = 2e-8
+
+# Fold gains of the made-up part: 1e4 V/A apart, split evenly, so 5 kOhm each way
+SPREAD = 1e4
+GAIN = SPREAD / 2
+
+# Each group's devices: gm, gds and id of every device
+DEVICES = {
+    "pair_in": dict(gm=[100e-6, 100e-6], gds=[25e-6, 25e-6], id=[10e-6, 10e-6]),
+    "pair_out": dict(gm=[100e-6, 100e-6], gds=[25e-6, 25e-6], id=[10e-6, 10e-6]),
+    "cascode_in": dict(gm=[150e-6, 150e-6], gds=[5e-6, 5e-6], id=[10e-6, 10e-6]),
+    "cascode_out": dict(gm=[150e-6, 150e-6], gds=[5e-6, 5e-6], id=[10e-6, 10e-6]),
+    "fold_left": dict(gm=[150e-6, 150e-6], gds=[0.5e-6, 0.5e-6], id=[25e-6, 25e-6]),
+    "fold_right": dict(gm=[150e-6, 150e-6], gds=[0.5e-6, 0.5e-6], id=[25e-6, 25e-6]),
+    "mirror_left": dict(gm=[50e-6, 50e-6], gds=[1e-6, 1e-6], id=[14e-6, 14e-6]),
+    "mirror_right": dict(gm=[50e-6, 50e-6], gds=[1e-6, 1e-6], id=[14e-6, 14e-6]),
+    "mirror_cascode_left": dict(gm=[300e-6], gds=[5e-6], id=[28e-6]),
+    "mirror_cascode_right": dict(gm=[300e-6], gds=[5e-6], id=[28e-6]),
+    "pullup_left": dict(gm=[10e-6], gds=[0.01e-6], id=[0.5e-6]),
+    "pullup_right": dict(gm=[10e-6], gds=[0.01e-6], id=[0.5e-6]),
+    "tail": dict(gm=[200e-6, 200e-6], gds=[2e-6, 2e-6], id=[10e-6, 10e-6]),
+}
+
+# Units of 50 nA, so bit k carries 2^k of them
+UNIT = 50e-9
+
+# Fold nodes 0.4 V over vmid with 2 uA in each bleed: 5 uS, plus 1.01 uS of the sources
+NODES = dict(fl=2.0, fr=2.0, yl=1.6, yr=1.6, mt=0.9, ml=0.7, sl=0.35, sr=0.35, o1=0.8, da=1.1, db=1.1,
+             s=1.0, vmid=1.6)
+BLEED = 2e-6
+CONDUCTANCE = 1e-6 + 0.01e-6 + BLEED / 0.4
+CASCODE_GM = 400e-6
+THROUGH = (CASCODE_GM + CONDUCTANCE) / CASCODE_GM
 
 
-def part(**changes):
-    """A made-up part: 1/gm1 = 1 kOhm, unit bits of 1 uA, 0.5 mV of own error at 27 C"""
-    table = dict(
-        temperatures=list(TEMPERATURES),
-        reference_error={-40.0: 0.4e-3, 27.0: 0.5e-3, 125.0: 0.7e-3},
-        left_gain={t: -1000.0 for t in TEMPERATURES},
-        right_gain={t: 1000.0 for t in TEMPERATURES},
-        bit_current={t: [1e-6 * 2 ** bit for bit in range(6)] for t in TEMPERATURES},
-        supply_slope=1e-4,
-        input_error={1.0: 20e-6, 1.65: 0.0, 2.3: -30e-6},
-        fold_current={"left": 20.3e-6, "right": 20.0e-6},
-        mirror_current={"left": 10.0e-6, "right": 10.1e-6},
-        gm={"pair": 1e-3, "fold": 2e-4, "mirror": 1e-4},
-        flicker=1e-12,
-        bandwidth=1e6,
-    )
-    table.update(changes)
-    return model.Parameters(**table).check()
+def fold_cascodes(side, code):
+    """The first cascode (VDS fl - yl) carries what the fold node leaves after the bleed"""
+    drawn = sum(UNIT * 2 ** bit for bit, sel in enumerate(model.steering(code)) if (sel == 1) == (side == "right"))
+    current = 50e-6 + 0.5e-6 - 20e-6 - drawn - BLEED
+    upper = NODES["yl"] - NODES["mt"] if side == "left" else NODES["yr"] - NODES["o1"]
+    return dict(gm=[CASCODE_GM, 300e-6], gds=[10e-6, 10e-6], id=[current, current], vds=[-0.4, -upper])
+
+
+def reading(group, values):
+    count = len(values["gm"])
+    table = {name: list(values[name]) for name in ("gm", "gds", "id")}
+    table["vth"] = [0.5] * count
+    table["vds"] = list(values.get("vds", [0.5] * count))
+    table["vdsat"] = [0.1] * count
+    return table
+
+
+def synthetic_record(code=0, devices=None, gain=GAIN, extra=None):
+    """A made-up part whose every grid point has the same operating point.
+
+    extra(temperature, vin, vdd) adds current to bit 5 at a point, which fr's bleed gives back.
+    """
+    devices = devices or DEVICES
+    names = dict(devices)
+    names["fold_cascode_left"] = fold_cascodes("left", 0)
+    names["fold_cascode_right"] = fold_cascodes("right", 0)
+    for bit in range(model.BITS):
+        names[f"switch_{bit}"] = dict(gm=[1e-7, 0.0], gds=[1e-4, 1e-4], id=[UNIT * 2 ** bit, 0.0])
+    record = {"corner": "tt", "seed": "7", "code": code, "injection": INJECTION,
+              "temperatures": list(TEMPERATURES), "inputs": list(INPUTS), "supplies": list(SUPPLIES),
+              "devices": {group: [{"name": f"x{group}_{k}", "delvto": 0.0} for k in range(len(values["gm"]))]
+                          for group, values in names.items()},
+              "points": []}
+    for level in sorted({0, code}):
+        op = {group: reading(group, values) for group, values in names.items()}
+        op["fold_cascode_left"] = reading("fold_cascode_left", fold_cascodes("left", level))
+        op["fold_cascode_right"] = reading("fold_cascode_right", fold_cascodes("right", level))
+        for temperature in TEMPERATURES:
+            for vdd in SUPPLIES:
+                for vin in INPUTS:
+                    out = vin + 1e-4
+                    bits = [UNIT * 2 ** bit for bit in range(model.BITS)]
+                    here = copy.deepcopy(op)
+                    if extra:
+                        added = extra(temperature, vin, vdd)
+                        bits[5] += added
+                        side = "right" if model.steering(level)[5] else "left"
+                        here[f"fold_cascode_{side}"]["id"] = [i - added for i in here[f"fold_cascode_{side}"]["id"]]
+                    record["points"].append({
+                        "temperature": temperature, "code": level, "vin": vin, "vdd": vdd,
+                        "out": out, "out_left": out - gain * INJECTION, "out_right": out + gain * INJECTION,
+                        "nodes": dict(NODES, out=out, **{"in": vin}),
+                        "op": here, "bits": bits})
+    return record
+
+
+def part():
+    """Parameters of a made-up part: 2 mV a code and +0.5 mV at code 0 at the trim point.
+
+    Away from it, 125 C adds 0.2 mV and -40 C takes 0.1 mV off, the supply 0.1 mV/V from 3.3 V,
+    in 1.0 V 20 uV and 2.3 V -30 uV, all through bit 5's current at code 0.
+    """
+    gain = 1e-3 / UNIT
+
+    def extra(temperature, vin, vdd):
+        volts = {-40.0: -0.1e-3, 27.0: 0.0, 125.0: 0.2e-3}[temperature] + 1e-4 * (vdd - 3.3)
+        volts += {1.0: 20e-6, 1.65: 0.0, 2.3: -30e-6}[vin]
+        return volts / gain
+
+    record = synthetic_record(gain=gain, extra=extra)
+    # a 1.25 mV shift on one of four pair fingers: -0.8 times a quarter of it on each side
+    record["devices"]["pair_in"][0]["delvto"] = 1.25e-3
+    return model.Parameters.from_record(record)
+
+
+def shifted(group, shift=1e-3, device=0, **changes):
+    record = synthetic_record(**changes)
+    record["devices"][group][device]["delvto"] = shift
+    return model.Parameters.from_record(record)
+
+
+def without_dac(params):
+    terms = model.offset_terms(params)
+    return sum(value for name, value in terms.items() if name != "dac")
+
+
+def test_made_up_part():
+    params = part()
+    assert model.error(params, 0, 1.65, 3.3, 27.0) == pytest.approx(0.5e-3)
+    assert model.error(params, 3, 1.65, 3.3, 27.0) == pytest.approx(6.5e-3)
+    assert model.error(params, 0, 1.0, 3.6, 125.0) == pytest.approx(0.75e-3)
 
 
 # Steering
@@ -50,78 +154,210 @@ def test_steering_rejects_bad_codes(code):
         model.steering(code)
 
 
-# Error terms
+# A known threshold shift on one device of each group
 
-def test_dac_term_known_answer():
-    # code 31 steers all 63 uA to fr: +63 mV; code -32 steers it to fl: -63 mV
-    assert model.dac_term(part(), 31, 27.0) == pytest.approx(63e-3)
-    assert model.dac_term(part(), -32, 27.0) == pytest.approx(-63e-3)
-    # code 0 steers bit 5 (32 uA) right and 31 uA left
-    assert model.dac_term(part(), 0, 27.0) == pytest.approx(1e-3)
-
-
-def test_dac_term_uses_each_bit_current():
-    currents = [1e-6 * 2 ** bit for bit in range(6)]
-    currents[3] = 9e-6
-    params = part(bit_current={t: currents for t in TEMPERATURES})
-    # the carry into bit 3 is 2 (I_3 - I_0 - I_1 - I_2) over 1 kOhm: 4 mV, against 2 mV with 8 uA
-    step = model.dac_term(params, 8 - 32, 27.0) - model.dac_term(params, 7 - 32, 27.0)
-    assert step == pytest.approx(2 * (9 - 7) * 1e-3)
+def test_fold_gains_split_the_measured_spread():
+    point = model.Parameters.from_record(synthetic_record()).point(0)
+    left, right = model.fold_gains(point)
+    assert left == pytest.approx(-GAIN)
+    assert right == pytest.approx(GAIN)
 
 
-def test_error_known_answer():
-    params = part()
-    # own 0.5 mV - DAC(0) 1 mV, input 1.0 V +20 uV, supply 3.6 V +30 uV, DAC(-1) = -1 mV
-    expected = 0.5e-3 - 1e-3 + 20e-6 + 1e-4 * 0.3 - 1e-3
-    assert model.error(params, -1, 1.0, 3.6, 27.0) == pytest.approx(expected, abs=1e-12)
+# Each expected value is written out from the circuit: a shift of 1 mV on device 0
+EXPECTED = {
+    # side gm 200 uS, gds 50 uS: half the side, divided by 1 + gds/gm
+    "pair_in": -0.5e-3 * 200 / 250,
+    "pair_out": 0.5e-3 * 200 / 250,
+    # the drain moves by half the shift, and the pair's gds over gm + gds turns it into input
+    "cascode_in": -0.5e-3 * 50 / 250,
+    "cascode_out": 0.5e-3 * 50 / 250,
+    # 150 uS times 1 mV into fl (PMOS: a positive shift adds current), out of fl at -5 kOhm
+    "fold_left": GAIN * 150e-6 * 1e-3,
+    "fold_right": -GAIN * 150e-6 * 1e-3,
+    # fl falls by 1 mV, and the node's conductance turns that into current
+    "fold_cascode_left": GAIN * CONDUCTANCE * 1e-3,
+    "fold_cascode_right": -GAIN * CONDUCTANCE * 1e-3,
+    # ml rises by half the shift, so the output takes 100 uS times 0.5 mV more, at o1
+    "mirror_left": GAIN * THROUGH * 100e-6 * 0.5e-3,
+    "mirror_right": -GAIN * THROUGH * 50e-6 * 1e-3,
+    # sl falls by 1 mV and ml follows by gds/gm; sr falls by 1 mV into the output's gds
+    "mirror_cascode_left": GAIN * THROUGH * 100e-6 * (2e-6 / 100e-6) * 1e-3,
+    "mirror_cascode_right": -GAIN * THROUGH * 2e-6 * 1e-3,
+    "pullup_left": GAIN * 10e-6 * 1e-3,
+    "pullup_right": -GAIN * 10e-6 * 1e-3,
+}
 
 
-def test_error_at_code_0_trim_point_is_the_reference():
-    assert model.error(part(), 0, 1.65, 3.3, 125.0) == pytest.approx(0.7e-3, abs=1e-12)
+@pytest.mark.parametrize("group", sorted(EXPECTED))
+def test_threshold_shift_of_each_group(group):
+    params = shifted(group)
+    print(f"{group}: {1e3 * without_dac(params):+.5f} mV against {1e3 * EXPECTED[group]:+.5f} mV")
+    assert without_dac(params) == pytest.approx(EXPECTED[group], rel=1e-6, abs=1e-12)
 
 
-def test_gm1_from_fold_gains():
-    assert model.gm1(part()) == pytest.approx(1e-3)
-    doubled = part(left_gain={t: -2000.0 for t in TEMPERATURES}, right_gain={t: 2000.0 for t in TEMPERATURES})
-    assert model.gm1(doubled) == pytest.approx(0.5e-3)
+def test_threshold_shift_of_the_second_fold_cascode_is_left_out():
+    assert without_dac(shifted("fold_cascode_left", device=1)) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_temperature_interpolation_is_exact_at_the_points_and_quadratic_between():
-    table = {-40.0: 1.0, 27.0: 2.0, 125.0: 5.0}
-    for temperature, value in table.items():
-        assert model.at_temperature(table, temperature) == pytest.approx(value)
-    assert model.at_temperature({0.0: 0.0, 1.0: 1.0, 2.0: 4.0}, 3.0) == pytest.approx(9.0)
+def test_tail_shift_acts_through_the_pair_imbalance():
+    # pair_out at 90 uS a finger: the tail's 200 nA less splits 200 to 180, out of fr at +5 kOhm
+    # and into fl at -5 kOhm; the pair's own 20 uS gap adds no offset without a shift
+    devices = dict(DEVICES, pair_out=dict(DEVICES["pair_out"], gm=[90e-6, 90e-6]))
+    params = shifted("tail", devices=devices)
+    tail = -200e-6 * 1e-3
+    expected = tail * GAIN * (200 - 180) / 380
+    assert model.offset_terms(params)["tail"] == pytest.approx(expected, rel=1e-6)
 
 
-def test_offset_terms_add_up_to_the_reference():
-    terms = model.offset_terms(part())
-    # fold: 0.3 uA more into fl, half gap -1000 V/A: +0.3 mV; mirror: -0.1 uA: +0.1 mV; DAC: -1 uA: +1 mV
-    assert terms["fold"] == pytest.approx(0.3e-3)
-    assert terms["mirror"] == pytest.approx(0.1e-3)
-    assert terms["dac"] == pytest.approx(1e-3)
-    assert sum(terms.values()) == pytest.approx(0.5e-3)
+def test_dac_at_the_extreme_codes_and_at_code_0():
+    params = model.Parameters.from_record(synthetic_record())
+    # code 0 steers bit 5 (32 units) to fr and 31 units to fl: one unit through 5 kOhm
+    assert model.offset_terms(params)["dac"] == pytest.approx(GAIN * UNIT)
+    assert model.error(params, 31, 1.65, 3.3, 27.0) == pytest.approx(GAIN * 63 * UNIT)
+    assert model.error(params, -32, 1.65, 3.3, 27.0) == pytest.approx(-GAIN * 63 * UNIT)
+
+
+def test_offset_terms_add_up_to_the_error():
+    record = synthetic_record()
+    for group, shift in (("pair_in", 1e-3), ("fold_right", -2e-3), ("mirror_left", 0.5e-3), ("tail", 1e-3)):
+        record["devices"][group][0]["delvto"] = shift
+    params = model.Parameters.from_record(record)
+    terms = model.offset_terms(params)
+    assert set(terms) == set(model.TERMS)
+    assert sum(terms.values()) == pytest.approx(model.error(params, 0, 1.65, 3.3, 27.0), abs=1e-12)
+
+
+def test_common_shift_of_a_matched_group_gives_no_offset():
+    record = synthetic_record()
+    for group in ("fold_left", "fold_right"):
+        for device in record["devices"][group]:
+            device["delvto"] = 5e-3
+    assert without_dac(model.Parameters.from_record(record)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_error_between_grid_points_interpolates_the_terms():
+    params = shifted("pair_in")
+    between = model.error(params, 0, 1.2, 3.45, 60.0)
+    assert between == pytest.approx(model.error(params, 0, 1.65, 3.3, 27.0), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.error(params, 0, 2.5, 3.3, 27.0)
+
+
+# The transistors' out is never read
+
+def test_garbled_out_changes_no_prediction():
+    record = synthetic_record(code=5)
+    record["devices"]["fold_left"][1]["delvto"] = 1.5e-3
+    params = model.Parameters.from_record(record)
+    garbled = copy.deepcopy(record)
+    for point in garbled["points"]:
+        point["out"] = "garbled"
+        point["nodes"]["out"] = float("nan")
+    again = model.Parameters.from_record(garbled)
+    for code in (0, 5, -7):
+        for temperature in TEMPERATURES:
+            assert model.error(again, code, 2.3, 3.6, temperature) == model.error(params, code, 2.3, 3.6, temperature)
+    assert model.offset_terms(again) == model.offset_terms(params)
+
+
+# Missing or garbled parameters
+
+def drop_delvto(record):
+    del record["devices"]["pair_in"][0]["delvto"]
+
+
+def nan_gm(record):
+    record["points"][3]["op"]["mirror_right"]["gm"][1] = float("nan")
+
+
+def short_list(record):
+    record["points"][0]["op"]["fold_left"]["gds"].pop()
+
+
+def missing_point(record):
+    record["points"].pop(10)
+
+
+def missing_group(record):
+    del record["devices"]["tail"]
+
+
+def missing_node(record):
+    del record["points"][5]["nodes"]["vmid"]
+
+
+def text_bits(record):
+    record["points"][2]["bits"][4] = "0.8u"
+
+
+def five_bits(record):
+    record["points"][2]["bits"].pop()
+
+
+def infinite_injection_reading(record):
+    record["points"][7]["out_right"] = float("inf")
+
+
+def no_injection(record):
+    del record["injection"]
+
+
+def reversed_gains(record):
+    point = record["points"][0]
+    point["out_left"], point["out_right"] = point["out_right"], point["out_left"]
+
+
+@pytest.mark.parametrize("garble", [drop_delvto, nan_gm, short_list, missing_point, missing_group, missing_node,
+                                    text_bits, five_bits, infinite_injection_reading, no_injection, reversed_gains])
+def test_missing_or_garbled_record_fails(garble):
+    record = synthetic_record()
+    garble(record)
+    with pytest.raises(model.ModelError) as failure:
+        model.Parameters.from_record(record)
+    print(f"{garble.__name__}: {failure.value}")
+
+
+# Kit constants
+
+def test_corner_shift_read_from_the_kit():
+    assert model.corner_shift("tt", "nfet", 8.0, 1.0) == 0.0
+    slow = model.corner_shift("slow", "nfet", 8.0, 1.0)
+    fast = model.corner_shift("fast", "nfet", 8.0, 1.0)
+    assert slow == pytest.approx(0.015 * model.geometry_factor("nfet", 8.0, 1.0))
+    assert fast == pytest.approx(-slow)
+    with pytest.raises(model.ModelError):
+        model.corner_shift("typical", "nfet", 8.0, 1.0)
+
+
+def test_mismatch_sigma_of_the_pair_finger():
+    # 3.356 mV um over sqrt(32 um2), with the kit's size factor for an nfet
+    size = (0.008 * 8 / 4 + 0.992) * (0.035 * 7 / 8 + 0.965) * (0.001 * 56 / 32 + 0.999)
+    assert model.mismatch_sigma("nfet", 8.0, 4.0) == pytest.approx(3.356e-3 / math.sqrt(32) * size)
+    assert model.mismatch_sigma("pfet", 10.0, 2.0) == pytest.approx(5.856e-3 / math.sqrt(20))
 
 
 # Noise
 
-def test_thermal_density_known_answer():
-    kt = model.BOLTZMANN * (27.0 + model.KELVIN)
-    expected = 2 * 8 * kt / 3 * (1 + 0.2 + 0.1) / 1e-3
-    assert model.thermal_density(part()) == pytest.approx(expected)
+def test_white_factor_runs_from_2qi_to_two_thirds():
+    thermal = model.BOLTZMANN * (27.0 + model.KELVIN) / model.CHARGE
+    weak = 1 / (model.SLOPE_FACTOR * thermal)
+    # in weak inversion the channel noise is 2qI, so 2qI / (4kT gm) = n/2
+    assert model.white_factor(weak, 1.0, 27.0) == pytest.approx(model.SLOPE_FACTOR / 2)
+    assert model.white_factor(1e-6, 1.0, 27.0) == pytest.approx(2 / 3, rel=1e-4)
 
 
-def test_noise_density_flicker_and_rolloff():
-    params = part()
-    thermal = model.thermal_density(params)
-    assert model.noise_density(params, 100.0) == pytest.approx(math.sqrt(thermal + 1e-14), rel=1e-6)
-    assert model.noise_density(params, 1e6) == pytest.approx(math.sqrt(thermal + 1e-18) / math.sqrt(2), rel=1e-6)
-
-
-def test_noise_needs_gm_and_bandwidth():
+def test_noise_density_meets_the_reference_and_falls_with_the_kit_slopes():
+    record = synthetic_record()
+    params = model.Parameters.from_record(record)
+    white = model.white_density(params)
+    params.noise = {1e3: math.sqrt(white + 1e-16)}
+    assert model.noise_density(params, 1e3) == pytest.approx(math.sqrt(white + 1e-16))
+    shares = model.flicker_shares(params)
+    total = sum(shares.values())
+    shape = sum(share / total * 0.1 ** model.FLICKER_EXPONENT[kind] for kind, share in shares.items())
+    assert model.noise_density(params, 1e4) == pytest.approx(math.sqrt(white + 1e-16 * shape))
     with pytest.raises(model.ModelError):
-        model.thermal_density(part(gm={"pair": 1e-3, "fold": 2e-4}))
-    with pytest.raises(model.ModelError):
-        model.noise_density(part(bandwidth=0.0), 1e3)
+        model.noise_density(model.Parameters.from_record(record), 1e4)
 
 
 # Comparison
@@ -134,6 +370,7 @@ def test_largest_difference_in_both_orders():
     transistors = {"b": 0.45e-3, "a": 0.30e-3}
     assert model.largest_difference(model_values, transistors) == ("a", pytest.approx(-0.2e-3))
     assert model.largest_difference({"a": 0.0, "b": 1e-3}, {"a": 0.0, "b": 0.0}) == ("b", pytest.approx(1e-3))
+    assert model.largest_difference({"a": 1e-3, "b": 0.0}, {"a": 0.0, "b": 0.0}) == ("a", pytest.approx(1e-3))
 
 
 def test_largest_difference_fails_without_readings():
@@ -143,42 +380,3 @@ def test_largest_difference_fails_without_readings():
         model.largest_difference({"a": 0.0}, {"b": 0.0})
     with pytest.raises(model.ModelError):
         model.largest_difference({"a": float("nan")}, {"a": 0.0})
-
-
-# Missing or garbled parameters
-
-@pytest.mark.parametrize("changes", [
-    dict(reference_error={27.0: 0.5e-3, 125.0: 0.7e-3}),
-    dict(bit_current={t: [1e-6] * 5 for t in TEMPERATURES}),
-    dict(left_gain={-40.0: -1000.0, 27.0: float("nan"), 125.0: -1000.0}),
-    dict(supply_slope="0.1"),
-    dict(input_error={1.0: 0.0, 2.3: 0.0}),
-    dict(right_gain={t: -1000.0 for t in TEMPERATURES}),
-])
-def test_missing_or_garbled_parameters_fail(changes):
-    with pytest.raises(model.ModelError):
-        part(**changes)
-
-
-def test_bench_fails_without_its_environment():
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    ended = subprocess.run([sys.executable, "-m", "crest.model_bench"], cwd=ROOT, env=environment,
-                           capture_output=True, text=True, timeout=60)
-    assert ended.returncode != 0
-    assert "missing environment" in ended.stderr
-    assert "error_mv" not in ended.stdout
-
-
-def test_code0_grid_replaces_the_separate_terms():
-    grid = {t: [[vin, vdd, 1e-3 * (vin + 10 * vdd) + (0.5e-3 if (vin, vdd) == (2.3, 3.0) else 0.0)]
-                for vin in (1.0, 1.65, 2.3) for vdd in (3.0, 3.3, 3.6)] for t in TEMPERATURES}
-    params = part(code0_grid=grid)
-    # at code 0 the grid itself, corner point included; a code adds only the DAC change
-    assert model.error(params, 0, 2.3, 3.0, 125.0) == pytest.approx(1e-3 * 32.3 + 0.5e-3)
-    assert model.error(params, -1, 1.65, 3.3, 27.0) == pytest.approx(1e-3 * 34.65 - 2e-3)
-
-
-def test_code0_grid_must_be_complete():
-    grid = {t: [[1.0, 3.0, 0.0], [1.65, 3.0, 0.0]] for t in TEMPERATURES}
-    with pytest.raises(model.ModelError):
-        model.error(part(code0_grid=grid), 0, 1.65, 3.3, 27.0)
