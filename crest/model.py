@@ -21,7 +21,7 @@ GROUPS = tuple(f"{name}_{side}" for name in ("pair", "cascode") for side in ("in
     + tuple(f"{name}_{side}" for name in PAIRED[2:] for side in ("left", "right")) \
     + ("tail",) + tuple(f"switch_{bit}" for bit in range(BITS))
 NODES = ("fl", "fr", "yl", "yr", "mt", "ml", "o1", "vmid")
-TERMS = ("pair", "cascode", "fold", "fold_cascode", "mirror", "mirror_cascode", "pullup", "tail", "dac")
+TERMS = ("pair", "cascode", "fold", "fold_cascode", "mirror", "mirror_cascode", "pullup", "dac")
 
 # Devices of each group as drawn (kind, W, L in um), for the kit's mismatch and flicker
 GEOMETRY = {
@@ -353,9 +353,8 @@ def terms_at(params, point, code):
               - gds_right * weighted(point, "mirror_cascode_right", shifts))
     terms["mirror_cascode"] = right * through * output
 
-    # Tail: its current splits by the pair's gm
-    tail = -current(point, "tail", shifts)
-    terms["tail"] = tail * ((right + left) / 2 + (right - left) / 2 * (gm_in - gm_out) / (gm_in + gm_out))
+    # The tail's own shift needs no term: it moves the pair's gm, and every term above is
+    # taken with the gm and fold gains of this very point, so a term here would count it twice
 
     # Trim DAC: each bit into the fold node it is steered to
     terms["dac"] = sum(bit * (right if sel else left) for bit, sel in zip(point.bits, steering(code)))

@@ -199,14 +199,13 @@ def test_threshold_shift_of_the_second_fold_cascode_is_left_out():
     assert without_dac(shifted("fold_cascode_left", device=1)) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_tail_shift_acts_through_the_pair_imbalance():
-    # pair_out at 90 uS a finger: the tail's 200 nA less splits 200 to 180, out of fr at +5 kOhm
-    # and into fl at -5 kOhm; the pair's own 20 uS gap adds no offset without a shift
+def test_tail_shift_adds_no_term_of_its_own():
+    # the tail acts through the gm and fold gains measured at the point, even with the pair's
+    # sides 20 uS apart; a term of its own would count it twice
     devices = dict(DEVICES, pair_out=dict(DEVICES["pair_out"], gm=[90e-6, 90e-6]))
     params = shifted("tail", devices=devices)
-    tail = -200e-6 * 1e-3
-    expected = tail * GAIN * (200 - 180) / 380
-    assert model.offset_terms(params)["tail"] == pytest.approx(expected, rel=1e-6)
+    assert "tail" not in model.offset_terms(params)
+    assert without_dac(params) == pytest.approx(0.0, abs=1e-15)
 
 
 def test_dac_at_the_extreme_codes_and_at_code_0():
