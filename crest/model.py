@@ -60,6 +60,11 @@ def side_of(group):
     return group.rsplit("_", 1)
 
 
+def sides(name):
+    """The two groups of a matched pair of groups"""
+    return [f"{name}_{side}" for side in (("in", "out") if name in ("pair", "cascode") else ("left", "right"))]
+
+
 # Kit threshold shifts
 
 def geometry_factor(kind, width, length):
@@ -136,6 +141,7 @@ class Parameters:
     code: int
     shifts: dict                      # group -> threshold shift of each device from its reference, V
     points: dict                      # (code, temperature, vin, vdd) -> Point
+    sizes: dict = field(default_factory=dict)     # group -> (W, L) of each device, um
     temperatures: list = field(default_factory=list)
     inputs: list = field(default_factory=list)
     supplies: list = field(default_factory=list)
@@ -175,6 +181,18 @@ class Parameters:
                 delvto[group].append(finite(device["delvto"], f"delvto of {group} device {k}"))
         shifts = reference_shifts(delvto, corner)
 
+        # Sizes where the record gives them, else as drawn
+        sizes = {}
+        for group in shifts:
+            kind, width, length = GEOMETRY[group if group == "tail" else side_of(group)[0]]
+            sizes[group] = []
+            for k, device in enumerate(devices[group]):
+                if "w" in device or "l" in device:
+                    sizes[group].append((finite(device.get("w"), f"w of {group} device {k}"),
+                                         finite(device.get("l"), f"l of {group} device {k}")))
+                else:
+                    sizes[group].append((width, length))
+
         # Operating points
         points = {}
         for k, reading in enumerate(readings):
@@ -193,7 +211,7 @@ class Parameters:
         noise = {}
         for frequency, density in (record.get("noise") or {}).items():
             noise[finite(float(frequency), "noise frequency")] = finite(density, f"noise at {frequency} Hz")
-        return cls(corner=corner, seed=seed, code=chosen, shifts=shifts, points=points,
+        return cls(corner=corner, seed=seed, code=chosen, shifts=shifts, points=points, sizes=sizes,
                    temperatures=temperatures, inputs=inputs, supplies=supplies, noise=noise)
 
     def codes(self):
@@ -245,10 +263,9 @@ def reference_shifts(delvto, corner):
     """
     shifts = {}
     for name in PAIRED:
-        sides = [group for group in GROUPS if group.startswith(name + "_")]
-        values = [v for group in sides for v in delvto[group]]
+        values = [v for group in sides(name) for v in delvto[group]]
         mean = sum(values) / len(values)
-        for group in sides:
+        for group in sides(name):
             shifts[group] = [v - mean for v in delvto[group]]
     kind, width, length = GEOMETRY["tail"]
     reference = corner_shift(corner, kind, width, length)
@@ -451,9 +468,9 @@ def flicker_shares(params):
     shares = {"nfet": 0.0, "pfet": 0.0}
     for name, groups in (("pair", ("pair_in", "pair_out")), ("fold", ("fold_left", "fold_right")),
                          ("mirror", ("mirror_left", "mirror_right"))):
-        kind, width, length = GEOMETRY[name]
+        kind = GEOMETRY[name][0]
         for group in groups:
-            for gm in point.gm(group):
+            for gm, (width, length) in zip(point.gm(group), params.sizes[group]):
                 shares[kind] += (gm / one) ** 2 / (width * length)
     return shares
 

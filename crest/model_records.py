@@ -67,15 +67,13 @@ def draw(samples, parts=PARTS, seed=SEED):
         _, _, measured = samples[index % len(samples)]
         params = copy.copy(measured)
         delvto = {}
-        for group, values in measured.shifts.items():
-            name = "tail" if group == "tail" else model.side_of(group)[0]
-            kind, width, length = model.GEOMETRY[name]
-            delvto[group] = list(generator.normal(0.0, model.mismatch_sigma(kind, width, length), len(values)))
+        for group, sizes in measured.sizes.items():
+            kind = model.GEOMETRY["tail" if group == "tail" else model.side_of(group)[0]][0]
+            delvto[group] = [generator.normal(0.0, model.mismatch_sigma(kind, width, length)) for width, length in sizes]
         shifts = {}
         for name in model.PAIRED:
-            sides = [group for group in delvto if group.startswith(name + "_")]
-            mean = np.mean([v for group in sides for v in delvto[group]])
-            for group in sides:
+            mean = np.mean([v for group in model.sides(name) for v in delvto[group]])
+            for group in model.sides(name):
                 shifts[group] = [v - mean for v in delvto[group]]
         shifts["tail"] = delvto["tail"]
         params.shifts = shifts

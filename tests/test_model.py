@@ -1,11 +1,12 @@
 # Error and noise model tests
 
 import copy
+import json
 import math
 
 import pytest
 
-from crest import model
+from crest import model, model_records
 
 TEMPERATURES = [-40.0, 27.0, 125.0]
 INPUTS = [1.0, 1.65, 2.3]
@@ -226,12 +227,14 @@ def test_offset_terms_add_up_to_the_error():
     assert sum(terms.values()) == pytest.approx(model.error(params, 0, 1.65, 3.3, 27.0), abs=1e-12)
 
 
-def test_common_shift_of_a_matched_group_gives_no_offset():
+@pytest.mark.parametrize("name", model.PAIRED)
+def test_common_shift_of_a_matched_group_gives_no_offset(name):
+    # the same shift on both sides, and another one on every other group, as a corner gives
     record = synthetic_record()
-    for group in ("fold_left", "fold_right"):
-        for device in record["devices"][group]:
-            device["delvto"] = 5e-3
-    assert without_dac(model.Parameters.from_record(record)) == pytest.approx(0.0, abs=1e-12)
+    for group, devices in record["devices"].items():
+        for device in devices:
+            device["delvto"] = 5e-3 if group in model.sides(name) else -3e-3
+    assert without_dac(model.Parameters.from_record(record)) == pytest.approx(0.0, abs=1e-15)
 
 
 def test_error_between_grid_points_interpolates_the_terms():
@@ -260,6 +263,11 @@ def test_garbled_out_changes_no_prediction():
 
 
 # Missing or garbled parameters
+
+def text_width(record):
+    record["devices"]["fold_left"][1]["w"] = "10u"
+    record["devices"]["fold_left"][1]["l"] = 2.0
+
 
 def drop_delvto(record):
     del record["devices"]["pair_in"][0]["delvto"]
@@ -306,7 +314,7 @@ def reversed_gains(record):
     point["out_left"], point["out_right"] = point["out_right"], point["out_left"]
 
 
-@pytest.mark.parametrize("garble", [drop_delvto, nan_gm, short_list, missing_point, missing_group, missing_node,
+@pytest.mark.parametrize("garble", [text_width, drop_delvto, nan_gm, short_list, missing_point, missing_group, missing_node,
                                     text_bits, five_bits, infinite_injection_reading, no_injection, reversed_gains])
 def test_missing_or_garbled_record_fails(garble):
     record = synthetic_record()
@@ -357,6 +365,33 @@ def test_noise_density_meets_the_reference_and_falls_with_the_kit_slopes():
     assert model.noise_density(params, 1e4) == pytest.approx(math.sqrt(white + 1e-16 * shape))
     with pytest.raises(model.ModelError):
         model.noise_density(model.Parameters.from_record(record), 1e4)
+
+
+# Parts drawn for the records
+
+def test_drawn_shifts_follow_the_kit_sigma_of_each_size():
+    record = synthetic_record()
+    for device in record["devices"]["fold_left"] + record["devices"]["fold_right"]:
+        device.update(w=5.0, l=2.0)
+    params = model.Parameters.from_record(record)
+    parts = model_records.draw([(None, record, params)], parts=2000, seed=3)
+    for part_params in parts[:5]:
+        shifts = part_params.shifts["fold_left"] + part_params.shifts["fold_right"]
+        assert sum(shifts) == pytest.approx(0.0, abs=1e-15)
+    # four devices referred to their mean keep 3/4 of the variance
+    spread = math.sqrt(sum(p.shifts["fold_left"][0] ** 2 for p in parts) / len(parts))
+    assert spread == pytest.approx(5.856e-3 / math.sqrt(10) * math.sqrt(3 / 4), rel=0.05)
+    tail = math.sqrt(sum(p.shifts["tail"][0] ** 2 for p in parts) / len(parts))
+    assert tail == pytest.approx(model.mismatch_sigma("nfet", 8.0, 1.0), rel=0.05)
+    assert parts[0].points is params.points
+
+
+def test_records_fail_on_a_garbled_record(tmp_path):
+    record = synthetic_record()
+    record["points"][0]["op"]["pair_in"]["gm"][0] = None
+    (tmp_path / "model.json").write_text(json.dumps(record))
+    with pytest.raises(model_records.RecordError):
+        model_records.load(tmp_path)
 
 
 # Comparison
