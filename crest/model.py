@@ -42,8 +42,11 @@ FLICKER_EXPONENT = {"nfet": 0.84, "pfet": 1.0}
 # Miller capacitor of the second stage, four 32 um MIM plates
 MILLER_CAPACITANCE = 8.3e-12
 
-# Slope factor for the inversion level of the white-noise interpolation
-SLOPE_FACTOR = 1.3
+# Channel noise partition of the kit's thermal noise model (RNOIA, RNOIB)
+CHANNEL_NOISE = {"nfet": (0.94, 0.26), "pfet": (0.69, 0.34)}
+
+# Oxide trap density of the kit's flicker model (NOIA), which sets each kind's flicker level
+FLICKER_LEVEL = {"nfet": 2.5e42, "pfet": 1.5e42}
 
 
 class ModelError(ValueError):
@@ -432,37 +435,45 @@ def gm1(point):
 
 # Noise
 
-def white_factor(gm, current, temperature):
-    """Channel noise over 4kT gm, from 2qI in weak inversion to 2/3 in strong inversion.
+def effective_vds(vds, vdsat):
+    """BSIM4's smooth minimum of VDS and VDSAT (delta 0.01 V)"""
+    delta = 0.01
+    step = vdsat - vds - delta
+    return vdsat - 0.5 * (step + math.sqrt(step * step + 4 * delta * vdsat))
 
-    The weight is the square of the inversion level n Ut gm/ID, which is 1 in weak inversion
-    and falls towards 0 in strong inversion, where 2qI alone would grow without bound.
+
+def channel_noise(kind, gm, gds, current, vds, vdsat, temperature, gmbs=0.0):
+    """Channel noise current density, A^2/Hz, in the kit's own thermal noise form (BSIM4 tnoimod 1):
+    4kT ((beta gm + gds)^2 - theta^2 (gm + gds)^2) Vdseff / ID.
+
+    It follows gm/ID: with gds small it is 4kT gm (beta^2 - theta^2) gm Vdseff / ID, so a weakly
+    inverted device (small Vdseff) sits near 2qI and a strongly inverted one well above 8kT/3 gm.
     """
-    thermal = BOLTZMANN * (temperature + KELVIN) / CHARGE
-    ratio = gm / current
-    level = min(1.0, max(0.0, SLOPE_FACTOR * thermal * ratio))
-    weak = 1 / (2 * thermal * ratio)
-    return level ** 2 * weak + (1 - level ** 2) * 2 / 3
+    beta, theta = CHANNEL_NOISE[kind]
+    kt = BOLTZMANN * (temperature + KELVIN)
+    transconductance = gm + gmbs
+    density = (beta * transconductance + gds) ** 2 - theta ** 2 * (transconductance + gds) ** 2
+    return 4 * kt * density * effective_vds(vds, vdsat) / current
 
 
 def white_density(params, temperature=TRIM_TEMP):
-    """Input-referred white noise, V^2/Hz: each device's own current noise over gm1 squared"""
+    """Input-referred white noise, V^2/Hz: each device's own channel noise over gm1 squared"""
     point = params.point(measured_code(params, 0), temperature)
-    kt = BOLTZMANN * (temperature + KELVIN)
-    one = gm1(point)
     total = 0.0
-    for group in ("pair_in", "pair_out", "fold_left", "fold_right", "mirror_left", "mirror_right",
-                  "pullup_left", "pullup_right"):
-        for gm, current in zip(point.op[group]["gm"], point.op[group]["id"]):
-            gm, current = abs(gm), abs(current)
-            if gm <= 0 or current <= 0:
-                continue
-            total += 4 * kt * white_factor(gm, current, temperature) * gm
-    return total / one ** 2
+    for name in ("pair", "fold", "mirror", "pullup"):
+        kind = GEOMETRY[name][0]
+        for group in sides(name):
+            table = point.op[group]
+            for k in range(len(table["gm"])):
+                gm, gds, current, vds, vdsat = (abs(table[q][k]) for q in ("gm", "gds", "id", "vds", "vdsat"))
+                gmbs = abs(table["gmbs"][k]) if "gmbs" in table else 0.0
+                if current > 0:
+                    total += channel_noise(kind, gm, gds, current, vds, vdsat, temperature, gmbs)
+    return total / gm1(point) ** 2
 
 
 def flicker_shares(params):
-    """Share of the flicker power of each kind, nfet or pfet, weighed by (gm/gm1)^2 / (W L)"""
+    """Share of the flicker power of each kind, nfet or pfet, weighed by NOIA (gm/gm1)^2 / (W L)"""
     point = params.point(measured_code(params, 0))
     one = gm1(point)
     shares = {"nfet": 0.0, "pfet": 0.0}
@@ -471,7 +482,7 @@ def flicker_shares(params):
         kind = GEOMETRY[name][0]
         for group in groups:
             for gm, (width, length) in zip(point.gm(group), params.sizes[group]):
-                shares[kind] += (gm / one) ** 2 / (width * length)
+                shares[kind] += FLICKER_LEVEL[kind] * (gm / one) ** 2 / (width * length)
     return shares
 
 

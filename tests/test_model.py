@@ -345,12 +345,18 @@ def test_mismatch_sigma_of_the_pair_finger():
 
 # Noise
 
-def test_white_factor_runs_from_2qi_to_two_thirds():
-    thermal = model.BOLTZMANN * (27.0 + model.KELVIN) / model.CHARGE
-    weak = 1 / (model.SLOPE_FACTOR * thermal)
-    # in weak inversion the channel noise is 2qI, so 2qI / (4kT gm) = n/2
-    assert model.white_factor(weak, 1.0, 27.0) == pytest.approx(model.SLOPE_FACTOR / 2)
-    assert model.white_factor(1e-6, 1.0, 27.0) == pytest.approx(2 / 3, rel=1e-4)
+def test_channel_noise_in_the_kit_form():
+    # saturated: Vdseff is 0.2 V less the smoothing, 0.5 (sqrt(0.81^2 + 0.008) - 0.81) = 2.46 mV
+    assert model.effective_vds(1.0, 0.2) == pytest.approx(0.2 - 0.5 * (math.sqrt(0.81 ** 2 + 0.008) - 0.81))
+    # in triode it stays a little under VDS
+    assert model.effective_vds(0.05, 0.2) == pytest.approx(0.2 - 0.5 * (0.14 + math.sqrt(0.14 ** 2 + 0.008)))
+    kt = model.BOLTZMANN * (27.0 + model.KELVIN)
+    vdseff = model.effective_vds(1.0, 0.2)
+    nfet = model.channel_noise("nfet", 100e-6, 0.0, 10e-6, 1.0, 0.2, 27.0)
+    assert nfet == pytest.approx(4 * kt * (0.94 ** 2 - 0.26 ** 2) * 1e-8 * vdseff / 10e-6)
+    # the PMOS partition is lower, and gds adds to the first term only
+    pfet = model.channel_noise("pfet", 100e-6, 10e-6, 10e-6, 1.0, 0.2, 27.0)
+    assert pfet == pytest.approx(4 * kt * ((0.69e-4 + 1e-5) ** 2 - 0.34 ** 2 * 1.1e-4 ** 2) * vdseff / 10e-6)
 
 
 def test_noise_density_meets_the_reference_and_falls_with_the_kit_slopes():
