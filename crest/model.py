@@ -1,10 +1,7 @@
 """crest-stack error and noise model"""
 
 import math
-import os
-import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 BITS = 6
 CODE_OFFSET = 32
@@ -27,11 +24,8 @@ TERMS = ("pair", "cascode", "fold", "fold_cascode", "mirror", "mirror_cascode", 
 GEOMETRY = {
     "pair": ("nfet", 8.0, 4.0), "cascode": ("nfet", 10.0, 0.5), "fold": ("pfet", 10.0, 2.0),
     "fold_cascode": ("pfet", 10.0, 0.5), "mirror": ("nfet", 8.0, 12.0), "mirror_cascode": ("nfet", 10.0, 0.5),
-    "pullup": ("pfet", 0.5, 20.0), "tail": ("nfet", 8.0, 1.0),
+    "pullup": ("pfet", 0.5, 20.0),
 }
-
-# Kit process corners of the project's corners
-PROCESS = {"tt": "tt", "slow": "ss", "fast": "ff"}
 
 # Kit mismatch constants (models_global.spice), V um
 MISMATCH = {"nfet": 3.356e-3, "pfet": 5.856e-3}
@@ -83,24 +77,6 @@ def mismatch_sigma(kind, width, length):
     if kind == "nfet":
         sigma *= geometry_factor(kind, width, length)
     return sigma
-
-
-def corner_shift(corner, kind, width, length, pdk_root=None):
-    """Threshold shift that every device of the kind gets at the corner, read from the kit"""
-    process = PROCESS.get(corner)
-    if process is None:
-        raise ModelError(f"unknown corner {corner!r}")
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
-    path = root / "sky130A/libs.tech/combined/continuous" / f"parameters_fet_{process}.spice"
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise ModelError(f"kit corner file {path}: {problem}") from None
-    match = re.search(rf"sw_vth0_sky130_fd_pr__{kind}_01v8\s*=\s*\{{\s*([-+.0-9eE]+)\s*\+\s*corner_factor\s*\*\s*([-+.0-9eE]+)\s*\}}",
-                      text)
-    if not match:
-        raise ModelError(f"no threshold shift for {kind}_01v8 in {path}")
-    return (float(match.group(1)) + float(match.group(2))) * geometry_factor(kind, width, length)
 
 
 # Trim code to steering
@@ -182,12 +158,12 @@ class Parameters:
                 if not isinstance(device, dict) or "delvto" not in device:
                     raise ModelError(f"{group} device {k} has no delvto")
                 delvto[group].append(finite(device["delvto"], f"delvto of {group} device {k}"))
-        shifts = reference_shifts(delvto, corner)
+        shifts = reference_shifts(delvto)
 
         # Sizes where the record gives them, else as drawn
         sizes = {}
         for group in shifts:
-            kind, width, length = GEOMETRY[group if group == "tail" else side_of(group)[0]]
+            kind, width, length = GEOMETRY[side_of(group)[0]]
             sizes[group] = []
             for k, device in enumerate(devices[group]):
                 if "w" in device or "l" in device:
@@ -258,11 +234,11 @@ def read_point(reading, k, injection, devices):
     return Point(temperature, vin, vdd, code, spread, bits, nodes, op)
 
 
-def reference_shifts(delvto, corner):
-    """Threshold shifts against a matched reference.
+def reference_shifts(delvto):
+    """Threshold shifts of each matched pair of groups against the mean of both sides.
 
-    A side pair is referred to the mean of both sides, so the corner's common shift drops out
-    exactly. The tail has no partner, so it is referred to the kit's corner shift for its size.
+    The corner's common shift drops out exactly. The tail needs none: its shift acts only
+    through the operating point, which is measured.
     """
     shifts = {}
     for name in PAIRED:
@@ -270,9 +246,6 @@ def reference_shifts(delvto, corner):
         mean = sum(values) / len(values)
         for group in sides(name):
             shifts[group] = [v - mean for v in delvto[group]]
-    kind, width, length = GEOMETRY["tail"]
-    reference = corner_shift(corner, kind, width, length)
-    shifts["tail"] = [v - reference for v in delvto["tail"]]
     return shifts
 
 
@@ -309,8 +282,7 @@ def fold_node(point, side, shifts=None):
 
     # The bleed current is what Kirchhoff's law leaves at the fold node
     pair = "cascode_out" if side == "left" else "cascode_in"
-    drawn_by_dac = sum(current for current, sel in zip(point.bits, steering(point.code))
-                       if (sel == 1) == (side == "right"))
+    drawn_by_dac = sum(bit for bit, sel in zip(point.bits, steering(point.code)) if (sel == 1) == (side == "right"))
     cascode_current = sum(abs(point.op[group]["id"][k]) for k in members)
     bleed = (point.total(f"fold_{side}", "id") + point.total(f"pullup_{side}", "id")
              - point.total(pair, "id") - cascode_current - drawn_by_dac)

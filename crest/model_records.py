@@ -68,14 +68,13 @@ def draw(samples, parts=PARTS, seed=SEED):
         params = copy.copy(measured)
         delvto = {}
         for group, sizes in measured.sizes.items():
-            kind = model.GEOMETRY["tail" if group == "tail" else model.side_of(group)[0]][0]
+            kind = model.GEOMETRY[model.side_of(group)[0]][0]
             delvto[group] = [generator.normal(0.0, model.mismatch_sigma(kind, width, length)) for width, length in sizes]
         shifts = {}
         for name in model.PAIRED:
             mean = np.mean([v for group in model.sides(name) for v in delvto[group]])
             for group in model.sides(name):
                 shifts[group] = [v - mean for v in delvto[group]]
-        shifts["tail"] = delvto["tail"]
         params.shifts = shifts
         drawn.append(params)
     return drawn

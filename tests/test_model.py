@@ -326,16 +326,6 @@ def test_missing_or_garbled_record_fails(garble):
 
 # Kit constants
 
-def test_corner_shift_read_from_the_kit():
-    assert model.corner_shift("tt", "nfet", 8.0, 1.0) == 0.0
-    slow = model.corner_shift("slow", "nfet", 8.0, 1.0)
-    fast = model.corner_shift("fast", "nfet", 8.0, 1.0)
-    assert slow == pytest.approx(0.015 * model.geometry_factor("nfet", 8.0, 1.0))
-    assert fast == pytest.approx(-slow)
-    with pytest.raises(model.ModelError):
-        model.corner_shift("typical", "nfet", 8.0, 1.0)
-
-
 def test_mismatch_sigma_of_the_pair_finger():
     # 3.356 mV um over sqrt(32 um2), with the kit's size factor for an nfet
     size = (0.008 * 8 / 4 + 0.992) * (0.035 * 7 / 8 + 0.965) * (0.001 * 56 / 32 + 0.999)
@@ -387,8 +377,8 @@ def test_drawn_shifts_follow_the_kit_sigma_of_each_size():
     # four devices referred to their mean keep 3/4 of the variance
     spread = math.sqrt(sum(p.shifts["fold_left"][0] ** 2 for p in parts) / len(parts))
     assert spread == pytest.approx(5.856e-3 / math.sqrt(10) * math.sqrt(3 / 4), rel=0.05)
-    tail = math.sqrt(sum(p.shifts["tail"][0] ** 2 for p in parts) / len(parts))
-    assert tail == pytest.approx(model.mismatch_sigma("nfet", 8.0, 1.0), rel=0.05)
+    mirror = math.sqrt(sum(p.shifts["mirror_cascode_left"][0] ** 2 for p in parts) / len(parts))
+    assert mirror == pytest.approx(model.mismatch_sigma("nfet", 10.0, 0.5) * math.sqrt(1 / 2), rel=0.05)
     assert parts[0].points is params.points
 
 
