@@ -272,7 +272,8 @@ def first_cascodes(point, side):
 
 
 def fold_node(point, side, shifts=None):
-    """gm of the first fold cascode, conductance of the node to the rails, and the cascode's shift"""
+    """gm of the first fold cascode, the node's conductance, the cascode's shift, and the part of
+    that conductance to the rails"""
     fold = "fl" if side == "left" else "fr"
     members = first_cascodes(point, side)
     if not members:
@@ -289,23 +290,31 @@ def fold_node(point, side, shifts=None):
     span = point.nodes[fold] - point.nodes["vmid"]
     if abs(span) < 1e-3:
         raise ModelError(f"{fold} sits on vmid, so its bleed conductance is unknown")
-    conductance = point.total(f"fold_{side}", "gds") + point.total(f"pullup_{side}", "gds") + bleed / span
+    rails = point.total(f"fold_{side}", "gds") + point.total(f"pullup_{side}", "gds") + bleed / span
+
+    # The pair's stack adds gds1 gds3 / (gm3 + gds1 + gds3), which grows fivefold once the
+    # tracking cascode leaves saturation
+    stack = "out" if side == "left" else "in"
+    gds_pair = point.total(f"pair_{stack}", "gds")
+    gm_cascode, gds_cascode = point.total(f"cascode_{stack}", "gm"), point.total(f"cascode_{stack}", "gds")
+    conductance = rails + gds_pair * gds_cascode / (gm_cascode + gds_pair + gds_cascode)
     shift = 0.0
     if shifts is not None:
         shift = sum(g * shifts[group][k] for g, k in zip(gm, members)) / sum(gm)
-    return sum(gm), conductance, shift
+    return sum(gm), conductance, shift, rails
 
 
 def fold_gains(point):
     """out's move per ampere drawn out of fl and out of fr.
 
     Their difference is measured. It is split by the share of each fold node's current that
-    reaches o1: all of fr's past its conductance to the rails, and fl's through the mirror too.
+    reaches o1: fr's past its conductance to the rails, and fl's through the mirror too. The
+    pair's own stack is left out of the split, because what it takes stays in the loop.
     """
-    gm_left, conductance_left, _ = fold_node(point, "left")
-    gm_right, conductance_right, _ = fold_node(point, "right")
-    left = gm_left / (gm_left + conductance_left) * point.total("mirror_right", "gm") / point.total("mirror_left", "gm")
-    right = gm_right / (gm_right + conductance_right)
+    gm_left, _, _, rails_left = fold_node(point, "left")
+    gm_right, _, _, rails_right = fold_node(point, "right")
+    left = gm_left / (gm_left + rails_left) * point.total("mirror_right", "gm") / point.total("mirror_left", "gm")
+    right = gm_right / (gm_right + rails_right)
     return -point.spread * left / (left + right), point.spread * right / (left + right)
 
 
@@ -315,24 +324,27 @@ def terms_at(params, point, code):
     left, right = fold_gains(point)
     terms = {}
 
-    # Pair: the tracking cascode holds VDS against in, not against the shared source, so a
-    # threshold shift reaches the output divided by 1 + gds/gm
+    # Pair and tracking cascodes. The cascode holds the pair's drain against its own gate, by
+    # the share c = gm3 / (gm3 + gds3), which falls once the cascode leaves saturation (in 2.3 V
+    # on a 3.0 V supply). The shared source follows out, so a shift reaches out divided by
+    # 1 + c gds1/gm1 of the side whose gate is out.
     gm_in, gm_out = point.total("pair_in", "gm"), point.total("pair_out", "gm")
     gds_in, gds_out = point.total("pair_in", "gds"), point.total("pair_out", "gds")
-    terms["pair"] = (-gm_in / (gm_in + gds_in) * weighted(point, "pair_in", shifts)
-                     + gm_out / (gm_out + gds_out) * weighted(point, "pair_out", shifts))
-
-    # Tracking cascodes move the pair's drain
-    terms["cascode"] = (-gds_in / (gm_in + gds_in) * weighted(point, "cascode_in", shifts)
-                        + gds_out / (gm_out + gds_out) * weighted(point, "cascode_out", shifts))
+    hold_in = point.total("cascode_in", "gm") / (point.total("cascode_in", "gm") + point.total("cascode_in", "gds"))
+    hold_out = point.total("cascode_out", "gm") / (point.total("cascode_out", "gm") + point.total("cascode_out", "gds"))
+    source = (gm_out + gds_out) / (gm_out + hold_out * gds_out)
+    terms["pair"] = (-gm_in / (gm_in + gds_in) * source * weighted(point, "pair_in", shifts)
+                     + gm_out / (gm_out + hold_out * gds_out) * weighted(point, "pair_out", shifts))
+    terms["cascode"] = (-hold_in * gds_in / (gm_in + gds_in) * source * weighted(point, "cascode_in", shifts)
+                        + hold_out * gds_out / (gm_out + hold_out * gds_out) * weighted(point, "cascode_out", shifts))
 
     # Fold sources and pull-ups: a PMOS threshold shift adds gm times the shift into its node
     terms["fold"] = -left * current(point, "fold_left", shifts) - right * current(point, "fold_right", shifts)
     terms["pullup"] = -left * current(point, "pullup_left", shifts) - right * current(point, "pullup_right", shifts)
 
     # Fold cascodes set the fold node's level, and the node's conductance turns it into current
-    cascode_left, conductance_left, shift_left = fold_node(point, "left", shifts)
-    cascode_right, conductance_right, shift_right = fold_node(point, "right", shifts)
+    cascode_left, conductance_left, shift_left, _ = fold_node(point, "left", shifts)
+    cascode_right, conductance_right, shift_right, _ = fold_node(point, "right", shifts)
     terms["fold_cascode"] = -left * conductance_left * shift_left - right * conductance_right * shift_right
 
     # Mirror: its output current acts on o1, past the share of fr's conductance

@@ -43,7 +43,13 @@ NODES = dict(fl=2.0, fr=2.0, yl=1.6, yr=1.6, mt=0.9, ml=0.7, sl=0.35, sr=0.35, o
 BLEED = 2e-6
 CONDUCTANCE = 1e-6 + 0.01e-6 + BLEED / 0.4
 CASCODE_GM = 400e-6
-THROUGH = (CASCODE_GM + CONDUCTANCE) / CASCODE_GM
+
+# The tracking cascode (300 uS, 10 uS a side) holds the pair's drain by 300/310, and the pair's
+# stack adds gds1 gds3 / (gm3 + gds1 + gds3) to the fold node
+HOLD = 300 / 310
+STACK = 50e-6 * 10e-6 / 360e-6
+NODE = CONDUCTANCE + STACK
+THROUGH = (CASCODE_GM + NODE) / CASCODE_GM
 
 
 def fold_cascodes(side, code):
@@ -116,8 +122,8 @@ def part():
         return volts / gain
 
     record = synthetic_record(gain=gain, extra=extra)
-    # a 1.25 mV shift on one of four pair fingers: -0.8 times a quarter of it on each side
-    record["devices"]["pair_in"][0]["delvto"] = 1.25e-3
+    # one of four pair fingers shifted so that its side's quarter, less the other side's, gives -0.5 mV
+    record["devices"]["pair_in"][0]["delvto"] = 1e-3 * (200 + HOLD * 50) / 200
     return model.Parameters.from_record(record)
 
 
@@ -166,18 +172,18 @@ def test_fold_gains_split_the_measured_spread():
 
 # Each expected value is written out from the circuit: a shift of 1 mV on device 0
 EXPECTED = {
-    # side gm 200 uS, gds 50 uS: half the side, divided by 1 + gds/gm
-    "pair_in": -0.5e-3 * 200 / 250,
-    "pair_out": 0.5e-3 * 200 / 250,
-    # the drain moves by half the shift, and the pair's gds over gm + gds turns it into input
-    "cascode_in": -0.5e-3 * 50 / 250,
-    "cascode_out": 0.5e-3 * 50 / 250,
+    # side gm 200 uS, gds 50 uS: half the side, divided by 1 + HOLD gds/gm
+    "pair_in": -0.5e-3 * 200 / (200 + HOLD * 50),
+    "pair_out": 0.5e-3 * 200 / (200 + HOLD * 50),
+    # the drain moves by HOLD times half the shift, and gds turns that into current
+    "cascode_in": -0.5e-3 * HOLD * 50 / (200 + HOLD * 50),
+    "cascode_out": 0.5e-3 * HOLD * 50 / (200 + HOLD * 50),
     # 150 uS times 1 mV into fl (PMOS: a positive shift adds current), out of fl at -5 kOhm
     "fold_left": GAIN * 150e-6 * 1e-3,
     "fold_right": -GAIN * 150e-6 * 1e-3,
     # fl falls by 1 mV, and the node's conductance turns that into current
-    "fold_cascode_left": GAIN * CONDUCTANCE * 1e-3,
-    "fold_cascode_right": -GAIN * CONDUCTANCE * 1e-3,
+    "fold_cascode_left": GAIN * NODE * 1e-3,
+    "fold_cascode_right": -GAIN * NODE * 1e-3,
     # ml rises by half the shift, so the output takes 100 uS times 0.5 mV more, at o1
     "mirror_left": GAIN * THROUGH * 100e-6 * 0.5e-3,
     "mirror_right": -GAIN * THROUGH * 50e-6 * 1e-3,
