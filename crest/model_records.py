@@ -241,9 +241,11 @@ def main(argv=None):
         "",
         "## Noise",
         "",
-        f"The white term of each device comes from its own gm/ID, and the flicker term falls with the kit's slopes "
+        f"The white term of each device is the kit's own channel noise (BSIM4 thermal noise model 1) from its "
+        f"gm, gmbs, gds, ID and VDSAT, over gm1 squared. The flicker term falls with the kit's slopes "
         f"(f^-{model.FLICKER_EXPONENT['nfet']} for nfet_01v8, f^-{model.FLICKER_EXPONENT['pfet']:g} for "
-        f"pfet_01v8). The flicker level is set at 1 kHz from .noise, so the 1 kHz row agrees by construction.",
+        f"pfet_01v8) and is shared between the kinds by the kit's NOIA. Its level is set at 1 kHz from .noise, so "
+        f"the 1 kHz row agrees by construction.",
         "",
         "| Frequency | .noise (nV/rtHz) | Model (nV/rtHz) | Model / .noise |",
         "|---|---|---|---|",
