@@ -13,6 +13,7 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 QUANTITIES = ("gm", "gds", "id", "vth", "vds", "vdsat")
+OPTIONAL = ("gmbs",)
 PAIRED = ("pair", "cascode", "fold", "fold_cascode", "mirror", "mirror_cascode", "pullup")
 GROUPS = tuple(f"{name}_{side}" for name in ("pair", "cascode") for side in ("in", "out")) \
     + tuple(f"{name}_{side}" for name in PAIRED[2:] for side in ("left", "right")) \
@@ -217,7 +218,7 @@ def read_point(reading, k, injection, devices):
         op = {}
         for group in GROUPS:
             op[group] = {}
-            for quantity in QUANTITIES:
+            for quantity in QUANTITIES + tuple(q for q in OPTIONAL if q in reading["op"][group]):
                 values = reading["op"][group][quantity]
                 if len(values) != len(devices[group]):
                     raise ModelError(f"{where}: {group} {quantity} holds {len(values)} values for "

@@ -355,6 +355,21 @@ def test_channel_noise_in_the_kit_form():
     assert pfet == pytest.approx(4 * kt * ((0.69e-4 + 1e-5) ** 2 - 0.34 ** 2 * 1.1e-4 ** 2) * vdseff / 10e-6)
 
 
+def test_gmbs_from_the_record_raises_the_white_noise():
+    record = synthetic_record()
+    plain = model.white_density(model.Parameters.from_record(record))
+    for point in record["points"]:
+        for group in ("pair_in", "pair_out", "fold_left", "fold_right", "mirror_left", "mirror_right",
+                      "pullup_left", "pullup_right"):
+            point["op"][group]["gmbs"] = [0.25 * gm for gm in point["op"][group]["gm"]]
+    body = model.white_density(model.Parameters.from_record(record))
+    # with gds small against gm, the density grows nearly as (1.25)^2
+    assert 1.45 < body / plain < 1.5625
+    record["points"][0]["op"]["pair_in"]["gmbs"][0] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.Parameters.from_record(record)
+
+
 def test_noise_density_meets_the_reference_and_falls_with_the_kit_slopes():
     record = synthetic_record()
     params = model.Parameters.from_record(record)
