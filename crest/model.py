@@ -305,6 +305,12 @@ def fold_node(point, side, shifts=None):
     return sum(gm), conductance, shift, rails
 
 
+def hold(point, group):
+    """Share gm3 / (gm3 + gds3) of its gate's move that a tracking cascode passes to the pair's drain"""
+    gm, gds = point.total(group, "gm"), point.total(group, "gds")
+    return gm / (gm + gds)
+
+
 def fold_gains(point):
     """out's move per ampere drawn out of fl and out of fr.
 
@@ -331,8 +337,7 @@ def terms_at(params, point, code):
     # 1 + c gds1/gm1 of the side whose gate is out.
     gm_in, gm_out = point.total("pair_in", "gm"), point.total("pair_out", "gm")
     gds_in, gds_out = point.total("pair_in", "gds"), point.total("pair_out", "gds")
-    hold_in = point.total("cascode_in", "gm") / (point.total("cascode_in", "gm") + point.total("cascode_in", "gds"))
-    hold_out = point.total("cascode_out", "gm") / (point.total("cascode_out", "gm") + point.total("cascode_out", "gds"))
+    hold_in, hold_out = hold(point, "cascode_in"), hold(point, "cascode_out")
     source = (gm_out + gds_out) / (gm_out + hold_out * gds_out)
     terms["pair"] = (-gm_in / (gm_in + gds_in) * source * weighted(point, "pair_in", shifts)
                      + gm_out / (gm_out + hold_out * gds_out) * weighted(point, "pair_out", shifts))
