@@ -1,7 +1,10 @@
 """crest-stack error and noise model"""
 
 import math
+import os
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 BITS = 6
 CODE_OFFSET = 32
@@ -80,6 +83,69 @@ def mismatch_sigma(kind, width, length):
     return sigma
 
 
+# Kit mobility and the current a threshold shift moves
+
+MOBILITY = ("ua", "ub", "ua1", "ub1", "toxe", "tnom")
+BINNING = ("lmin", "lmax", "wmin", "wmax")
+_bins = {}
+
+
+def kit_bins(kind, pdk_root=None):
+    """Mobility parameters of every bin of the kit's nfet_01v8 or pfet_01v8 (continuous models)"""
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if (kind, root) in _bins:
+        return _bins[(kind, root)]
+    path = root / "sky130A/libs.tech/combined/continuous/models_fet.spice"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as problem:
+        raise ModelError(f"kit model file {path}: {problem}") from None
+    start = f".subckt sky130_fd_pr__{kind}_01v8 "
+    inside, bins = False, []
+    for line in lines:
+        text = " ".join(line.split()).lower()
+        if text.startswith(start):
+            inside = True
+        elif inside and text.startswith(".ends"):
+            break
+        elif inside and text.startswith(".model"):
+            bins.append({})
+        elif inside and bins and text.startswith("+"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(?=\s|$)", text):
+                bins[-1][name] = float(value)
+    needed = BINNING + MOBILITY
+    bins = [b for b in bins if all(name in b for name in needed)]
+    if not bins:
+        raise ModelError(f"no {kind}_01v8 bins with {', '.join(needed)} in {path}")
+    _bins[(kind, root)] = bins
+    return bins
+
+
+def mobility(kind, width, length, temperature):
+    """UA, UB and TOXE of the bin of a device, at the temperature (BSIM4 tempmod 0, binunit 2)"""
+    w, l = width * 1e-6, length * 1e-6
+    for b in kit_bins(kind):
+        if b["lmin"] <= l < b["lmax"] and b["wmin"] <= w < b["wmax"]:
+            def binned(name):
+                return b[name] + b.get("l" + name, 0.0) / l + b.get("w" + name, 0.0) / w + b.get("p" + name, 0.0) / (w * l)
+            ratio = (temperature + KELVIN) / (b["tnom"] + KELVIN) - 1
+            return binned("ua") + binned("ua1") * ratio, binned("ub") + binned("ub1") * ratio, b["toxe"]
+    raise ModelError(f"no {kind}_01v8 bin holds W {width:g} um, L {length:g} um")
+
+
+def threshold_gain(kind, width, length, temperature, gm, current, vth, vdsat):
+    """Current moved by a threshold shift, over gm times the shift.
+
+    The kit's mobility (mobmod 0) falls with X = Vgsteff + 2 Vth, and a shift of vth0 moves X the
+    other way from a move of the gate, so dI/dVth = -(gm - 2 ID dln(mu)/dX). Vgsteff is taken
+    as VDSAT.
+    """
+    ua, ub, toxe = mobility(kind, width, length, temperature)
+    level = (vdsat + 2 * vth) / toxe
+    slope = -(ua / toxe + 2 * ub * level / toxe) / (1 + ua * level + ub * level * level)
+    return 1 - 2 * slope * current / gm
+
+
 # Trim code to steering
 
 def steering(code):
@@ -104,6 +170,7 @@ class Point:
     bits: list
     nodes: dict
     op: dict
+    cache: dict = field(default_factory=dict, repr=False, compare=False)
 
     def total(self, group, quantity):
         return sum(abs(value) for value in self.op[group][quantity])
@@ -252,15 +319,27 @@ def reference_shifts(delvto):
 
 # Error terms
 
-def weighted(point, group, shifts):
-    """Threshold shift of a side: its fingers weighed by their own gm"""
-    gm = point.gm(group)
-    return sum(g * s for g, s in zip(gm, shifts[group])) / sum(gm)
+def sensitivity(params, point, group):
+    """Current moved by a unit threshold shift of each device: gm times the kit's threshold gain"""
+    cache = point.cache.setdefault("sensitivity", {})
+    if group not in cache:
+        kind = GEOMETRY[side_of(group)[0]][0]
+        table = point.op[group]
+        cache[group] = [abs(table["gm"][k]) * threshold_gain(kind, width, length, point.temperature, abs(table["gm"][k]),
+                                                              abs(table["id"][k]), abs(table["vth"][k]), abs(table["vdsat"][k]))
+                        if abs(table["id"][k]) > 0 and abs(table["gm"][k]) > 0 else 0.0
+                        for k, (width, length) in enumerate(params.sizes[group])]
+    return cache[group]
 
 
-def current(point, group, shifts):
-    """Change of a group's current for its threshold shifts, sum of gm times shift"""
-    return sum(g * s for g, s in zip(point.gm(group), shifts[group]))
+def weighted(params, point, group):
+    """Threshold shift of a side as its own gm sees it: the current its fingers move, over its gm"""
+    return current(params, point, group) / point.total(group, "gm")
+
+
+def current(params, point, group):
+    """Change of a group's current for its threshold shifts"""
+    return sum(g * s for g, s in zip(sensitivity(params, point, group), params.shifts[group]))
 
 
 def first_cascodes(point, side):
@@ -272,7 +351,7 @@ def first_cascodes(point, side):
     return [k for k, vds in enumerate(point.op[group]["vds"]) if abs(abs(vds) - lower) < abs(abs(vds) - upper)]
 
 
-def fold_node(point, side, shifts=None):
+def fold_node(point, side, params=None):
     """gm of the first fold cascode, the node's conductance, the cascode's shift, and the part of
     that conductance to the rails"""
     fold = "fl" if side == "left" else "fr"
@@ -300,8 +379,9 @@ def fold_node(point, side, shifts=None):
     gm_cascode, gds_cascode = point.total(f"cascode_{stack}", "gm"), point.total(f"cascode_{stack}", "gds")
     conductance = rails + gds_pair * gds_cascode / (gm_cascode + gds_pair + gds_cascode)
     shift = 0.0
-    if shifts is not None:
-        shift = sum(g * shifts[group][k] for g, k in zip(gm, members)) / sum(gm)
+    if params is not None:
+        moved = sensitivity(params, point, group)
+        shift = sum(moved[k] * params.shifts[group][k] for k in members) / sum(gm)
     return sum(gm), conductance, shift, rails
 
 
@@ -327,7 +407,6 @@ def fold_gains(point):
 
 def terms_at(params, point, code):
     """Each group's part of out - in at one point, volts"""
-    shifts = params.shifts
     left, right = fold_gains(point)
     terms = {}
 
@@ -339,28 +418,28 @@ def terms_at(params, point, code):
     gds_in, gds_out = point.total("pair_in", "gds"), point.total("pair_out", "gds")
     hold_in, hold_out = hold(point, "cascode_in"), hold(point, "cascode_out")
     source = (gm_out + gds_out) / (gm_out + hold_out * gds_out)
-    terms["pair"] = (-gm_in / (gm_in + gds_in) * source * weighted(point, "pair_in", shifts)
-                     + gm_out / (gm_out + hold_out * gds_out) * weighted(point, "pair_out", shifts))
-    terms["cascode"] = (-hold_in * gds_in / (gm_in + gds_in) * source * weighted(point, "cascode_in", shifts)
-                        + hold_out * gds_out / (gm_out + hold_out * gds_out) * weighted(point, "cascode_out", shifts))
+    terms["pair"] = (-gm_in / (gm_in + gds_in) * source * weighted(params, point, "pair_in")
+                     + gm_out / (gm_out + hold_out * gds_out) * weighted(params, point, "pair_out"))
+    terms["cascode"] = (-hold_in * gds_in / (gm_in + gds_in) * source * weighted(params, point, "cascode_in")
+                        + hold_out * gds_out / (gm_out + hold_out * gds_out) * weighted(params, point, "cascode_out"))
 
     # Fold sources and pull-ups: a PMOS threshold shift adds gm times the shift into its node
-    terms["fold"] = -left * current(point, "fold_left", shifts) - right * current(point, "fold_right", shifts)
-    terms["pullup"] = -left * current(point, "pullup_left", shifts) - right * current(point, "pullup_right", shifts)
+    terms["fold"] = -left * current(params, point, "fold_left") - right * current(params, point, "fold_right")
+    terms["pullup"] = -left * current(params, point, "pullup_left") - right * current(params, point, "pullup_right")
 
     # Fold cascodes set the fold node's level, and the node's conductance turns it into current
-    cascode_left, conductance_left, shift_left, _ = fold_node(point, "left", shifts)
-    cascode_right, conductance_right, shift_right, _ = fold_node(point, "right", shifts)
+    cascode_left, conductance_left, shift_left, _ = fold_node(point, "left", params)
+    cascode_right, conductance_right, shift_right, _ = fold_node(point, "right", params)
     terms["fold_cascode"] = -left * conductance_left * shift_left - right * conductance_right * shift_right
 
     # Mirror: its output current acts on o1, past the share of fr's conductance
     through = (cascode_right + conductance_right) / cascode_right
     gm_left, gm_right = point.total("mirror_left", "gm"), point.total("mirror_right", "gm")
-    output = gm_right * weighted(point, "mirror_left", shifts) - current(point, "mirror_right", shifts)
+    output = gm_right * weighted(params, point, "mirror_left") - current(params, point, "mirror_right")
     terms["mirror"] = right * through * output
     gds_left, gds_right = point.total("mirror_left", "gds"), point.total("mirror_right", "gds")
-    output = (gm_right * gds_left / gm_left * weighted(point, "mirror_cascode_left", shifts)
-              - gds_right * weighted(point, "mirror_cascode_right", shifts))
+    output = (gm_right * gds_left / gm_left * weighted(params, point, "mirror_cascode_left")
+              - gds_right * weighted(params, point, "mirror_cascode_right"))
     terms["mirror_cascode"] = right * through * output
 
     # The tail's own shift needs no term: it moves the pair's gm, and every term above is

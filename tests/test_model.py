@@ -116,14 +116,19 @@ def part():
     """
     gain = 1e-3 / UNIT
 
+    def pair_gain(temperature):
+        return model.threshold_gain("nfet", 8.0, 4.0, temperature, 100e-6, 10e-6, 0.5, 0.1)
+
+    # the pair term follows the kit's threshold gain with temperature, which bit 5 takes back
     def extra(temperature, vin, vdd):
         volts = {-40.0: -0.1e-3, 27.0: 0.0, 125.0: 0.2e-3}[temperature] + 1e-4 * (vdd - 3.3)
         volts += {1.0: 20e-6, 1.65: 0.0, 2.3: -30e-6}[vin]
+        volts += 0.5e-3 * (pair_gain(temperature) / pair_gain(27.0) - 1)
         return volts / gain
 
     record = synthetic_record(gain=gain, extra=extra)
     # one of four pair fingers shifted so that its side's quarter, less the other side's, gives -0.5 mV
-    record["devices"]["pair_in"][0]["delvto"] = 1e-3 * (200 + HOLD * 50) / 200
+    record["devices"]["pair_in"][0]["delvto"] = 1e-3 * (200 + HOLD * 50) / 200 / pair_gain(27.0)
     return model.Parameters.from_record(record)
 
 
@@ -181,9 +186,6 @@ EXPECTED = {
     # 150 uS times 1 mV into fl (PMOS: a positive shift adds current), out of fl at -5 kOhm
     "fold_left": GAIN * 150e-6 * 1e-3,
     "fold_right": -GAIN * 150e-6 * 1e-3,
-    # fl falls by 1 mV, and the node's conductance turns that into current
-    "fold_cascode_left": GAIN * NODE * 1e-3,
-    "fold_cascode_right": -GAIN * NODE * 1e-3,
     # ml rises by half the shift, so the output takes 100 uS times 0.5 mV more, at o1
     "mirror_left": GAIN * THROUGH * 100e-6 * 0.5e-3,
     "mirror_right": -GAIN * THROUGH * 50e-6 * 1e-3,
@@ -195,15 +197,61 @@ EXPECTED = {
 }
 
 
+def gain_of(group):
+    """The kit's threshold gain of device 0 of a group in the made-up part (VTH 0.5 V, VDSAT 0.1 V)"""
+    name = model.side_of(group)[0]
+    kind, width, length = model.GEOMETRY[name]
+    values = fold_cascodes("left", 0) if name == "fold_cascode" else DEVICES[group]
+    return model.threshold_gain(kind, width, length, 27.0, values["gm"][0], values["id"][0], 0.5, 0.1)
+
+
 @pytest.mark.parametrize("group", sorted(EXPECTED))
 def test_threshold_shift_of_each_group(group):
     params = shifted(group)
-    print(f"{group}: {1e3 * without_dac(params):+.5f} mV against {1e3 * EXPECTED[group]:+.5f} mV")
-    assert without_dac(params) == pytest.approx(EXPECTED[group], rel=1e-6, abs=1e-12)
+    expected = EXPECTED[group] * gain_of(group)
+    print(f"{group}: {1e3 * without_dac(params):+.5f} mV against {1e3 * expected:+.5f} mV")
+    assert without_dac(params) == pytest.approx(expected, rel=1e-6, abs=1e-12)
+
+
+def test_threshold_gain_from_the_kit_mobility():
+    # bin L 2 to 4 um of pfet_01v8 at 27 C, with its L terms: UA -8.986e-10, UB 1.1318e-18, TOXE 4.23 nm
+    ua, ub, toxe = model.mobility("pfet", 10.0, 2.0, 27.0)
+    assert (ua, ub, toxe) == (pytest.approx(-8.9861e-10, rel=1e-4), pytest.approx(1.13184e-18, rel=1e-4), 4.23e-9)
+    level = (0.146 + 2 * 1.05) / 4.23e-9
+    slope = -(-8.9861e-10 / 4.23e-9 + 2 * 1.13184e-18 * level / 4.23e-9) / (1 + -8.9861e-10 * level + 1.13184e-18 * level ** 2)
+    gain = model.threshold_gain("pfet", 10.0, 2.0, 27.0, 11.3e-6, 1e-6, 1.05, 0.146)
+    assert gain == pytest.approx(1 - 2 * slope / 11.3, rel=1e-4)
+    # about 1.5 % over gm for the fold sources, as the altered-delvto runs read once the step's own curvature is taken off
+    assert 1.01 < gain < 1.02
+    with pytest.raises(model.ModelError):
+        model.mobility("nfet", 8.0, 0.1, 27.0)
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.kit_bins("nfet", pdk_root=tmp_path)
+
+
+def cascode_gain(side):
+    values = fold_cascodes(side, 0)
+    return model.threshold_gain("pfet", 10.0, 0.5, 27.0, values["gm"][0], values["id"][0], 0.5, 0.1)
+
+
+def test_threshold_shift_of_the_first_fold_cascode():
+    # fl falls by the shift less the mean of the four cascodes (0.75 mV), fr by -0.25 mV, each
+    # times its cascode's threshold gain; the node's conductance turns that into current
+    left, right = cascode_gain("left"), cascode_gain("right")
+    expected = GAIN * NODE * (0.75e-3 * left + 0.25e-3 * right)
+    assert without_dac(shifted("fold_cascode_left")) == pytest.approx(expected, rel=1e-6)
+    expected = -GAIN * NODE * (0.75e-3 * right + 0.25e-3 * left)
+    assert without_dac(shifted("fold_cascode_right")) == pytest.approx(expected, rel=1e-6)
 
 
 def test_threshold_shift_of_the_second_fold_cascode_is_left_out():
-    assert without_dac(shifted("fold_cascode_left", device=1)) == pytest.approx(0.0, abs=1e-12)
+    # only the mean moves, by 0.25 mV on both first cascodes, whose gains differ by a hair
+    expected = GAIN * NODE * 0.25e-3 * (cascode_gain("right") - cascode_gain("left"))
+    assert without_dac(shifted("fold_cascode_left", device=1)) == pytest.approx(expected, abs=1e-12)
+    assert abs(expected) < 1e-9
 
 
 def test_tail_shift_adds_no_term_of_its_own():
@@ -244,9 +292,12 @@ def test_common_shift_of_a_matched_group_gives_no_offset(name):
 
 
 def test_error_between_grid_points_interpolates_the_terms():
+    # the made-up part is the same at every input and supply, so only temperature is interpolated
     params = shifted("pair_in")
     between = model.error(params, 0, 1.2, 3.45, 60.0)
-    assert between == pytest.approx(model.error(params, 0, 1.65, 3.3, 27.0), rel=1e-9)
+    grid = [(t, model.error(params, 0, 1.65, 3.3, t)) for t in TEMPERATURES]
+    assert between == pytest.approx(model.lagrange(grid, 60.0), rel=1e-9)
+    assert grid[0][1] != grid[2][1]
     with pytest.raises(model.ModelError):
         model.error(params, 0, 2.5, 3.3, 27.0)
 
