@@ -470,7 +470,11 @@ def lagrange(points, x):
 
 
 def error(params, code, vin, vdd, temperature):
-    """out - in of the part, volts, from the terms at the grid points around the condition"""
+    """out - in of the part, volts, from the terms at the grid points around the condition.
+
+    Supply, input and temperature act through each point's own gm, gds, fold gains and bit
+    currents. Between grid points the terms are interpolated, quadratic in each axis.
+    """
     base = measured_code(params, code)
     keys = [(t, v, d) for t in params.temperatures for v in params.inputs for d in params.supplies]
     if (temperature, vin, vdd) in keys:
