@@ -39,7 +39,7 @@ NODES = {"fl": f"{CORE}.fl", "fr": f"{CORE}.fr", "yl": f"{CORE}.yl", "yr": f"{CO
          "mt": f"{CORE}.mt", "ml": f"{CORE}.ml", "sl": f"{CORE}.sl", "sr": f"{CORE}.sr",
          "o1": f"{LOOP}.o1", "da": f"{CORE}.da", "db": f"{CORE}.db", "s": f"{CORE}.s",
          "vmid": f"{LOOP}.vmid", "out": "out", "in": "in"}
-QUANTITIES = ("gm", "gds", "id", "vth", "vds", "vdsat")
+QUANTITIES = ("gm", "gds", "gmbs", "id", "vth", "vds", "vdsat")
 SIDES = (("none", 0.0, 0.0), ("left", INJECTION, 0.0), ("right", 0.0, INJECTION))
 RECORD_FIELDS = ("corner", "seed", "code", "injection", "temperatures", "inputs", "supplies",
                  "devices", "points")
