@@ -206,11 +206,54 @@ crest_core ends SIGNOFF PASS (`signoff run signoff/crest_core.toml`: DRC, LVS, e
 
 The last whole run read at most 1.920 V (stress_off, slow), 1.922 V (its cold row), 1.893 and 1.895 V (stress_on) and 1.910 V (ramp, fast), so no row's worst figure rose. Each run above also runs the cold row, so the cold conditions at slow and fast were not run again with `--at`. At tt, `signoff sim signoff/crest.toml startup step loop --corner tt` reads start-up 2.457 us, settling 247.1 ns and phase margin 77.1 deg, against 2.482 us, 246.4 ns and 77.11 deg typical in the datasheet.
 
+## Trim and untrimmed benches
+
+The trim bench runs one libngspice session a sample (crest/ngspice.py). It runs the product search with one operating point a reading, as before, and then reads everything else from one DC sweep a temperature and code. ngspice starts every operating point, the first point of every DC sweep and the first point after every outer step of a nested sweep from scratch with dynamic gmin stepping (about 1,200 Newton iterations, 2 s on an idle machine), while the later points of a 1-D sweep start from the point before and take about 6. The bench's own deck therefore drives the supply, the input and the two 20 nA test currents from behavioural sources of one index source (benches/pins.inc holds the pin drive and load that it shares with benches/harness.inc), and the sweep visits the 27 points of a temperature in snake order, each without test current and with 20 nA out of fl and out of fr. Before and after on tt, slow and fast samples 1 and 2 and slow samples 4 to 6 (`signoff sim signoff/crest.toml trim --corner C --samples N`, core extracted), every sample trimmed to the same code (0, -2, +1 and +4), and the search readings and all 27 grid readings agree to 0.0001 mV. The CPU time of two samples fell from 120 to 83 s at tt, 119 to 83 s at slow and 155 to 102 s at fast, and the same session now also measures the model's parameters, which the separate model bench did at about 370 s a sample.
+
+**Saves past 2,000 characters were dropped.** ngspice silently drops what follows about 2,000 characters of one save command, and a dropped vector is then evaluated as the device's present parameter, one value for the whole sweep. The save list goes in lines of at most 800 characters, and every vector read from a sweep must hold one value a point.
+
+**The first point after a supply step converged loosely at 125 C.** On slow sample 5 an operating point at each of the 108 sweep points of both codes at 125 and 27 C agreed with the sweep within 0.015 uV, except 125 C, 3.3 V, in 2.3 V without test current, which read 1.85 uV above its operating point and made the fold gains there 3 % off. The sweep now solves the first point after each supply step twice and reads the second, and the sample then reads as the old bench to the printed digit. At fast the first three points of every sweep start from scratch whatever they hold, which costs about 4 s a sweep. Smaller supply steps and a higher iteration limit did not change it.
+
+**The untrimmed bench could print an offset from a parked output (DR-26).** It read the offset from an operating point alone. It now also fails when out sits more than 50 mV off in, or when `tf v(out) vin` at the same point is more than 1 % off unity. On a copy with en held low before the operating point, out parked at vmid read 12.09 mV off in, inside the 50 mV check, and the transfer function read -2e-7, so the bench printed `offset_mv = failed`. tt samples 1 and 2 read 1.04028 and 0.44114 mV as before. A DC sweep across the input was tried first: under signoff's own ngspice settings (`ngbehavior=hsa`) every sweep point after the first started from scratch too, so the two points cost 2,173 Newton iterations against 1,144 for the operating point, and iteration limits of 100 and 200 made it worse.
+
+Note that the same seed does not draw the same part in the decks and in the trim bench. signoff runs a deck with its own ngspice settings, `ngbehavior=hsa` among them, which the trim bench's library session does not read. The same tt sample 1 deck reads an untrimmed offset of 1.04028 mV with those settings and 0.206471 mV without them, as untrimmed_mv of the trim bench does (0.2065 mV). Each row holds on its own samples, and the model is compared with the transistors of the same session (DR-21).
+
 ## Error model
 
-crest/model.py predicts the output error of a part from parameters that the model bench (`python3 -m crest.model_bench`) measures in one ngspice session on the sample's own netlist, with the core extracted. At -40, 27 and 125 C it reads the error at code 0 (3.3 V, 1.65 V), each bit's current from its two switch devices, and the output's move for 20 nA drawn out of fl and out of fr (about +-1/gm1 each). At 27 C one DC sweep at code 0 gives the supply slope and the input term. The error at a code is then the error at code 0, plus the input term and the supply slope, plus the change of the sum of I_k times the fold gain of the side that bit k is steered to, with each term taken quadratically over temperature. The bench trims the transistors with the product search, reads them over the trim grid at the chosen code, and prints the largest difference. On samples 1 and 2 it read 0.034 and 0.011 mV at tt and 0.010 and 0.013 mV at fast (`signoff sim signoff/crest.toml model --corner C --samples 2`); the largest differences are at 3.0 V and in 2.3 V, where the supply and input terms interact.
+crest/model.py predicts out - in of a part from the threshold shifts of its devices and the equations of the first stage. The kit's mismatch of nfet_01v8 and pfet_01v8 is a threshold shift alone (delvto of each instance), so a part is described by one shift a device. The trim bench (`python3 -m crest.trim_bench`) reads every parameter in the sample's own ngspice session, on the whole buffer with the core extracted, and writes them to model.json in its run folder: each device's delvto, W and L, and at each of the 27 grid points, at code 0 and at the chosen code, the gm, gds, gmbs, id, vth, vds and vdsat of every device of the pair, tracking cascodes, fold sources, fold cascodes, mirror, mirror cascodes, pull-ups, tail, DAC switches and second stage, the node voltages, the bit currents, and out with 20 nA drawn out of fl and out of fr. The transistors' own out at each point is the reference of the comparison alone, and the model never reads it (a test garbles it and checks that no prediction moves).
 
-The first version read every grid point and slope with its own operating point, 54 in all. Each takes about 2 s on the extracted buffer, since ngspice starts every operating point with gmin stepping, and a sample took 3.5 minutes. The grids now come from DC sweeps of vin inside vsup, where each point starts from the one before, and the trim bench reads its grid the same way. The readings are the same to the printed digit (0.0342 and 0.0111 mV at tt before and after). A planted fault that lowers the DAC's cascode bias (xndd at L 0.5) moved the bit currents by 4 % but was not caught (0.058 mV), because every sample trimmed to code 0 or 1 and the bit currents are measured, so the V0 divider with its resistors swapped is the planted fault of this row (0.98 and 2.77 mV at tt).
+| Term | What the model takes |
+|---|---|
+| shifts | each device's delvto less the mean of both sides of its matched group, so the corner's common shift drops out |
+| current of a shift | gm times the kit's threshold gain, 1 - 2 ID dln(mu)/dX / gm with X = Vgsteff + 2 Vth, from the UA, UB and TOXE of the device's bin (1.005 to 1.025) |
+| pair | the gm-weighted shift of each side, reaching out through gm1 / (gm1 + c gds1), where c = gm3 / (gm3 + gds3) says how well the tracking cascode holds the pair's drain |
+| tracking cascodes | their shifts through gds1, scaled by c |
+| fold sources, pull-ups | the current of each side's shifts times that side's fold gain |
+| first fold cascodes | the fold node's conductance (bleed, source and pull-up gds, and the pair's stack gds1 gds3 / (gm3 + gds1 + gds3)) times the shift |
+| mirror, mirror cascodes | the current change at o1 times the right fold gain, scaled by the share of fr's current that reaches o1 |
+| DAC | each bit's own current times the fold gain of the side that its sel bit picks (code + 32 in binary) |
+| fold gains | their measured difference at that very point, split by the share of each fold node's current that reaches o1 |
+
+The finite loop gain, the supply and the temperature act through each point's own operating values and fold gains, so no term is taken from one point and carried to another. The tail has no term of its own, because its shift already acts through the gm and fold gains of each point. The bench prints the largest |model - transistors| over the 27 points at code 0 (code0_mv) and at the chosen code (chosen_code_mv), and model_error_mv, the larger of the two, which the locked row model_agreement holds to 0.2 mV. It also prints the model's offset at code 0 split by group, for example pair -0.204, tracking cascodes -0.048, fold sources +0.112, mirror +0.116 and DAC +0.219 mV on tt sample 1.
+
+Each term's sign and weight were checked against the transistors in the sample's own session, by altering the delvto of one device of each group by +2 and -2 mV at five grid points of slow sample 1, 125 C, 3.0 V and in 2.3 V among them (scratch scripts driving crest.ngspice on the run's own deck, not committed). Half the difference of the two runs agrees with the model's term within 0.3 % for the pair, fold sources and mirror, and within 2.5 % for the cascode terms.
+
+The model was brought to its present form in four steps, each compared with the transistors on the trim bench's records of tt, slow and fast samples 1 and 2 (code 0) and slow samples 4 to 6 (codes -2, +1 and +4), and on records with a second code taken the same way (tt +7 and -9, slow -6 and +5, fast -12 and +10).
+
+| Form | Change | Largest model - transistors |
+|---|---|---|
+| 1 | every group, the tail current split by the pair's gm | 0.058 mV (tt sample 2, code -9) |
+| 2 | no tail term, which counted the tail's shift twice | 0.024 mV on tt, but 0.125 mV on slow sample 5 at 125 C, 3.0 V, in 2.3 V |
+| 3 | the tracking cascode out of saturation (c, and the pair's stack in the fold node's conductance) at that point | 0.065 mV (slow sample 6, 125 C, 3.6 V, in 2.3 V, where its fold term is -1.8 mV) |
+| 4 | a shift moves the current by gm times the kit's threshold gain, not by gm | 0.037 mV (slow sample 4, 125 C, 3.6 V, in 2.3 V), rms 0.014 mV over 648 points |
+
+What is left is 0.01 to 0.04 mV of one sign a sample. With every matched group of the core altered to its own mean shift in the sample's session, the model gives the DAC term alone, and the difference stays (slow sample 1, +0.002 mV at -40 C to +0.020 mV at 125 C), so it sits in what the record does not carry (the tail, the DAC's cascodes and switches, the bias and the second stage) or in a systematic offset of the matched circuit. `signoff sim signoff/crest.toml trim --corner tt --samples 2` reads model_error_mv 0.0211 and 0.0134 mV with the core extracted.
+
+**V0 divider fault against the equations.** On a patched copy of commit ba66489, `signoff sim -j 4 signoff/crest.toml trim --corner tt --samples 4` read model_error_mv 0.851, 0.395, 0.183 and 0.483 mV (codes 0, 0, 0 and -2), three of four over 0.2 mV, each at 3.0 V and in 2.3 V (at -40 C on samples 1 and 2, at 125 C on samples 3 and 4). With V0 0.3 V low the output stage runs out of room there, and the error that it then adds is not among the model's terms. The fault is now caught on parts trimmed to code 0 as well, which the earlier form returned as measured.
+
+### Earlier forms
+
+The first form of the model added a supply slope and an input term taken at 27 C to the error at code 0, and the second read the stage's own error from the code-0 grid, so that only the trim term was predicted. Both were measured by a separate model bench, which repeated the trim bench's search and grid on every sample and took 17,328 s of the 41,320 s of the clean-clone run of commit 94f4e9a.
 
 **Model agreement at slow (first attempt).** The clean-clone CI run of commit 9b6a6d3 read model_agreement 0.2911 mV at slow sample 17, the one sample of 60 over 0.2 mV (the others 0.0065 to 0.19 mV). The miss is at 125 C, 3.0 V and in 2.3 V, where the transistors read -0.242 mV and the model +0.049 mV. There X sits close to out, the output stage runs short of headroom and the error falls steeply, which a supply slope taken at 1.65 V and an input term taken at 3.3 V, both at 27 C, cannot express. The same point gave the largest differences on every corner (0.103 mV over 20 samples at tt, 0.119 mV over 6 at slow). The next attempt is to take the supply and input terms and their cross term at each temperature from one DC sweep at code 0 a temperature. Note that this absorbs the planted V0 divider fault into the measured terms, so that fault must then be checked again or replaced.
 
