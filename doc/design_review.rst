@@ -168,3 +168,58 @@ These findings come from runs of the first circuit (schematic) at the three corn
      - medium
      - The pockets share one deep n-well and are split by n-well strips, and the resistors are straight segments joined in metal. No pocket is tied to vss.
      - crest_core DRC and LVS, and its layout fault
+
+Findings of the review of the signed-off buffer
+-----------------------------------------------
+
+These findings come from reading the netlists, benches and model of the buffer with its core drawn, and from a clean-clone CI run. The figures of the covering runs are in ``doc/design_notes.md`` and the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - The model returned the sample's own measured code-0 error at the very points where it was compared, so a part trimmed to code 0 read 0.000 mV and only the trim term was ever tested. A wrong offset mechanism would still have agreed.
+     - high
+     - The model predicts out - in from each device's threshold shift and the first stage's equations, with every parameter read in the sample's own session (gm, gds, id, vth, vds, vdsat and delvto of each device, the fold gains at each point, the bit currents). The transistors' out is only the reference. The trim bench compares at the chosen code and at code 0.
+     - model_agreement row, 20 samples at each corner (code0_mv and chosen_code_mv); ``tests/test_model.py``, a known shift on one device of each group and garbled readings of out; the V0 divider fault, now caught on parts at code 0 too
+   * - DR-24
+     - The noise model read about 30 % low: 8kT/3 undercounts the weakly inverted pair, and the kit's flicker is not 1/f.
+     - medium
+     - Each device's channel noise from the kit's own form (BSIM4 thermal noise model 1) with its gm, gmbs, gds, ID and VDSAT; flicker with the kit's slopes (EF), its level from .noise at 1 kHz.
+     - ``make model-records``, model against .noise at 1, 10 and 100 kHz on 20 samples (``doc/model.md``)
+   * - DR-25
+     - Input noise at 10 kHz is 45.6 nV/rtHz at tt and 51.6 at fast, against the 30 nV/rtHz stretch row.
+     - medium (stretch row)
+     - *pending*: source degeneration of the fold sources and the mirror, and a chopped input stage on the same stack for the fast corner, are not built.
+     - noise stretch row; ``noise_stretch`` and ``chopped_input_stage`` on the pending list
+   * - DR-26
+     - The untrimmed bench read its offset from an operating point with no check that out follows in, so a parked or unsettled output could print a number.
+     - medium
+     - The bench fails when out sits more than 50 mV off in or when ``tf v(out) vin`` at the same point is more than 1 % off unity, and prints ``failed``.
+     - offset_untrimmed row; a run with en held low, which prints ``failed`` (design notes, Trim and untrimmed benches)
+   * - DR-27
+     - Only crest_core is drawn. The other blocks hold eight more isolated pockets and the worst stress figures, and their wires are estimates.
+     - high
+     - *pending*: crest_stage2, crest_bias and crest_midrail are not drawn yet. Their locked rows stand in the lock.
+     - ``drawn_blocks`` on the pending list
+   * - DR-28
+     - The model's largest differences and the output cascode's worst margin sit at the same point (125 C, 3.0 V, in 2.3 V), where the loop gain falls and a trim step moves out further than fold gains taken elsewhere predict.
+     - medium
+     - The fold gains are measured at every grid point, and the model follows the tracking cascode out of saturation there. X stays on V0.
+     - model_agreement row at every corner; the alter checks at 125 C, 3.0 V, in 2.3 V (design notes, Error model)
+   * - DR-29
+     - The datasheet took the minimum as the worst entry of a two-sided row, so the untrimmed offset printed -1.536 mV while another sample read 2.503 mV.
+     - medium
+     - The worst entry of a two-sided row is the one with the least room to the nearer bar.
+     - ``tests/test_datasheet.py``, a two-sided row with values on both sides in both orders
+   * - DR-30
+     - The disabled operating point at in 2.3 V did not converge by itself: four stress_off analyses at tt fell back to ngspice's transient operating point.
+     - medium
+     - The pair drain db rested on leakage alone, with xm1b and its tracking cascode both off. A 1 MOhm res_high_po ties db to da in crest_core, drawn in its layout.
+     - stress_on, stress_off and ramp logs of crest and crest_schematic at every corner, with no transient operating point
