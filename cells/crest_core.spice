@@ -58,6 +58,11 @@ xm1b_5 db inn s s sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16
 xm1b_6 db inn s s sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xm1b_7 db inn s s sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* pair-drain tie, 1 MOhm: disabled at in 2.3 V, s sits above inn, so xm1b and xm3b are both off and db
+* rests on leakage alone; the DC operating point then fails gmin and source stepping. The tie holds
+* db at da. Running, da and db sit within a few mV of each other, so it carries a few nA at most.
+xrdd da db vss sky130_fd_pr__res_high_po w=0.35 l=980
+
 * tracking cascodes, gate on their own pair gate; 30x the W/L of the pair keeps VDS1 near 0.12 V
 xm3a_0 fr in da da sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm3a_1 fr in da da sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
