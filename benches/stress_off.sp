@@ -21,6 +21,7 @@ foreach level 1.0 2.3
   alter @ven[pwl] = [ 0 $&rail 5u $&rail 5.001u 0 65u 0 65.001u $&rail ]
   alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]
   tran 20n 80u 0 20n
+  rusage time trantime accept rejected
   let start = abs(v(out)[0] - $level) * 1000
   let vmid = v(xdut.xloop.vmid)[0]
   echo "coarse, in $level V: out starts $&start mV off in, vmid $&vmid V enabled"
@@ -32,17 +33,20 @@ foreach level 1.0 2.3
   destroy all
 end
 
-* fine: the disable edge from the enabled state, the enable edge from the disabled state
+* fine: the disable edge from the enabled state, the enable edge from the disabled state, each
+* followed by 10 ns at 10 ps, within which every device that the edge lifts has peaked
 foreach level 1.0 2.3
   alter @vin[pwl] = [ 0 $level 1 $level ]
   alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]
-  alter @ven[pwl] = [ 0 $&rail 5n $&rail 6n 0 ]
-  tran 10p 40n 0 10p
+  alter @ven[pwl] = [ 0 $&rail 1n $&rail 2n 0 ]
+  tran 10p 12n 0 10p
+  rusage time trantime accept rejected
   write stress_fine_disable_{$level}.raw
   destroy all
 
-  alter @ven[pwl] = [ 0 0 5n 0 6n $&rail ]
-  tran 10p 40n 0 10p
+  alter @ven[pwl] = [ 0 0 1n 0 2n $&rail ]
+  tran 10p 12n 0 10p
+  rusage time trantime accept rejected
   let park = abs(v(out)[0] - v(xdut.xloop.vmid)[0]) * 1000
   echo "fine, in $level V: out parked $&park mV off vmid before the enable edge"
   if park > 50
@@ -55,6 +59,7 @@ foreach level 1.0 2.3
   * The bias core starts 0.2 to 1 us after the edge, and its taps race for a few ns, so the
   * first 2 us after the edge are run again at 500 ps.
   tran 500p 2u 0 500p
+  rusage time trantime accept rejected
   write stress_medium_enable_{$level}.raw
   destroy all
 end
@@ -64,21 +69,26 @@ alter @vin[pwl] = [ 0 2.3 1 2.3 ]
 alter @ven[pwl] = [ 0 $&rail 5u $&rail 5.05u 0 25u 0 25.05u $&rail ]
 alter @vlog[pwl] = [ 0 $&rail 5u $&rail 5.05u 0 25u 0 25.05u $&rail ]
 tran 20n 45u 0 20n
+rusage time trantime accept rejected
 write stress_coarse_vlogic.raw
 destroy all
 
-* the same two 50 ns rail edges at 10 ps, and the bias start after the rail returns at 500 ps
-alter @ven[pwl] = [ 0 $&rail 5n $&rail 55n 0 ]
-alter @vlog[pwl] = [ 0 $&rail 5n $&rail 55n 0 ]
-tran 10p 80n 0 10p
+* the same two 50 ns rail edges at 10 ps with 9 ns after each, and the bias start after the rail
+* returns at 500 ps
+alter @ven[pwl] = [ 0 $&rail 1n $&rail 51n 0 ]
+alter @vlog[pwl] = [ 0 $&rail 1n $&rail 51n 0 ]
+tran 10p 60n 0 10p
+rusage time trantime accept rejected
 write stress_fine_vlogic_fall.raw
 destroy all
-alter @ven[pwl] = [ 0 0 5n 0 55n $&rail ]
-alter @vlog[pwl] = [ 0 0 5n 0 55n $&rail ]
-tran 10p 80n 0 10p
+alter @ven[pwl] = [ 0 0 1n 0 51n $&rail ]
+alter @vlog[pwl] = [ 0 0 1n 0 51n $&rail ]
+tran 10p 60n 0 10p
+rusage time trantime accept rejected
 write stress_fine_vlogic_rise.raw
 destroy all
 tran 500p 2u 0 500p
+rusage time trantime accept rejected
 write stress_medium_vlogic_rise.raw
 destroy all
 
@@ -87,6 +97,7 @@ alter ren = 1e12
 alter @ven[pwl] = [ 0 $&rail 1 $&rail ]
 alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]
 tran 50n 40u 0 200n
+rusage time trantime accept rejected
 write stress_float.raw
 destroy all
 alter ren = 1k
@@ -96,6 +107,7 @@ alter @ven[pwl] = [ 0 0 1 0 ]
 foreach level 1.0 2.3
   alter @vin[pwl] = [ 0 $level 1 $level ]
   tran 200n 100u 0 1u
+  rusage time trantime accept rejected
   let drift = abs(v(xdut.xloop.xcore.s)[length(v(xdut.xloop.xcore.s)) - 1] - v(xdut.xloop.xcore.s)[0]) * 1000
   let vmid = v(xdut.xloop.vmid)[0]
   echo "disabled at in $level V: vmid $&vmid V, pair source drifts $&drift mV over 100 us"

@@ -23,6 +23,7 @@ alter @vt2[pwl] = [ 0 0 10u 0 10.001u $&rail ]
 alter @vt1[pwl] = [ 0 0 10u 0 10.001u $&rail ]
 alter @vt0[pwl] = [ 0 0 10u 0 10.001u $&rail ]
 tran 5n 20u 0 20n
+rusage time trantime accept rejected
 let start = abs(v(out)[0] - 1.0) * 1000
 let vmid = v(xdut.xloop.vmid)[0]
 echo "coarse: out starts $&start mV off in, vmid $&vmid V"
@@ -33,7 +34,8 @@ end
 write stress_coarse_steps.raw
 destroy all
 
-* fine: each input edge at codes -32 and +31, from the settled level before it
+* fine: each input edge at codes -32 and +31, from the settled level before it, followed by 10 ns at
+* 10 ps, within which every device that the edge lifts has peaked
 foreach code -32 31
   let upper = rail * ($code lt 0)
   let lower = rail - upper
@@ -44,18 +46,22 @@ foreach code -32 31
   alter @vt1[pwl] = [ 0 $&lower 1 $&lower ]
   alter @vt0[pwl] = [ 0 $&lower 1 $&lower ]
 
-  alter @vin[pwl] = [ 0 1.0 5n 1.0 6n 2.3 ]
-  tran 10p 30n 0 10p
+  alter @vin[pwl] = [ 0 1.0 1n 1.0 2n 2.3 ]
+  tran 10p 12n 0 10p
+  rusage time trantime accept rejected
   write stress_fine_rise_{$code}.raw
   destroy all
 
-  * slewing and settling at 500 ps
-  tran 500p 1u 0 500p
+  * slewing and settling at 500 ps; the output settles within 400 ns and every device peaks
+  * within 200 ns of the edge
+  tran 500p 500n 0 500p
+  rusage time trantime accept rejected
   write stress_medium_rise_{$code}.raw
   destroy all
 
-  alter @vin[pwl] = [ 0 2.3 5n 2.3 6n 1.0 ]
-  tran 10p 30n 0 10p
+  alter @vin[pwl] = [ 0 2.3 1n 2.3 2n 1.0 ]
+  tran 10p 12n 0 10p
+  rusage time trantime accept rejected
   let start = abs(v(out)[0] - 2.3) * 1000
   echo "fine, code $code: out starts $&start mV off in before the falling edge"
   if start > 40
@@ -65,20 +71,22 @@ foreach code -32 31
   write stress_fine_fall_{$code}.raw
   destroy all
 
-  tran 500p 1u 0 500p
+  tran 500p 500n 0 500p
+  rusage time trantime accept rejected
   write stress_medium_fall_{$code}.raw
   destroy all
 end
 
 * fine: the code change from -32 to +31 at in 1.0 V
 alter @vin[pwl] = [ 0 1.0 1 1.0 ]
-alter @vt5[pwl] = [ 0 $&rail 5n $&rail 6n 0 ]
-alter @vt4[pwl] = [ 0 0 5n 0 6n $&rail ]
-alter @vt3[pwl] = [ 0 0 5n 0 6n $&rail ]
-alter @vt2[pwl] = [ 0 0 5n 0 6n $&rail ]
-alter @vt1[pwl] = [ 0 0 5n 0 6n $&rail ]
-alter @vt0[pwl] = [ 0 0 5n 0 6n $&rail ]
-tran 10p 50n 0 10p
+alter @vt5[pwl] = [ 0 $&rail 1n $&rail 2n 0 ]
+alter @vt4[pwl] = [ 0 0 1n 0 2n $&rail ]
+alter @vt3[pwl] = [ 0 0 1n 0 2n $&rail ]
+alter @vt2[pwl] = [ 0 0 1n 0 2n $&rail ]
+alter @vt1[pwl] = [ 0 0 1n 0 2n $&rail ]
+alter @vt0[pwl] = [ 0 0 1n 0 2n $&rail ]
+tran 10p 25n 0 10p
+rusage time trantime accept rejected
 write stress_fine_code.raw
 
 if $failed = 1
