@@ -33,8 +33,8 @@ foreach level 1.0 2.3
   destroy all
 end
 
-* fine: the disable edge from the enabled state, the enable edge from the disabled state, each
-* followed by 10 ns at 10 ps, within which every device that the edge lifts has peaked
+* fine: the disable edge from the enabled state, the enable edge from the disabled state. Each run
+* follows the edge for 10 ns at 10 ps; later peaks are slow enough for the medium and coarse runs.
 foreach level 1.0 2.3
   alter @vin[pwl] = [ 0 $level 1 $level ]
   alter @vlog[pwl] = [ 0 $&rail 1 $&rail ]

@@ -34,8 +34,8 @@ end
 write stress_coarse_steps.raw
 destroy all
 
-* fine: each input edge at codes -32 and +31, from the settled level before it, followed by 10 ns at
-* 10 ps, within which every device that the edge lifts has peaked
+* fine: each input edge at codes -32 and +31, from the settled level before it. Each run
+* follows the edge for 10 ns at 10 ps; later peaks are slow enough for the medium and coarse runs.
 foreach code -32 31
   let upper = rail * ($code lt 0)
   let lower = rail - upper
@@ -52,9 +52,8 @@ foreach code -32 31
   write stress_fine_rise_{$code}.raw
   destroy all
 
-  * slewing and settling at 500 ps; the output settles within 400 ns and every device peaks
-  * within 200 ns of the edge
-  tran 500p 500n 0 500p
+  * slewing and settling at 500 ps
+  tran 500p 1u 0 500p
   rusage time trantime accept rejected
   write stress_medium_rise_{$code}.raw
   destroy all
@@ -71,7 +70,7 @@ foreach code -32 31
   write stress_fine_fall_{$code}.raw
   destroy all
 
-  tran 500p 500n 0 500p
+  tran 500p 1u 0 500p
   rusage time trantime accept rejected
   write stress_medium_fall_{$code}.raw
   destroy all
