@@ -14,7 +14,7 @@ xdut vdd 0 vlogic in out iref trim5 trim4 trim3 trim2 trim1 trim0 en crest
 set num_threads=1
 
 * supply from 0 V in 10 us; input and logic rail rise with it up to their set values. Steps of up to
-* 20 ns read the same worst device as 5 ns, within 1.3 mV, at a quarter of the time points.
+* 20 ns read the same worst devices as 5 ns did, in a quarter of the time points.
 let tin = 10u * level / top
 let tlog = 10u * rail / top
 let pin = rail * on
