@@ -161,7 +161,7 @@ These findings come from runs of the first circuit (schematic) at the three corn
    * - DR-21
      - ngspice draws mismatch in instance order, so separate block decks describe another part than the whole buffer.
      - high for the model row
-     - The model bench (crest/model_bench.py) measures every block parameter in one ngspice session on the whole buffer's netlist of the sample, with the core extracted: fold gains by test currents drawn out of fl and fr, each bit's current from its switch devices.
+     - The trim bench (crest/trim_bench.py) measures every block parameter in the sample's own ngspice session on the whole buffer's netlist, with the core extracted, the same session in which it trims the part: fold gains by test currents drawn out of fl and fr at every grid point, each bit's current from its switch devices, and each device's threshold shift and operating point.
      - model_agreement row of ``signoff/crest.toml`` (60 samples), and the planted V0 divider fault (``--release``)
    * - DR-22
      - The core has 18 isolated p-well pockets, about 3 mm of res_high_po and three MIMs.
