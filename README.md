@@ -71,7 +71,7 @@ The plots below come from `make plots` (schematic, ngspice 45, no mismatch) on c
 |---|---|---|---|
 | ![out - in against the input](doc/img/error_vs_input.png) | ![loop gain](doc/img/loop_gain.png) | ![step](doc/img/step.png) | ![noise](doc/img/noise.png) |
 
-Everything that does not meet its limit, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints. The design failures met so far and their fixes are in `doc/design_notes.md`, the review findings and what covers them in `doc/design_review.rst`, the crossed corners in `doc/corners.md`, the model's records in `doc/model.md` (20 samples at tt, made with the first form of the model before the tail keeper and the pair-source bleed were added, and 1,000 drawn parts: trimmed offset at most 0.281 mV over supply and 0.370 mV over temperature), the output stage's oxide-breakdown record in `doc/breakdown.md` and the mismatch record in `doc/mismatch.md` (200 untrimmed samples at tt: sigma 1.175 mV, worst -4.06 mV; 60 trimmed: worst 0.277 mV over supply and 0.328 mV over temperature; made before the DAC and tail keepers and the pair-source bleed were added, which also changed the order in which ngspice draws each device's mismatch).
+Everything that does not meet its limit, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints. The design failures met so far and their fixes are in `doc/design_notes.md`, the review findings and what covers them in `doc/design_review.rst`, the crossed corners in `doc/corners.md`, the model's records in `doc/model.md` (20 samples at tt made by the trim bench on commit 31bb20e, before the pair-drain tie was added: model within 0.052 mV of the transistors, noise model 0.986 to 0.992 of .noise at 10 kHz; and 1,000 drawn parts: trimmed offset at most 0.310 mV over supply and 0.394 mV over temperature), the output stage's oxide-breakdown record in `doc/breakdown.md` and the mismatch record in `doc/mismatch.md` (200 untrimmed samples at tt: sigma 1.175 mV, worst -4.06 mV; 60 trimmed: worst 0.277 mV over supply and 0.328 mV over temperature; made before the DAC and tail keepers and the pair-source bleed were added, which also changed the order in which ngspice draws each device's mismatch).
 
 
 ## Quick start
@@ -88,7 +88,7 @@ You run the tests with
 make test
 ```
 
-Both need the tools listed below. `make signoff` runs the whole sign-off on the three configurations, and `.ci/run` runs what CI runs. Longer records run outside CI: `make crossings` (the crossed corners, `doc/corners.md`), `make mismatch` (200 untrimmed and 60 trimmed samples, `doc/mismatch.md`), `make model-records` (the model bench on 20 samples with its noise runs, and the model's records of 1,000 drawn parts, `doc/model.md`), `make margins` (VDS - VDSAT of the signal path), `make breakdown` (a gate-to-drain resistor of 1 kOhm to 1 MOhm on each output-stage device at tt, `doc/breakdown.md`) and `make plots`. `make datasheet DATASHEET_SIGNOFF=<run>/build/signoff DATASHEET_RUN="..."` writes `doc/datasheet.md` from the sign-off tables of a run.
+Both need the tools listed below. `make signoff` runs the whole sign-off on the three configurations, and `.ci/run` runs what CI runs. Longer records run outside CI: `make crossings` (the crossed corners, `doc/corners.md`), `make mismatch` (200 untrimmed and 60 trimmed samples, `doc/mismatch.md`), `make model-records` (the trim bench on 20 samples with its noise runs, and the model's records of 1,000 drawn parts, `doc/model.md`), `make margins` (VDS - VDSAT of the signal path), `make breakdown` (a gate-to-drain resistor of 1 kOhm to 1 MOhm on each output-stage device at tt, `doc/breakdown.md`) and `make plots`. `make datasheet DATASHEET_SIGNOFF=<run>/build/signoff DATASHEET_RUN="..."` writes `doc/datasheet.md` from the sign-off tables of a run.
 
 ## Tools
 
@@ -120,11 +120,13 @@ en and trim[5:0] have pull-downs of about 3.8 uA, so a floating pin reads as 0. 
 
 ## Trimming
 
-`crest/trim.py` trims a part as a tester would. It reads out against the known input at 27 C, 3.3 V and 1.65 V, makes six signed decisions over the code, then reads the neighbouring code across the last sign change and keeps the code with the smaller error. One code step moves out by about 0.48 mV at tt. The trim bench (`python3 -m crest.trim_bench`, run by `signoff`) then reads the trimmed part at 1.0, 1.65 and 2.3 V over supply and temperature.
+`crest/trim.py` trims a part as a tester would. It reads out against the known input at 27 C, 3.3 V and 1.65 V, makes six signed decisions over the code, then reads the neighbouring code across the last sign change and keeps the code with the smaller error. One code step moves out by about 0.48 mV at tt. The trim bench (`python3 -m crest.trim_bench`, run by `signoff` on every sample at the three corners) runs that search in one ngspice session on the sample's whole netlist, with one operating point a reading. It then reads the trimmed part and the part at code 0 at 1.0, 1.65 and 2.3 V over supply and temperature, from one DC sweep a temperature and code, in which each point starts from the one before.
 
 ## Error model
 
-`crest/model.py` predicts a part's output error from its block parameters, as in the architecture's model: the fold gains (about +-1/gm1, measured with 20 nA drawn out of each fold node), each DAC bit's own current, and the error at code 0, read over the grid of input and supply at -40, 27 and 125 C. The model bench (`python3 -m crest.model_bench`, run by `signoff` on every sample at the three corners) measures them in one ngspice session on the sample's whole netlist with the core extracted, trims the transistors, and prints the largest |model - transistors| over the trim grid at the chosen code. `make model-records` writes the records that are too long for CI from the model (`doc/model.md`): the error against input, the noise spectrum, and the trimmed offset of 1,000 drawn parts. The records in `doc/model.md` were made with the first form of the model, which added a supply slope and an input term taken at 27 C in place of the grid.
+`crest/model.py` predicts out - in of a part from the threshold shift of each of its devices (the kit's mismatch of nfet_01v8 and pfet_01v8 is a threshold shift alone) and the equations of the first stage: the pair, with its tracking cascodes, the fold sources, fold cascodes, mirror and pull-ups as currents into the fold nodes, and each DAC bit's own current on the side that its sel bit picks. Each current reaches out through the fold gains measured at that very grid point, so the finite loop gain, the supply and the temperature act through each point's own operating values. The trim bench reads every parameter in the same session in which it trims the part (each device's delvto, and its gm, gds, gmbs, id, vth, vds and vdsat at every grid point of both codes), writes them to model.json in its run folder, and prints the largest |model - transistors| over the 27 points at code 0 (code0_mv), at the chosen code, and the larger of the two (model_error_mv, the figure of model_agreement). The transistors' output is the reference of that comparison alone, and the model never reads it. The bench also prints the model's offset at code 0 split by device group.
+
+The noise model takes each device's channel noise from the kit's own form with its gm, gmbs, gds, ID and VDSAT, and its flicker noise with the kit's slopes, its level set from .noise at 1 kHz. `make model-records` runs the trim bench on 20 samples at tt with .noise at 1, 10 and 100 kHz, and writes from the model the records that are too long for CI (`doc/model.md`): model against transistors, the error against input, the noise spectrum, and the trimmed offset of 1,000 parts drawn from the kit's mismatch sigma.
 
 ## Layout of the tree
 
@@ -134,8 +136,8 @@ en and trim[5:0] have pull-downs of about 3.8 uA, so a floating pin reads as 0. 
 | `layout/` | the gdstk script of crest_core (`make layout`) and its picture (`make layout-png`) |
 | `rtl/`, `synth/` | the trim logic and its Yosys script; `crest/logic_netlist.py` turns the gate netlist into kit transistors (`make logic`) |
 | `flow/` | the logic's flow settings, constraints and timing report, run by `crest/flow.py` (`make flow`) |
-| `benches/` | the sign-off decks, `harness.inc`, the block benches (`make blocks`), the plot decks and the logic's testbenches (`benches/logic/`) |
-| `crest/` | gm/ID tables (`make gmid`), corners read from the locked limits, stress measurement, trim search and bench, the error and noise model with its bench and records, mismatch record, crossings, breakdown record, plots and datasheet |
+| `benches/` | the sign-off decks, `harness.inc` with the pin drive and load of `pins.inc`, the block benches (`make blocks`), the plot decks and the logic's testbenches (`benches/logic/`) |
+| `crest/` | gm/ID tables (`make gmid`), corners read from the locked limits, stress measurement, the libngspice session, trim search and bench, the error and noise model and its records, mismatch record, crossings, breakdown record, plots and datasheet |
 | `signoff/` | the three configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, design notes, the design-review table, the corner, mismatch, model and breakdown records, and the plots |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (two circuit, one layout, one logic) |

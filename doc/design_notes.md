@@ -55,6 +55,8 @@ The architecture is followed except where a run showed that a number in it could
 
 **Output lagged vmid in the enabled ramp.** With a 1 MOhm park resistor out lagged vmid by about 1 V at the end of the ramp, and the stage-2 cascode saw 2.25 V when the load started. The park resistor is now 200 kOhm.
 
+**Pair drain on leakage while disabled at in 2.3 V (DR-30).** Four analyses of stress_off at tt (the enable edge, the vlogic rise, the float run and the settled disabled state, all at in 2.3 V) fell back to ngspice's transient operating point after gmin and source stepping failed. With en low, the pair-source bleed holds s at in less a weak VGS (1.872 V at tt) while inn follows out to vmid (1.810 V), so xm1b and its tracking cascode xm3b are both off and db rests on their leakage alone. The fallback left db at 1.938 V against 1.739 V in a converged solution. At in 1.0 V s sits under inn and xm1b conducts. The node was found by loading one candidate at a time with a 10 GOhm resistor to ground in a fresh session (disabled, tt, core extracted, in 2.3 V): only db made the point converge without stepping. A 1 MOhm res_high_po (xrdd, 0.35/980) now ties db to da, which xm1a holds while disabled, so db follows it (1.9115 V at tt). It is drawn in the core's resistor field, crest_core passes DRC and LVS, and the core grows from 65,689 to 66,052 um2. No stress run of crest.toml or crest_schematic.toml at any corner or cold row falls back any more. Running, da and db differ by a fraction of a mV, and the tie's own current moves the enabled figures a little (`signoff sim signoff/crest.toml function startup loop gain --corner tt`): function 0.22426 to 0.22387 mV, start-up 2.457 to 2.529 us, phase margin 77.10 to 76.91 deg, gain 127.29 to 127.30 dB. The same netlist with an ideal 1 MOhm between da and db at the top level reads 0.223851 mV, so the function change is the tie's current. With the disabled point converged, stress_off at tt reads 1.9194 V (xn2 of the bias after vlogic returns), as the schematic already did, against 1.8927 V from the unconverged point.
+
 ## Signal-path taps
 
 The stage-2 NMOS cascode (xmcn) has its own gate tap, vcn3, and vcn2 drives only the DAC's upper cascodes. vcn3 is a diode at the cascode's current density on a wide, weakly inverted diode, so it sits 0.12 to 0.2 V under vcn2 and holds the CS drain at 0.59 to 0.72 V. It is fed from vcn2 through 1.1 MOhm, so it follows vmid from the start of a supply ramp. The fold second cascodes (xpc2l, xpc2r) have their gates on vcp2, 2.5 uA into 120 kOhm (0.34 to 0.49 V). The resistor also holds vcp2 near vss while the bias is stopped, where the gate sat before. Both taps have 1 pF of MIM decoupling, and every device of both legs stays under 1.95 V in the stress rows.
@@ -205,6 +207,31 @@ crest_core ends SIGNOFF PASS (`signoff run signoff/crest_core.toml`: DRC, LVS, e
 | ramp, cold, worst of 4 | 1.8906 V (xmdn of the bias) | 1.8906 V (xmdn) | 1.89 V (the logic rail) |
 
 The last whole run read at most 1.920 V (stress_off, slow), 1.922 V (its cold row), 1.893 and 1.895 V (stress_on) and 1.910 V (ramp, fast), so no row's worst figure rose. Each run above also runs the cold row, so the cold conditions at slow and fast were not run again with `--at`. At tt, `signoff sim signoff/crest.toml startup step loop --corner tt` reads start-up 2.457 us, settling 247.1 ns and phase margin 77.1 deg, against 2.482 us, 246.4 ns and 77.11 deg typical in the datasheet.
+
+## Cost of the stress benches
+
+A stress run's time goes into transient time points, about 73 % of each in device evaluation, so a faster solver would gain little. Operating points take 5 % of stress_off and 14 % of stress_on at fast, raw-file writes and the stress post script about 1 s each, and every run spends about 22 s reading the netlist. `save nointernals` shrinks a raw file from 35 MB to 6 MB without saving time, and it drops the standard cells' nodes, whose extracted names hold `#`, so it is not used. The cut below keeps every condition, level, code, edge and state, runs every edge at 10 ps, and keeps the 20 ns coarse runs and the 500 ps medium windows.
+
+| Bench | Change |
+|---|---|
+| stress_off, stress_on | each fine run starts its edge at 1 ns instead of 5 ns, and ends 10 ns after it (40 and 30 ns before); the code change ends 23 ns after it |
+| stress_off | the fine runs of the 50 ns logic-rail edges end 9 ns after the edge |
+| ramp | steps of up to 20 ns instead of 5 ns, since the supply ramps over 10 us |
+
+Before and after, on the same netlist (`signoff sim signoff/crest.toml BENCH --corner fast -j 1`, which also runs the cold row at fast, and the same with `--schematic`). CPU is the analysis time that ngspice reports, on a machine shared with other runs.
+
+| Bench | vmax before and after | Worst device | Time points | CPU |
+|---|---|---|---|---|
+| stress_off, core extracted | 1.9123 V, 1.9123 V | xpc3r of the bias | 55,815 to 40,615 | 610 to 456 s |
+| stress_off, cold, core extracted | 1.9013 V, 1.9013 V | xmiq of stage 2 | 55,890 to 40,690 | 637 to 477 s |
+| stress_on, core extracted | 1.8925 V, 1.8925 V | a logic cell at the code change | 26,526 to 16,826 | 283 to 214 s |
+| stress_on, cold, core extracted | 1.8951 V, 1.8951 V | the same | 26,546 to 16,846 | 347 to 215 s |
+| ramp, 8 runs, core extracted | 1.9099 V, 1.9099 V | xpc3r of the bias, disabled | 64,297 to 16,826 | 688 to 183 s |
+| stress_off, schematic | 1.9118 V, 1.9118 V | xpc3r of the bias | 55,784 to 40,584 | 194 to 154 s |
+| stress_on, schematic | 1.8925 V, 1.8925 V | a logic cell | 26,480 to 16,780 | 97 to 63 s |
+| ramp, 8 runs, schematic | 1.9099 V, 1.9099 V | xpc3r of the bias | 64,309 to 16,800 | 202 to 55 s |
+
+No device's worst moved by more than 1.75 mV, except devices under 1 V in the ramp (up to 5.5 mV). The cold rows at slow read 1.8991 V (stress_off), 1.8942 V (stress_on) and 1.8906 V (ramp) after the cut. Three further cuts were tried and dropped. Coarse steps of 100 ns moved a core device by 30 mV in the bias start after the long disabled stretch, and the coarse run is the only one that starts the enable edge from 60 us of disabled state. Medium windows of 500 ns in stress_on left out 84 mV from its final level on the falling edge at code +31 at slow. Medium windows of 0.8 to 1.5 us in stress_off lost 21 and 7.4 mV on core devices, which peak up to 1.8 us after the edge.
 
 ## Trim and untrimmed benches
 
