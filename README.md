@@ -23,49 +23,50 @@ The first stage and the trim DAC form one drawn cell, crest_core, whose layout i
 
 ## Results
 
-The table below comes from one `.ci/run` on a clean clone of commit d745daf (26 December 2026) on 8 cores. It shared the machine with `signoff run --release` of the same commit, so its time is not that of an idle machine. Every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and the other blocks from their schematics. signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md), made from the release run of the same commit.
+The table below comes from one `.ci/run` on a clean clone of commit 562039a (26 December 2026) on 8 cores, with an empty HOME. Every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and crest_midrail, crest_bias and crest_stage2 from their schematics. signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md), made from the same run.
 
-| Row | Limit | Worst | Where | Netlist and configuration | Status |
+| Row | Limit | Worst | Where | Extracted | Status |
 |---|---|---|---|---|---|
-| Stress, enabled (stress_enabled) | at most 1.95 V | 1.893 V | fast | core extracted, crest | met |
-| Stress, enabled, cold (stress_enabled_cold) | at most 1.95 V | 1.895 V | fast | core extracted, crest | met |
-| Stress, disabled (stress_disabled) | at most 1.95 V | 1.912 V | fast | core extracted, crest | met |
-| Stress, disabled, cold (stress_disabled_cold) | at most 1.95 V | 1.901 V | fast | core extracted, crest | met |
-| Stress, supply ramp (stress_ramp) | at most 1.95 V | 1.910 V | fast, disabled | core extracted, crest | met |
-| Stress, supply ramp, cold (stress_ramp_cold) | at most 1.95 V | 1.891 V | slow | core extracted, crest | met |
-| Offset before trim | -12 to 12 mV | 2.50 mV (range -1.54 to 2.50) | slow, sample 4 | core extracted, crest | met |
-| Trimmed offset over supply | at most 1.0 mV | 0.369 mV | slow, sample 20 | core extracted, crest | met |
-| Trimmed offset over temperature | at most 2.0 mV | 0.370 mV | slow, sample 13 | core extracted, crest | met |
-| Model agreement | at most 0.2 mV | 0.132 mV | slow, sample 6 | model against the extracted core, crest | met |
-| Open-loop gain | at least 80 dB | 121.3 dB | fast | core extracted, crest | met |
-| Phase margin | at least 55 deg | 73.8 deg | fast | core extracted, crest and crest_core | met |
-| Settling to 1 mV | at most 1000 ns | 357 ns | slow | core extracted, crest | met |
-| Supply current | at most 450 uA | 302.5 uA | tt | core extracted, crest | met |
-| Function, typical | at most 2 mV | 0.224 mV | tt | core extracted, crest | met |
-| Function, every corner | at most 5 mV | 0.246 mV | slow | core extracted, crest | met |
-| Start-up | at most 10 us | 3.22 us | slow | core extracted, crest | met |
-| Input noise at 10 kHz (stretch) | at most 30 nV/rtHz | 51.6 nV/rtHz (42.5 at slow) | fast | core extracted, crest | missed, on the pending list (a stretch row gates nothing) |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 74.0 dB | slow | core extracted, crest | met |
-| Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | no corner | RTL in Icarus, crest | met |
-| Logic setup and hold slack, 5 % derate | at least 0 ns | 2.52 ns and 6.22 ns | slow and fast Liberty | routed logic, crest | met |
-| Logic routing and antenna violations | 0 | 0 | | routed logic, crest | met |
+| Stress, enabled (stress_enabled) | at most 1.95 V | 1.893 V | fast | crest_core | met |
+| Stress, enabled, cold (stress_enabled_cold) | at most 1.95 V | 1.895 V | fast | crest_core | met |
+| Stress, disabled (stress_disabled) | at most 1.95 V | 1.919 V | tt | crest_core | met |
+| Stress, disabled, cold (stress_disabled_cold) | at most 1.95 V | 1.901 V | fast | crest_core | met |
+| Stress, supply ramp (stress_ramp) | at most 1.95 V | 1.910 V | fast, disabled | crest_core | met |
+| Stress, supply ramp, cold (stress_ramp_cold) | at most 1.95 V | 1.891 V | slow | crest_core | met |
+| Offset before trim | -12 to 12 mV | -2.82 mV (range -2.82 to 1.88) | fast, sample 13 | crest_core | met |
+| Trimmed offset over supply | at most 1.0 mV | 0.284 mV | slow, sample 1 | crest_core | met |
+| Trimmed offset over temperature | at most 2.0 mV | 0.434 mV | slow, sample 16 | crest_core | met |
+| Model agreement, chosen code and code 0 | at most 0.2 mV | 0.061 mV (least 0.007) | fast, sample 17 | model against crest_core extracted | met |
+| Open-loop gain | at least 80 dB | 121.3 dB | fast | crest_core | met |
+| Phase margin | at least 55 deg | 73.6 deg | fast | crest_core (crest and crest_core) | met |
+| Settling to 1 mV | at most 1000 ns | 357 ns | slow | crest_core | met |
+| Supply current | at most 450 uA | 302.5 uA | tt | crest_core | met |
+| Function, typical | at most 2 mV | 0.224 mV | tt | crest_core | met |
+| Function, every corner | at most 5 mV | 0.246 mV | slow | crest_core | met |
+| Start-up | at most 10 us | 3.31 us | slow | crest_core | met |
+| Input noise at 10 kHz (stretch) | at most 30 nV/rtHz | 51.5 nV/rtHz (45.6 at tt, 42.4 at slow) | fast | crest_core | missed, on the pending list (a stretch row gates nothing) |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 74.4 dB | slow | crest_core | met |
+| Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | no corner | RTL in Icarus | met |
+| Logic setup and hold slack, 5 % derate | at least 0 ns | 2.52 ns and 6.22 ns | slow and fast Liberty | routed logic | met |
+| Logic routing and antenna violations | 0 | 0 | | routed logic | met |
 
-The same run ended SIGNOFF PASS for `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads: stress_enabled 1.893 V (fast), stress_disabled 1.919 V (tt), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.901 and 1.890 V, and supply current 302.4 uA. It ended SIGNOFF PASS for `signoff/crest_core.toml` too: DRC clean in KLayout and Magic, LVS matched, and phase margin 73.8 deg at fast with the extracted core in the loop. Three planted faults ran and were caught: the Miller plates typed a quarter of their area (by phase margin), the sign bit of the trim code (by the logic bench), and the steering pair's gates swapped in the layout (by LVS). The fourth, the V0 divider with its resistors swapped, runs with `--release` only, because it reruns the model bench on 60 samples.
+The same run ended SIGNOFF PASS for `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads: stress_enabled 1.893 V (fast), stress_disabled 1.919 V (tt), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.901 and 1.890 V, and supply current 302.4 uA. It ended SIGNOFF PASS for `signoff/crest_core.toml` too: DRC clean in KLayout and Magic, LVS matched, and phase margin 73.6 deg at fast with the extracted core in the loop. Three planted faults ran and were caught: the Miller plates typed a quarter of their area (by phase margin), the sign bit of the trim code (by the logic bench), and the steering pair's gates swapped in the layout (by LVS). The fourth, the V0 divider with its resistors swapped, runs with `--release` only, because it reruns the trim bench on 60 samples. No stress run of either configuration fell back to ngspice's transient operating point.
 
-`signoff run --release` of the same commit, on its own clean clones, ended SIGNOFF PASS for `signoff/crest_schematic.toml` and for `signoff/crest_core.toml`. It ended SIGNOFF PASS for `signoff/crest.toml` too. Its spec check passed 22 of 22 rows, and the V0 divider fault, planted only at a release, was caught by model_agreement, which read up to 2.80 mV against the 0.2 mV limit (42 of 60 runs outside it, slow sample 20). The samples that trim to code 0 read 0, because there the model returns the measured grid. A first release run, of commit 7d07f16, filled the disk during the fault's runs and signoff stopped with an error. 50 of the 56 fault runs that finished there read over 0.2 mV, up to 2.62 mV.
+The run took 1,924 s of wall time and 13,877 s of user plus system time (`.ci/run` prints both). The spec check of crest took 1,462 s, and the summed run time of its benches, read from the file times of each run folder, is 11,576 s: trim, which also measures and compares the model, 4,094 s over 60 runs (longest 100 s), stress_off 3,378 s over 5 (longest 710 s), stress_on 1,679 s over 5, ramp 731 s over 20, untrimmed 684 s over 60, and the other eleven benches 1,010 s. crest_schematic took 2,109 s and crest_core 66 s by the same count. On 2 cores the same CPU time would take about 6,900 s of wall time if each run cost there what it cost here, within CI's 7,200 s but with little room, so that time stays on the pending list.
 
-| CI run | Cores | Time |
-|---|---|---|
-| commit d745daf (this table), beside a release run of the same commit | 8, shared | 6,310 s |
-| commit b053e69, before the pair-source bleed | 8 | 2,426 s |
-| commit 9b6a6d3, the first form of the model (model_agreement 0.291 mV at slow) | 8 | 2,445 s |
-| commit 0145875, before the model bench, the logic bench and the flow were added | 2 (`taskset -c 0,1`) | 7,807 s |
+| CI run | Cores | Wall time | User plus system time | Summed run time of crest |
+|---|---|---|---|---|
+| commit 562039a (this table) | 8 | 1,924 s | 13,877 s | 11,576 s |
+| commit 94f4e9a, before the trim bench took over the model and the stress windows were cut | 8 | 6,418 s | 48,655 s | 41,320 s |
+| commit d745daf, beside a release run of the same commit | 8, shared | 6,310 s | | |
+| commit b053e69, before the pair-source bleed | 8 | 2,426 s | | |
+| commit 0145875, before the model bench, the logic bench and the flow were added | 2 (`taskset -c 0,1`) | 7,807 s | | |
 
-The first stage and its trim DAC are drawn as crest_core, 65,689 um2 (signoff's area figure). The input pair is a common-centroid array with dummies beside its tracking cascodes, the fold sources and the mirror are interdigitated, and the DAC units and its 144 reference units share one array with a ring of dummies. Every NMOS whose body is its own source has a p-well pocket, and the 18 pockets share one deep n-well.
+The first stage and its trim DAC are drawn as crest_core, 66,052 um2 (signoff's area figure). The input pair is a common-centroid array with dummies beside its tracking cascodes, the fold sources and the mirror are interdigitated, and the DAC units and its 144 reference units share one array with a ring of dummies. Every NMOS whose body is its own source has a p-well pocket, and the 18 pockets share one deep n-well.
 
 ![crest_core layout](doc/img/crest_core_layout.png)
 
-The plots below come from `make plots` (schematic, ngspice 45, no mismatch) on commit 9f10c6c, which differs from the current design only by the tail keeper and the pair-source bleed, devices that act only while the buffer is disabled.
+The plots below come from `make plots` (schematic, ngspice 45, no mismatch) on commit 9f10c6c, which differs from the current design by the tail keeper and the pair-source bleed, devices that act only while the buffer is disabled, and by the pair-drain tie, which moves the typical error by 0.4 uV.
 
 | Error against input | Loop gain | Step response | Input noise |
 |---|---|---|---|
