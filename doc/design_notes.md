@@ -310,15 +310,17 @@ The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 1
 
 ## Known misses
 
-**Whole-run time.** The plan gives a whole run 30 minutes on 8 cores. The clean-clone run of commit b053e69 took 2,426 s on 8 idle cores, and the spec check of crest alone took 1,992 s of it. That check is bound by the sum of its runs, about 15,700 s of one core by the file times of that run (model 5,981 s, trim 3,035 s, stress_off 2,691 s, ramp 1,514 s, stress_on 1,504 s, the rest under 260 s each), so 8 cores cannot bring it under about 1,960 s while the locked rows ask for 20 samples at three corners and the stress conditions they name. Three cuts are recorded:
+**Whole-run time.** The plan gives a whole run 30 minutes on 8 cores. The clean-clone run of commit 94f4e9a took 6,418 s on 8 cores with 48,655 s of user plus system time, and the summed run time of the benches of crest was 41,320 s (model 17,328 s, trim 8,363 s, stress_off 6,963 s, ramp 3,918 s, stress_on 3,671 s). The clean-clone run of commit 562039a took 1,924 s with 13,877 s of user plus system time, and crest's benches summed 11,576 s (trim with the model 4,094 s, stress_off 3,378 s, stress_on 1,679 s, ramp 731 s, untrimmed 684 s). That CPU time alone needs 1,735 s a core on 8 cores, so the run is bound by it, and a 2-core machine would need about 6,900 s if each run cost there what it cost here. Five cuts are recorded:
 
 | Attempt | Change | Result |
 |---|---|---|
 | 1 | stress benches: the fine windows cut to each edge's own transient, 500 ps after each edge | one stress_off condition from 28.5 to 15 minutes with the same worst device (see Failures met and their fixes), and 526 to 588 s in the run of commit b053e69 after a further cut of the fine windows |
 | 2 | trim and model benches: the grids read from DC sweeps instead of one operating point each | a model sample from 3.5 minutes to about 1.5 minutes, the same readings to the printed digit |
-| 3 | model bench: both fold gains from one nested sweep of the two test currents, and the slopes at 27 C from the grid already read | 23 analyses at 3.33 s on average to 19 at 3.76 s on tt sample 2, error_mv 0.0379 mV before and 0.0382 mV after (`signoff sim signoff/crest.toml model --corner tt --samples 2`) |
+| 3 | model bench: both fold gains from one nested sweep of the two test currents, and the slopes at 27 C from the grid already read | 23 analyses at 3.33 s on average to 19 at 3.76 s on tt sample 2, error_mv 0.0379 mV before and 0.0382 mV after |
+| 4 | the trim bench measures the model's parameters in its own session, and reads every grid point from one index sweep a temperature and code (see Trim and untrimmed benches); the model bench is gone | trim and model from 25,691 to 4,094 s summed, the same codes and readings |
+| 5 | stress benches: fine windows end 10 ns after each edge, and the ramp takes steps of up to 20 ns (see Cost of the stress benches) | stress benches from 14,552 to 5,788 s summed, vmax the same at every corner |
 
-The planted V0 divider fault, which reruns the model bench on 60 samples, runs with `--release` only for the same reason. The time stays on the pending list.
+The planted V0 divider fault, which reruns the trim bench on 60 samples, runs with `--release` only. The time stays on the pending list.
 
 **DAC cascode midpoints floated in a disabled supply ramp, on the extracted core.** In the disabled ramps of `signoff run signoff/crest.toml`, the lower DAC cascodes xcasl and xcasr (x226 and x695 of the extracted core) saw 2.12 V gate to drain at tt and slow and 1.98 V at fast, and 2.12 to 2.13 V at -40 C. While disabled, dis pulls vcd to vss, so the lower cascode is off, and the upper cascode (gate on vcn2 at 1.5 V) is off too once its source cl passes vcn2. cl and cr then had no DC path. The extracted netlist shows why they rose: each sits in its own p-well pocket (the body of the upper cascode), and the pocket couples 5.7 fF to the deep n-well on vdd, against about 6 fF to everything else, so the ramp lifted them to 2.1 V and nothing brought them down (2.05 V at 20 us, ss, -40 C). The schematic has no such coupling and read 1.814 V.
 
