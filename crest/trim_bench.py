@@ -284,7 +284,7 @@ def point_record(reading, groups, bleeds):
 
 
 def check_record(record):
-    """Fail on a record that lacks a field of the model's contract or holds a bad number."""
+    """Fail on a record that lacks a field that the model reads, or holds a bad number."""
     def number(value, what):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"record {what} is not a finite number: {value!r}")
