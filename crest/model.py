@@ -170,6 +170,8 @@ class Point:
     bits: list
     nodes: dict
     op: dict
+    bleed: dict                       # side -> A out of the fold node into its poly bleed
+    conductance: dict = field(default_factory=dict)   # side -> S of the bleed at this code and temperature
     cache: dict = field(default_factory=dict, repr=False, compare=False)
 
     def total(self, group, quantity):
@@ -255,6 +257,8 @@ class Parameters:
                         if (code, temperature, vin, vdd) not in points:
                             raise ModelError(f"no point at code {code}, {temperature:g} C, in {vin:g} V, vdd {vdd:g} V")
 
+        bleed_conductances(points)
+
         noise = {}
         for frequency, density in (record.get("noise") or {}).items():
             noise[finite(float(frequency), "noise frequency")] = finite(density, f"noise at {frequency} Hz")
@@ -282,6 +286,7 @@ def read_point(reading, k, injection, devices):
                   - finite(reading["out_left"], f"out_left of {where}")) / injection
         bits = [finite(current, f"bit {bit} of {where}") for bit, current in enumerate(reading["bits"])]
         nodes = {net: finite(reading["nodes"][net], f"node {net} of {where}") for net in NODES}
+        bleed = {side: finite(reading["bleed"][side], f"{side} bleed of {where}") for side in ("left", "right")}
         op = {}
         for group in GROUPS:
             op[group] = {}
@@ -299,7 +304,30 @@ def read_point(reading, k, injection, devices):
         raise ModelError(f"{where} holds {len(bits)} bit currents, not {BITS}")
     if spread <= 0:
         raise ModelError(f"{where}: out moves down for current drawn out of fr, or not at all")
-    return Point(temperature, vin, vdd, code, spread, bits, nodes, op)
+    return Point(temperature, vin, vdd, code, spread, bits, nodes, op, bleed)
+
+
+def bleed_conductances(points):
+    """Each bleed's conductance, the slope of its current against fold node less vmid.
+
+    The slope is fitted through the origin over the nine points of one code and temperature, so
+    a point where the fold node sits on vmid carries no weight instead of dividing by nothing.
+    """
+    groups = {}
+    for point in points.values():
+        groups.setdefault((point.code, point.temperature), []).append(point)
+    for (code, temperature), members in groups.items():
+        for side, fold in (("left", "fl"), ("right", "fr")):
+            spans = [point.nodes[fold] - point.nodes["vmid"] for point in members]
+            if max(abs(span) for span in spans) < 10e-3:
+                raise ModelError(f"{fold} sits within 10 mV of vmid at every point of code {code} at "
+                                 f"{temperature:g} C, so its bleed conductance is unknown")
+            slope = (sum(point.bleed[side] * span for point, span in zip(members, spans))
+                     / sum(span * span for span in spans))
+            if slope <= 0:
+                raise ModelError(f"the {side} bleed draws against its voltage at code {code}, {temperature:g} C")
+            for point in members:
+                point.conductance[side] = slope
 
 
 def reference_shifts(delvto):
@@ -354,23 +382,13 @@ def first_cascodes(point, side):
 def fold_node(point, side, params=None):
     """gm of the first fold cascode, the node's conductance, the cascode's shift, and the part of
     that conductance to the rails"""
-    fold = "fl" if side == "left" else "fr"
     members = first_cascodes(point, side)
     if not members:
         raise ModelError(f"no fold cascode of the {side} side next to its fold node")
     group = f"fold_cascode_{side}"
     gm = [abs(point.op[group]["gm"][k]) for k in members]
 
-    # The bleed current is what Kirchhoff's law leaves at the fold node
-    pair = "cascode_out" if side == "left" else "cascode_in"
-    drawn_by_dac = sum(bit for bit, sel in zip(point.bits, steering(point.code)) if (sel == 1) == (side == "right"))
-    cascode_current = sum(abs(point.op[group]["id"][k]) for k in members)
-    bleed = (point.total(f"fold_{side}", "id") + point.total(f"pullup_{side}", "id")
-             - point.total(pair, "id") - cascode_current - drawn_by_dac)
-    span = point.nodes[fold] - point.nodes["vmid"]
-    if abs(span) < 1e-3:
-        raise ModelError(f"{fold} sits on vmid, so its bleed conductance is unknown")
-    rails = point.total(f"fold_{side}", "gds") + point.total(f"pullup_{side}", "gds") + bleed / span
+    rails = point.total(f"fold_{side}", "gds") + point.total(f"pullup_{side}", "gds") + point.conductance[side]
 
     # The pair's stack adds gds1 gds3 / (gm3 + gds1 + gds3), which grows fivefold once the
     # tracking cascode leaves saturation

@@ -104,7 +104,7 @@ def synthetic_record(code=0, devices=None, gain=GAIN, extra=None):
                         "temperature": temperature, "code": level, "vin": vin, "vdd": vdd,
                         "out": out, "out_left": out - gain * INJECTION, "out_right": out + gain * INJECTION,
                         "nodes": dict(NODES, out=out, **{"in": vin}),
-                        "op": here, "bits": bits})
+                        "op": here, "bits": bits, "bleed": {"left": BLEED, "right": BLEED}})
     return record
 
 
@@ -371,14 +371,61 @@ def reversed_gains(record):
     point["out_left"], point["out_right"] = point["out_right"], point["out_left"]
 
 
+def missing_bleed(record):
+    del record["points"][4]["bleed"]["right"]
+
+
+def backward_bleed(record):
+    for point in record["points"]:
+        point["bleed"]["left"] = -BLEED
+
+
+def fold_node_on_vmid(record):
+    for point in record["points"]:
+        if point["temperature"] == TEMPERATURES[1]:
+            point["nodes"]["fl"] = point["nodes"]["vmid"] + 2e-3
+            point["bleed"]["left"] = 2e-3 / 0.4 * BLEED
+
+
 @pytest.mark.parametrize("garble", [text_width, drop_delvto, nan_gm, short_list, missing_point, missing_group, missing_node,
-                                    text_bits, five_bits, infinite_injection_reading, no_injection, reversed_gains])
+                                    text_bits, five_bits, infinite_injection_reading, no_injection, reversed_gains,
+                                    missing_bleed, backward_bleed, fold_node_on_vmid])
 def test_missing_or_garbled_record_fails(garble):
     record = synthetic_record()
     garble(record)
     with pytest.raises(model.ModelError) as failure:
         model.Parameters.from_record(record)
     print(f"{garble.__name__}: {failure.value}")
+
+
+# Bleed conductance
+
+def test_bleed_conductance_is_the_slope_over_its_temperature():
+    record = synthetic_record(code=5)
+    record["devices"]["fold_left"][1]["delvto"] = 1.5e-3
+    params = model.Parameters.from_record(record)
+    point = params.point(5, TEMPERATURES[0], INPUTS[0], SUPPLIES[0])
+    assert point.conductance["left"] == pytest.approx(BLEED / 0.4, rel=1e-12)
+    assert point.conductance["right"] == pytest.approx(BLEED / 0.4, rel=1e-12)
+
+    # A fold node on vmid at one point carries no weight, and the prediction stays as it was
+    near = copy.deepcopy(record)
+    for reading in near["points"]:
+        if reading["vin"] == INPUTS[0] and reading["vdd"] == SUPPLIES[0]:
+            reading["nodes"]["fl"] = reading["nodes"]["vmid"]
+            reading["bleed"]["left"] = 0.0
+    again = model.Parameters.from_record(near)
+    assert again.point(5, TEMPERATURES[0], INPUTS[0], SUPPLIES[0]).conductance["left"] == pytest.approx(BLEED / 0.4, rel=1e-12)
+    for temperature in TEMPERATURES:
+        assert model.error(again, 5, INPUTS[1], SUPPLIES[1], temperature) == pytest.approx(
+            model.error(params, 5, INPUTS[1], SUPPLIES[1], temperature), abs=1e-12)
+
+    # Twice the bleed current doubles the conductance, and moves the first cascode's term
+    doubled = copy.deepcopy(record)
+    for reading in doubled["points"]:
+        reading["bleed"]["left"] = 2 * BLEED
+    twice = model.Parameters.from_record(doubled)
+    assert twice.point(5).conductance["left"] == pytest.approx(2 * BLEED / 0.4, rel=1e-12)
 
 
 # Kit constants
