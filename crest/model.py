@@ -371,12 +371,8 @@ def current(params, point, group):
 
 
 def first_cascodes(point, side):
-    """Devices of the fold cascode next to the fold node, told from the upper ones by their VDS"""
-    fold, middle, top = ("fl", "yl", "mt") if side == "left" else ("fr", "yr", "o1")
-    lower = abs(point.nodes[fold] - point.nodes[middle])
-    upper = abs(point.nodes[middle] - point.nodes[top])
-    group = f"fold_cascode_{side}"
-    return [k for k, vds in enumerate(point.op[group]["vds"]) if abs(abs(vds) - lower) < abs(abs(vds) - upper)]
+    """Devices of the fold cascode next to the fold node, which the record keeps apart from the upper ones"""
+    return list(range(len(point.op[f"fold_cascode_{side}"]["gm"])))
 
 
 def fold_node(point, side, params=None):

@@ -56,8 +56,13 @@ def fold_cascodes(side, code):
     """The first cascode (VDS fl - yl) carries what the fold node leaves after the bleed"""
     drawn = sum(UNIT * 2 ** bit for bit, sel in enumerate(model.steering(code)) if (sel == 1) == (side == "right"))
     current = 50e-6 + 0.5e-6 - 20e-6 - drawn - BLEED
+    return dict(gm=[CASCODE_GM], gds=[10e-6], id=[current], vds=[-0.4])
+
+
+def upper_cascodes(side):
+    """The second cascode (VDS yl - mt), which the record keeps in a group of its own"""
     upper = NODES["yl"] - NODES["mt"] if side == "left" else NODES["yr"] - NODES["o1"]
-    return dict(gm=[CASCODE_GM, 300e-6], gds=[10e-6, 10e-6], id=[current, current], vds=[-0.4, -upper])
+    return dict(gm=[300e-6], gds=[10e-6], id=[28e-6], vds=[-upper])
 
 
 def reading(group, values):
@@ -78,6 +83,8 @@ def synthetic_record(code=0, devices=None, gain=GAIN, extra=None):
     names = dict(devices)
     names["fold_cascode_left"] = fold_cascodes("left", 0)
     names["fold_cascode_right"] = fold_cascodes("right", 0)
+    names["fold_cascode2_left"] = upper_cascodes("left")
+    names["fold_cascode2_right"] = upper_cascodes("right")
     for bit in range(model.BITS):
         names[f"switch_{bit}"] = dict(gm=[1e-7, 0.0], gds=[1e-4, 1e-4], id=[UNIT * 2 ** bit, 0.0])
     record = {"corner": "tt", "seed": "7", "code": code, "injection": INJECTION,
@@ -238,20 +245,18 @@ def cascode_gain(side):
 
 
 def test_threshold_shift_of_the_first_fold_cascode():
-    # fl falls by the shift less the mean of the four cascodes (0.75 mV), fr by -0.25 mV, each
+    # fl falls by the shift less the mean of the two first cascodes (0.5 mV), fr by -0.5 mV, each
     # times its cascode's threshold gain; the node's conductance turns that into current
     left, right = cascode_gain("left"), cascode_gain("right")
-    expected = GAIN * NODE * (0.75e-3 * left + 0.25e-3 * right)
+    expected = GAIN * NODE * (0.5e-3 * left + 0.5e-3 * right)
     assert without_dac(shifted("fold_cascode_left")) == pytest.approx(expected, rel=1e-6)
-    expected = -GAIN * NODE * (0.75e-3 * right + 0.25e-3 * left)
+    expected = -GAIN * NODE * (0.5e-3 * right + 0.5e-3 * left)
     assert without_dac(shifted("fold_cascode_right")) == pytest.approx(expected, rel=1e-6)
 
 
 def test_threshold_shift_of_the_second_fold_cascode_is_left_out():
-    # only the mean moves, by 0.25 mV on both first cascodes, whose gains differ by a hair
-    expected = GAIN * NODE * 0.25e-3 * (cascode_gain("right") - cascode_gain("left"))
-    assert without_dac(shifted("fold_cascode_left", device=1)) == pytest.approx(expected, abs=1e-12)
-    assert abs(expected) < 1e-9
+    assert without_dac(shifted("fold_cascode2_left")) == 0.0
+    assert without_dac(shifted("fold_cascode2_right")) == 0.0
 
 
 def test_tail_shift_adds_no_term_of_its_own():
