@@ -278,6 +278,13 @@ What is left is 0.01 to 0.04 mV of one sign a sample. With every matched group o
 
 **V0 divider fault against the equations.** On a patched copy of commit ba66489, `signoff sim -j 4 signoff/crest.toml trim --corner tt --samples 4` read model_error_mv 0.851, 0.395, 0.183 and 0.483 mV (codes 0, 0, 0 and -2), three of four over 0.2 mV, each at 3.0 V and in 2.3 V (at -40 C on samples 1 and 2, at 125 C on samples 3 and 4). With V0 0.3 V low the output stage runs out of room there, and the error that it then adds is not among the model's terms. The fault is now caught on parts trimmed to code 0 as well, which the earlier form returned as measured.
 
+**The V0 divider fault at a release.** `signoff run signoff/crest.toml --release` on a clean clone of commit 562039a passed its spec check (22 of 22 rows) and failed its fault check, in 3,644 s on 8 cores. Under the fault the trim bench stopped on 6 of its 60 samples, and signoff counts a stopped run as no catch. Of the 54 that ran, 45 read over 0.2 mV (19 of 20 at tt, 16 of 16 at slow and 10 of 18 at fast, up to 9.29 mV). The model had two faults of its own, both met only with V0 low:
+
+- At slow samples 2, 9, 17 and 18, fl sat within 1 mV of vmid at one grid point, and the model divided a Kirchhoff estimate of the bleed current by that span to get the bleed's conductance. It now takes each bleed's conductance from the bleed current that the trim bench measures, as the slope through the origin over the nine points of one code and temperature, so a point on vmid carries no weight.
+- At fast samples 5 and 15, the model told the first fold cascodes from the second ones by their VDS and found none on the left. The record already keeps the two in groups of their own, and the model now takes the first ones as recorded.
+
+On a patched copy of commit 42b09c6, `signoff sim signoff/crest.toml trim --corner slow --samples 18` and `--corner fast --samples 15` then ran every sample, and model_error_mv read over 0.2 mV on 18 of 18 at slow (0.66 to 9.29 mV) and on 8 of 15 at fast (up to 0.64 mV). On the unpatched design tt samples 1 and 2 read 0.0356 and 0.0183 mV before and after both changes. A release run of the whole configuration with these changes has not been made.
+
 ### Earlier forms
 
 The first form of the model added a supply slope and an input term taken at 27 C to the error at code 0, and the second read the stage's own error from the code-0 grid, so that only the trim term was predicted. Both were measured by a separate model bench, which repeated the trim bench's search and grid on every sample and took 17,328 s of the 41,320 s of the clean-clone run of commit 94f4e9a.
