@@ -74,7 +74,7 @@ Findings of the first review
      - The whole verification may exceed the CI time on a 2-core machine.
      - CI may time out
      - The trim search reads DC operating points in one ngspice process a sample.
-     - the CI times recorded in the README (run). The clean-clone run of commit 562039a took 1,924 s on 8 cores with 13,877 s of user plus system time, about 6,900 s on 2 cores at the same cost a run, and 7,807 s on 2 cores were measured on commit 0145875, so against the plan's 30 minutes on 8 cores this finding stays open on the pending list (ci_time)
+     - the CI times recorded in the README (run). The clean-clone runs of commits 562039a and 42b09c6 took 1,924 s and 1,514 s on 8 cores with 13,877 s and 10,832 s of user plus system time, 5,400 to 6,900 s on 2 cores at the same cost a run, and 7,807 s on 2 cores were measured on commit 0145875, so this finding stays open on the pending list (ci_time) until a 2-core run is made
 
 Cases of the second review
 --------------------------

@@ -23,7 +23,7 @@ The first stage and the trim DAC form one drawn cell, crest_core, whose layout i
 
 ## Results
 
-The table below comes from one `.ci/run` on a clean clone of commit 562039a (26 December 2026) on 8 cores, with an empty HOME. Every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and crest_midrail, crest_bias and crest_stage2 from their schematics. signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md), made from the same run.
+The table below comes from one `.ci/run` on a clean clone of commit 42b09c6 (26 December 2026) on 8 cores, with an empty HOME. Every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and crest_midrail, crest_bias and crest_stage2 from their schematics. signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md), made from the same run.
 
 | Row | Limit | Worst | Where | Extracted | Status |
 |---|---|---|---|---|---|
@@ -52,11 +52,14 @@ The table below comes from one `.ci/run` on a clean clone of commit 562039a (26 
 
 The same run ended SIGNOFF PASS for `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads: stress_enabled 1.893 V (fast), stress_disabled 1.919 V (tt), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.901 and 1.890 V, and supply current 302.4 uA. It ended SIGNOFF PASS for `signoff/crest_core.toml` too: DRC clean in KLayout and Magic, LVS matched, and phase margin 73.6 deg at fast with the extracted core in the loop. Three planted faults ran and were caught: the Miller plates typed a quarter of their area (by phase margin), the sign bit of the trim code (by the logic bench), and the steering pair's gates swapped in the layout (by LVS). The fourth, the V0 divider with its resistors swapped, runs with `--release` only, because it reruns the trim bench on 60 samples. No stress run of either configuration fell back to ngspice's transient operating point.
 
-The run took 1,924 s of wall time and 13,877 s of user plus system time (`.ci/run` prints both). The spec check of crest took 1,462 s, and the summed run time of its benches, read from the file times of each run folder, is 11,576 s: trim, which also measures and compares the model, 4,094 s over 60 runs (longest 100 s), stress_off 3,378 s over 5 (longest 710 s), stress_on 1,679 s over 5, ramp 731 s over 20, untrimmed 684 s over 60, and the other eleven benches 1,010 s. crest_schematic took 2,109 s and crest_core 66 s by the same count. On 2 cores the same CPU time would take about 6,900 s of wall time if each run cost there what it cost here, within CI's 7,200 s but with little room, so that time stays on the pending list.
+The run took 1,514 s of wall time and 10,832 s of user plus system time (`.ci/run` prints both). The spec check of crest took 1,160 s, and the summed run time of its benches, read from the file times of each run folder, is 9,151 s: trim, which also measures and compares the model, 3,252 s over 60 runs (longest 91 s), stress_off 2,625 s over 5 (longest 535 s), stress_on 1,352 s over 5, ramp 598 s over 20, untrimmed 501 s over 60, and the other eleven benches 823 s. crest_schematic took 1,512 s and crest_core 50 s by the same count. The clean-clone run of commit 562039a, whose tree differs only in two changes to the model's bleed and cascode terms, read the same figures to the printed digit (model agreement 0.0608 mV) in 1,924 s and 13,877 s. On 2 cores the same CPU time would take 5,400 to 6,900 s of wall time if each run cost there what it cost here, against CI's 7,200 s, so that time stays on the pending list until a 2-core run is made.
+
+`signoff run signoff/crest.toml --release` on a clean clone of commit 562039a passed its spec check (22 of 22 rows) and failed its fault check in 3,644 s. Under the planted V0 divider fault the trim bench stopped on 6 of its 60 samples, on two faults of the model's own, and 45 of the 54 that ran read over 0.2 mV, up to 9.29 mV. Both model faults are mended (design notes, Error model), and on patched copies every slow and fast sample then ran, 18 of 18 at slow and 8 of 15 at fast over 0.2 mV. A release run of the whole configuration with the mended model has not been made.
 
 | CI run | Cores | Wall time | User plus system time | Summed run time of crest |
 |---|---|---|---|---|
-| commit 562039a (this table) | 8 | 1,924 s | 13,877 s | 11,576 s |
+| commit 42b09c6 (this table) | 8 | 1,514 s | 10,832 s | 9,151 s |
+| commit 562039a, the same figures before two changes to the model | 8 | 1,924 s | 13,877 s | 11,576 s |
 | commit 94f4e9a, before the trim bench took over the model and the stress windows were cut | 8 | 6,418 s | 48,655 s | 41,320 s |
 | commit d745daf, beside a release run of the same commit | 8, shared | 6,310 s | | |
 | commit b053e69, before the pair-source bleed | 8 | 2,426 s | | |
@@ -72,7 +75,7 @@ The plots below come from `make plots` (schematic, ngspice 45, no mismatch) on c
 |---|---|---|---|
 | ![out - in against the input](doc/img/error_vs_input.png) | ![loop gain](doc/img/loop_gain.png) | ![step](doc/img/step.png) | ![noise](doc/img/noise.png) |
 
-Everything that does not meet its limit, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints. The design failures met so far and their fixes are in `doc/design_notes.md`, the review findings and what covers them in `doc/design_review.rst`, the crossed corners in `doc/corners.md`, the model's records in `doc/model.md` (20 samples at tt made by the trim bench on commit 31bb20e, before the pair-drain tie was added: model within 0.052 mV of the transistors, noise model 0.986 to 0.992 of .noise at 10 kHz; and 1,000 drawn parts: trimmed offset at most 0.310 mV over supply and 0.394 mV over temperature), the output stage's oxide-breakdown record in `doc/breakdown.md` and the mismatch record in `doc/mismatch.md` (200 untrimmed samples at tt: sigma 1.175 mV, worst -4.06 mV; 60 trimmed: worst 0.277 mV over supply and 0.328 mV over temperature; made before the DAC and tail keepers and the pair-source bleed were added, which also changed the order in which ngspice draws each device's mismatch).
+Everything that does not meet its limit, and every part of the specification not built yet, stands in `signoff/pending`, which CI prints. The design failures met so far and their fixes are in `doc/design_notes.md`, the review findings and what covers them in `doc/design_review.rst`, the crossed corners in `doc/corners.md`, the model's records in `doc/model.md` (20 samples at tt made by the trim bench on commit 31bb20e, before the pair-drain tie and two changes to the model's bleed and cascode terms: model within 0.052 mV of the transistors, noise model 0.986 to 0.992 of .noise at 10 kHz; and 1,000 drawn parts: trimmed offset at most 0.310 mV over supply and 0.394 mV over temperature), the output stage's oxide-breakdown record in `doc/breakdown.md` and the mismatch record in `doc/mismatch.md` (200 untrimmed samples at tt: sigma 1.175 mV, worst -4.06 mV; 60 trimmed: worst 0.277 mV over supply and 0.328 mV over temperature; made before the DAC and tail keepers and the pair-source bleed were added, which also changed the order in which ngspice draws each device's mismatch).
 
 
 ## Quick start

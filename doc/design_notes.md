@@ -317,15 +317,15 @@ The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 1
 
 ## Known misses
 
-**Whole-run time.** The plan gives a whole run 30 minutes on 8 cores. The clean-clone run of commit 94f4e9a took 6,418 s on 8 cores with 48,655 s of user plus system time, and the summed run time of the benches of crest was 41,320 s (model 17,328 s, trim 8,363 s, stress_off 6,963 s, ramp 3,918 s, stress_on 3,671 s). The clean-clone run of commit 562039a took 1,924 s with 13,877 s of user plus system time, and crest's benches summed 11,576 s (trim with the model 4,094 s, stress_off 3,378 s, stress_on 1,679 s, ramp 731 s, untrimmed 684 s). That CPU time alone needs 1,735 s a core on 8 cores, so the run is bound by it, and a 2-core machine would need about 6,900 s if each run cost there what it cost here. Five cuts are recorded:
+**Whole-run time.** The plan gives a whole run 30 minutes on 8 cores. The clean-clone run of commit 94f4e9a took 6,418 s on 8 cores with 48,655 s of user plus system time, and the summed run time of the benches of crest was 41,320 s (model 17,328 s, trim 8,363 s, stress_off 6,963 s, ramp 3,918 s, stress_on 3,671 s). The clean-clone run of commit 562039a took 1,924 s with 13,877 s of user plus system time, and crest's benches summed 11,576 s (trim with the model 4,094 s, stress_off 3,378 s, stress_on 1,679 s, ramp 731 s, untrimmed 684 s). The clean-clone run of commit 42b09c6, with the same figures, took 1,514 s with 10,832 s, and crest's benches summed 9,151 s. That CPU time alone needs 1,354 to 1,735 s a core on 8 cores, so the run is bound by it, and a 2-core machine would need 5,400 to 6,900 s if each run cost there what it cost here. No 2-core run has been made since commit 0145875. Five cuts are recorded:
 
 | Attempt | Change | Result |
 |---|---|---|
 | 1 | stress benches: the fine windows cut to each edge's own transient, 500 ps after each edge | one stress_off condition from 28.5 to 15 minutes with the same worst device (see Failures met and their fixes), and 526 to 588 s in the run of commit b053e69 after a further cut of the fine windows |
 | 2 | trim and model benches: the grids read from DC sweeps instead of one operating point each | a model sample from 3.5 minutes to about 1.5 minutes, the same readings to the printed digit |
 | 3 | model bench: both fold gains from one nested sweep of the two test currents, and the slopes at 27 C from the grid already read | 23 analyses at 3.33 s on average to 19 at 3.76 s on tt sample 2, error_mv 0.0379 mV before and 0.0382 mV after |
-| 4 | the trim bench measures the model's parameters in its own session, and reads every grid point from one index sweep a temperature and code (see Trim and untrimmed benches); the model bench is gone | trim and model from 25,691 to 4,094 s summed, the same codes and readings |
-| 5 | stress benches: fine windows end 10 ns after each edge, and the ramp takes steps of up to 20 ns (see Cost of the stress benches) | stress benches from 14,552 to 5,788 s summed, vmax the same at every corner |
+| 4 | the trim bench measures the model's parameters in its own session, and reads every grid point from one index sweep a temperature and code (see Trim and untrimmed benches); the model bench is gone | trim and model from 25,691 to 4,094 s summed (3,252 s in the run of commit 42b09c6), the same codes and readings |
+| 5 | stress benches: fine windows end 10 ns after each edge, and the ramp takes steps of up to 20 ns (see Cost of the stress benches) | stress benches from 14,552 to 5,788 s summed (4,575 s in the run of commit 42b09c6), vmax the same at every corner |
 
 The planted V0 divider fault, which reruns the trim bench on 60 samples, runs with `--release` only. The time stays on the pending list.
 
