@@ -370,19 +370,11 @@ def current(params, point, group):
     return sum(g * s for g, s in zip(sensitivity(params, point, group), params.shifts[group]))
 
 
-def first_cascodes(point, side):
-    """Devices of the fold cascode next to the fold node, which the record keeps apart from the upper ones"""
-    return list(range(len(point.op[f"fold_cascode_{side}"]["gm"])))
-
-
 def fold_node(point, side, params=None):
     """gm of the first fold cascode, the node's conductance, the cascode's shift, and the part of
     that conductance to the rails"""
-    members = first_cascodes(point, side)
-    if not members:
-        raise ModelError(f"no fold cascode of the {side} side next to its fold node")
     group = f"fold_cascode_{side}"
-    gm = [abs(point.op[group]["gm"][k]) for k in members]
+    gm = point.total(group, "gm")
 
     rails = point.total(f"fold_{side}", "gds") + point.total(f"pullup_{side}", "gds") + point.conductance[side]
 
@@ -392,11 +384,8 @@ def fold_node(point, side, params=None):
     gds_pair = point.total(f"pair_{stack}", "gds")
     gm_cascode, gds_cascode = point.total(f"cascode_{stack}", "gm"), point.total(f"cascode_{stack}", "gds")
     conductance = rails + gds_pair * gds_cascode / (gm_cascode + gds_pair + gds_cascode)
-    shift = 0.0
-    if params is not None:
-        moved = sensitivity(params, point, group)
-        shift = sum(moved[k] * params.shifts[group][k] for k in members) / sum(gm)
-    return sum(gm), conductance, shift, rails
+    shift = current(params, point, group) / gm if params is not None else 0.0
+    return gm, conductance, shift, rails
 
 
 def hold(point, group):
@@ -576,11 +565,6 @@ def flicker_shares(params):
 def bandwidth(params):
     """Closed-loop -3 dB frequency of the follower, gm1 over the Miller capacitor"""
     return gm1(params.point(measured_code(params, 0))) / (2 * math.pi * MILLER_CAPACITANCE)
-
-
-def output_density(params, frequency):
-    """Noise at out, V/rtHz: the input noise under the follower's closed-loop roll-off"""
-    return noise_density(params, frequency) / math.sqrt(1 + (frequency / bandwidth(params)) ** 2)
 
 
 def noise_density(params, frequency, reference=1e3):
