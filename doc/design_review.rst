@@ -194,7 +194,7 @@ These findings come from reading the netlists, benches and model of the buffer w
      - Each device's channel noise from the kit's own form (BSIM4 thermal noise model 1) with its gm, gmbs, gds, ID and VDSAT; flicker with the kit's slopes (EF), its level from .noise at 1 kHz.
      - ``make model-records``, model against .noise at 1, 10 and 100 kHz on 20 samples (``doc/model.md``)
    * - DR-25
-     - Input noise at 10 kHz is 45.6 nV/rtHz at tt and 51.6 at fast, against the 30 nV/rtHz stretch row.
+     - Input noise at 10 kHz is 45.6 nV/rtHz at tt and 51.5 at fast (clean-clone CI run of commit 42b09c6), against the 30 nV/rtHz stretch row.
      - medium (stretch row)
      - *pending*: source degeneration of the fold sources and the mirror, and a chopped input stage on the same stack for the fast corner, are not built.
      - noise stretch row; ``noise_stretch`` and ``chopped_input_stage`` on the pending list
