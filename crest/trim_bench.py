@@ -192,17 +192,26 @@ def find_devices(devices):
     for bit in range(trim.BITS):
         rules[f"switch_{bit}"] = (lambda b: lambda g, ends: g in (f"{LOOP}.sel{b}", f"{LOOP}.selb{b}"))(bit)
 
-    groups = {name: [] for name in rules}
+    # the second stage's signal path, by its nets, so that extracted fingers fall in too
+    s2 = {name: f"{STAGE2}.{name}" for name in ("cs", "x")}
+    stage2 = {
+        "stage2_mcs": lambda g, ends: g == f"{LOOP}.o1" and ends == {s2["cs"], "0"},
+        "stage2_mcn": lambda g, ends: g == f"{LOOP}.vcn3" and ends == {s2["cs"], "out"},
+        "stage2_mps": lambda g, ends: g == f"{LOOP}.vbp" and ends == {s2["x"], "vdd"},
+        "stage2_mpc": lambda g, ends: g == f"{LOOP}.vcp3" and ends == {s2["x"], "out"},
+    }
+
+    groups = {name: [] for name in (*rules, *stage2)}
     for device in devices:
         drain, gate, source, _ = device.nodes
         ends = {drain, source}
         if device.name.startswith(f"{STAGE2}."):
-            base = re.sub(r"_\d+$", "", device.name[len(STAGE2) + 1:])
-            groups.setdefault(f"stage2_{base.removeprefix('x')}", []).append(device)
+            block = stage2
+        elif device.name.startswith(f"{CORE}.") and drain != source:
+            block = rules
+        else:
             continue
-        if not device.name.startswith(f"{CORE}.") or drain == source:
-            continue
-        matched = [name for name, rule in rules.items() if rule(gate, ends)]
+        matched = [name for name, rule in block.items() if rule(gate, ends)]
         if len(matched) > 1:
             raise BenchError(f"device {device.name} fits the groups {', '.join(matched)}")
         if matched:

@@ -48,7 +48,7 @@ def benches(tmp_path_factory):
 
     # Run both device orders side by side, one thread each
     runs = {}
-    for order in ("forward", "reverse", "extracted"):
+    for order in ("forward", "reverse", "extracted", "extracted_blocks"):
         folder = tmp_path_factory.mktemp(order)
         shutil.copy(CASES / "stress_bench.sp", folder / "run.sp")
         shutil.copy(CASES / f"stress_cells_{order}.spice", folder / "cells.spice")
@@ -90,6 +90,16 @@ def test_extracted_form(benches):
     start = lines.index("stress: worst 2 of 2 devices")
     worst = [line.split()[1:5] for line in lines[start + 1:start + 3]]
     assert worst == [["1.7000", "V", "vgs", "xdut.x0"], ["1.2000", "V", "vgs", "xdut.x1"]]
+
+
+def test_extracted_blocks(benches):
+    result = measure(folder=benches["extracted_blocks"])
+    assert abs(figure(result) - 1.7) < 1e-3
+    lines = result.stdout.splitlines()
+    assert "stress: 2 MOSFETs in 3 subcircuit definitions, 0 other PDK devices and 1 model file skipped" in lines
+    start = lines.index("stress: worst 2 of 2 devices")
+    worst = [line.split()[1:5] for line in lines[start + 1:start + 3]]
+    assert worst == [["1.7000", "V", "vgs", "xdut.xa.x0"], ["1.2000", "V", "vgs", "xdut.xb.x0"]]
 
 
 def test_ascii_matches_binary(benches):

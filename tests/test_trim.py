@@ -377,16 +377,29 @@ def test_devices_sorted_into_groups_by_their_nets():
     # a dummy, a device of no group and two fingers of the second stage
     devices.append(stress.Device(f"{core}.xd", "sky130_fd_pr__nfet_01v8", ["0", "0", "0", "0"]))
     devices.append(stress.Device(f"{core}.xo", "sky130_fd_pr__nfet_01v8", ["vdd", "in", f"{core}.q", "0"]))
-    devices.append(stress.Device("xdut.xloop.xs2.xmps_1", "sky130_fd_pr__pfet_01v8", ["x", "vbp", "vdd", "vdd"]))
-    devices.append(stress.Device("xdut.xloop.xs2.xmps_0", "sky130_fd_pr__pfet_01v8", ["x", "vbp", "vdd", "vdd"]))
+    # the second stage's signal path, two load fingers in the reverse order, and a clamp of no group
+    stage2 = "xdut.xloop.xs2"
+    for name, kind, nodes in (("xmps_1", "pfet", [f"{stage2}.x", f"{loop}.vbp", "vdd", "vdd"]),
+                              ("xmps_0", "pfet", ["vdd", f"{loop}.vbp", f"{stage2}.x", "vdd"]),
+                              ("X7", "pfet", ["out", f"{loop}.vcp3", f"{stage2}.x", f"{stage2}.x"]),
+                              ("xmcs", "nfet", [f"{stage2}.cs", f"{loop}.o1", "0", "0"]),
+                              ("X3", "nfet", ["out", f"{loop}.vcn3", f"{stage2}.cs", f"{stage2}.cs"]),
+                              ("xmcl", "nfet", [f"{loop}.o1", f"{stage2}.dis2", "0", "0"])):
+        devices.append(stress.Device(f"{stage2}.{name}", f"sky130_fd_pr__{kind}_01v8", nodes))
 
     groups = trim_bench.find_devices(devices)
     for k, name in enumerate(wanted):
         assert [device.name for device in groups[name]] == [f"{core}.x{k}"], name
     for bit in range(6):
         assert [device.name for device in groups[f"switch_{bit}"]] == [f"{core}.xa{bit}", f"{core}.xb{bit}"]
-    assert [device.name for device in groups["stage2_mps"]] == ["xdut.xloop.xs2.xmps_0", "xdut.xloop.xs2.xmps_1"]
-    assert len(groups) == len(wanted) + 6 + 1
+    assert [device.name for device in groups["stage2_mps"]] == [f"{stage2}.xmps_0", f"{stage2}.xmps_1"]
+    assert [device.name for device in groups["stage2_mpc"]] == [f"{stage2}.X7"]
+    assert [device.name for device in groups["stage2_mcs"]] == [f"{stage2}.xmcs"]
+    assert [device.name for device in groups["stage2_mcn"]] == [f"{stage2}.X3"]
+    assert len(groups) == len(wanted) + 6 + 4
+
+    with pytest.raises(BenchError, match="stage2_mcn"):
+        trim_bench.find_devices([device for device in devices if device.name != f"{stage2}.X3"])
 
     with pytest.raises(BenchError, match="tail"):
         trim_bench.find_devices([device for device in devices if device.nodes[0] != nets["t"]])
@@ -539,7 +552,12 @@ STAND_IN = "\n".join([
     ".subckt crest_stage2 vdd vss vlogic o1 out vmid ena vbp vcn3 vcp3",
     "eout out vss o1 vss 1",
     nfet("xmcs", "cs", "o1", "vss"),
+    "* the other three signal-path devices as an extractor names them",
+    nfet("X0", "out", "vcn3", "cs", "cs"),
+    pfet("X1", "x", "vbp", "vdd"),
+    pfet("X2", "out", "vcp3", "x"),
     "rcs cs vss 1k",
+    "rx x vss 1k",
     ".ends crest_stage2",
     "",
 ])
