@@ -11,12 +11,15 @@ from pathlib import Path
 from crest import corners
 
 CONFIGURATIONS = (
-    ("crest", "core extracted, other blocks schematic"),
+    ("crest", "four analog blocks extracted"),
     ("crest_schematic", "schematic"),
-    ("crest_core", "core extracted"),
+    ("crest_core", "core extracted, other blocks schematic"),
+    ("crest_stage2", "second stage extracted, other blocks schematic"),
+    ("crest_bias", "bias extracted, other blocks schematic"),
+    ("crest_midrail", "mid-rail extracted, other blocks schematic"),
 )
 ROW_SOURCES = {
-    "model_agreement": "model against extracted core",
+    "model_agreement": "model against the extracted macro",
     "logic_bench": "RTL in Icarus",
     "logic_reset": "RTL in Icarus",
     "flow_setup_slack": "routed logic, slow and fast Liberty",
