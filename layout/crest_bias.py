@@ -1,0 +1,282 @@
+"""crest_bias layout"""
+
+import sys
+
+import gdstk
+
+from draw import (DNWELL_HOLE, DNWELL_RING, DNWELL_TO_NWELL, HOLE_MARGIN, LAYERS, STRIPE_GAP, WELL_MARGIN,
+                  bounding, cut_positions, extra_trunk_points, finish, holes, label_tracks, mim, place_stripe,
+                  rect, resistor_segment, ring_taps, run_to_track, shapes, simple as fingers, snap, Stripe,
+                  tapped, trunks, via3, wells)
+
+# Sizes are per finger
+DEVICES = {
+    # cascodes of the K branch, in pockets on their sources
+    "xn2c": dict(kind="n", w=8, l=0.5, fingers=2, d="b3", g="vmid", s="b2"),
+    "xn2c2": dict(kind="n", w=8, l=0.5, fingers=2, d="vbp", g="v0", s="b3"),
+    # replicas and the diode stacks, in pockets
+    "xm3rep": dict(kind="n", w=10, l=0.5, fingers=1, d="m3d", g="v0", s="f0"),
+    "xm3c": dict(kind="n", w=4, l=0.5, fingers=1, d="vdd", g="vdd", s="m3d"),
+    "xnc3c": dict(kind="n", w=2, l=0.5, fingers=1, d="vcp3", g="vmid", s="n3"),
+    "xn2u": dict(kind="n", w=1, l=1, fingers=1, d="vcn2", g="vcn2", s="n2m"),
+    "xn3u": dict(kind="n", w=0.7, l=0.5, fingers=1, d="vcn3", g="vcn3", s="n3m"),
+    "xmst": dict(kind="n", w=0.42, l=2, fingers=1, d="vlogic", g="kick", s="vbn"),
+    # substrate NMOS
+    "xn2l": dict(kind="n", w=1, l=1, fingers=1, d="n2m", g="n2m", s="vss"),
+    "xn3l": dict(kind="n", w=8, l=0.5, fingers=2, d="n3m", g="n3m", s="vss"),
+    "xnc1": dict(kind="n", w=4, l=1, fingers=1, d="vcp1", g="vbn", s="vss"),
+    "xnc3": dict(kind="n", w=2.4, l=1, fingers=1, d="n3", g="vbn", s="vss"),
+    "xmkd": dict(kind="n", w=2, l=0.5, fingers=1, d="kick", g="vbn", s="vss"),
+    "xmkill": dict(kind="n", w=1, l=0.15, fingers=1, d="vbn", g="dis", s="vss"),
+    "xmdn": dict(kind="n", w=0.42, l=1, fingers=1, d="dis", g="ena", s="vss"),
+    "xntd": dict(kind="n", w=0.55, l=1, fingers=1, d="vct", g="vct", s="vss"),
+    "xndd": dict(kind="n", w=0.5, l=4, fingers=1, d="vcd", g="vcd", s="vss"),
+    # PMOS in wells on their sources
+    "xp1c": dict(kind="p", w=10, l=0.5, fingers=1, d="x1", g="vmid", s="a1"),
+    "xp1d": dict(kind="p", w=10, l=0.5, fingers=1, d="vbn", g="vss", s="x1"),
+    "xpc1rep": dict(kind="p", w=10, l=0.5, fingers=1, d="vcp1", g="vcp1", s="f0"),
+    "xpc3rep": dict(kind="p", w=2, l=0.5, fingers=1, d="vcp3", g="vcp3", s="v0"),
+    "xptc": dict(kind="p", w=2.5, l=0.5, fingers=1, d="xt", g="vmid", s="at"),
+    "xptd": dict(kind="p", w=2.5, l=0.5, fingers=1, d="vct", g="vss", s="xt"),
+    "xp2c": dict(kind="p", w=2.5, l=0.5, fingers=1, d="vcn2", g="vmid", s="a2"),
+    "xp3c": dict(kind="p", w=2.5, l=0.5, fingers=1, d="vcn3", g="vmid", s="a3"),
+    "xp4c": dict(kind="p", w=2.5, l=0.5, fingers=1, d="x4", g="vmid", s="a4"),
+    "xp4d": dict(kind="p", w=2.5, l=0.5, fingers=1, d="vcp2", g="vss", s="x4"),
+    "xpdc": dict(kind="p", w=2.5, l=0.5, fingers=1, d="xd", g="vmid", s="ad"),
+    "xpdd": dict(kind="p", w=2.5, l=0.5, fingers=1, d="vcd", g="vss", s="xd"),
+    "xpc3r": dict(kind="p", w=0.5, l=4, fingers=1, d="vcp3", g="ena", s="vcn2"),
+    "xmku": dict(kind="p", w=0.42, l=8, fingers=1, d="kick", g="dis", s="vlogic"),
+    # weak PMOS from vmid: midpoint keepers, tap relaxers, disable pull-ups
+    "xp1k": dict(kind="p", w=0.5, l=20, fingers=1, d="x1", g="vbn", s="vmid"),
+    "xptk": dict(kind="p", w=0.5, l=20, fingers=1, d="xt", g="vbn", s="vmid"),
+    "xp4k": dict(kind="p", w=0.5, l=20, fingers=1, d="x4", g="vbn", s="vmid"),
+    "xpdk": dict(kind="p", w=0.5, l=20, fingers=1, d="xd", g="vbn", s="vmid"),
+    "xptr": dict(kind="p", w=0.5, l=20, fingers=1, d="vct", g="vss", s="vmid"),
+    "xpdr": dict(kind="p", w=0.5, l=20, fingers=1, d="vcd", g="vss", s="vmid"),
+    "xpc1r": dict(kind="p", w=0.5, l=20, fingers=1, d="vcp1", g="vss", s="vmid"),
+    "xmdp": dict(kind="p", w=0.42, l=1, fingers=1, d="dis", g="ena", s="vmid"),
+    "xmdq": dict(kind="p", w=0.42, l=1, fingers=1, d="dis", g="vlogic", s="vmid"),
+}
+
+# Beta-multiplier NMOS: xn1 in a vss pocket between two r2 pockets that hold two xn2 fingers each,
+# every pocket with a dummy at each end
+XN2_HALF = dict(kind="n", w=8, l=1, strips=["r2", "r2", "b2", "r2", "r2"], gates=["r2", "vbn", "vbn", "r2"])
+XN1 = dict(kind="n", w=8, l=1, strips=["vss", "vss", "vbn", "vbn"], gates=["vss", "vbn", "vbn"])
+
+# PMOS mirror on vdd in units of W 2.5: xp1 and xp2 four units each (xp1 outside, xp2 inside), the tap
+# sources one each at the diffusion ends, dummies tied to the end strips
+MIRROR = [
+    dict(kind="p", w=2.5, l=1, strips=["at", "at", "vdd", "a1", "vdd", "vbp", "vdd", "vbp", "vdd", "a1", "vdd",
+                                       "a2", "a2"], gates=["at"] + ["vbp"] * 10 + ["a2"]),
+    dict(kind="p", w=2.5, l=1, strips=["a3", "a3", "vdd", "a4", "a4"], gates=["a3", "vbp", "vbp", "a4"]),
+    dict(kind="p", w=2.5, l=1, strips=["ad", "ad", "vdd", "vdd"], gates=["ad", "vbp", "vdd"]),
+]
+
+# V0 divider in unit segments, in the order drawn; each resistor's units form its chain from end a to
+# end b. xr0a and xr0b interleave about the same centre, and the xr0c units at both ends guard them.
+DIVIDER_UNIT = 16.5
+DIVIDER = {"xr0a": ("vdd", "v0"), "xr0b": ("v0", "vlogic"), "xr0c": ("vlogic", "vss")}
+DIVIDER_ORDER = ["xr0c", "xr0b", "xr0a", "xr0b", "xr0a", "xr0b", "xr0c", "xr0c"]
+
+# Other resistors: name, end a, end b, length, straight segments joined in metal
+RESISTORS = [
+    ("xrs", "r2", "vss", 6.5, 1),
+    ("xr4", "vcp2", "vss", 118, 2),
+    ("xr2r", "vmid", "vcn2", 196, 4),
+    ("xr3r", "vcn2", "vcn3", 196, 4),
+]
+
+# MIM capacitors (cap_mim_m3_1): name, top plate, side; bottom plates on vss
+MIMS = [("xcdis", "dis", 14), ("xckick", "kick", 14), ("xcct", "vct", 22), ("xcc2", "vcn2", 22),
+        ("xccd", "vcd", 22), ("xcc1", "vcp1", 22), ("xcc3", "vcp3", 22), ("xcc3n", "vcn3", 22),
+        ("xcc4", "vcp2", 22)]
+
+TRUNK_ORDER = ["vss", "vdd", "vmid", "vbn", "vbp", "vlogic", "v0", "r2", "b2", "b3", "dis", "kick", "ena",
+               "vct", "vcn2", "vcn3", "vcd", "vcp1", "vcp2", "vcp3"]
+
+LABELS = ["vdd", "vss", "vlogic", "vmid", "ena", "dis", "vbn", "vbp", "vct", "vcn2", "vcn3", "vcd", "vcp1",
+          "vcp2", "vcp3", "v0"]
+
+RES_PITCH = 0.83
+RES_HEAD = 2.28
+MIM_GAP = 3.0
+MIM_CLEARANCE = 3.0
+
+
+def simple(name):
+    return fingers(DEVICES[name])
+
+
+def device(name, up):
+    spec = DEVICES[name]
+    return simple(name), {spec[net] for net in up}
+
+
+def chain(name, a, b, count):
+    """Ends (bottom, top) of each segment of a resistor drawn as count segments in series."""
+    nodes = [a] + [f"{name}_{k}" for k in range(1, count)] + [b]
+    ends = []
+    for k in range(count):
+        first, second = nodes[k], nodes[k + 1]
+        ends.append((second, first) if k % 2 == 0 else (first, second))
+    return ends
+
+
+# Resistor field
+def resistor_field(y):
+    segments = [("xrs",) + end + (6.5,) for end in chain("xrs", "r2", "vss", 1)]
+    units = {name: DIVIDER_ORDER.count(name) for name in DIVIDER}
+    divider_ends = {name: chain(name, *DIVIDER[name], units[name]) for name in DIVIDER}
+    for name in DIVIDER_ORDER:
+        segments.append((name,) + divider_ends[name].pop(0) + (DIVIDER_UNIT,))
+    for name, a, b, total, count in RESISTORS[1:]:
+        segments += [(name,) + end + (total / count,) for end in chain(name, a, b, count)]
+
+    # heads shared with the next segment are joined in met1; every other head runs to a track
+    xs = [0.635 + k * RES_PITCH for k in range(len(segments))]
+    groups = {"b": [], "t": []}
+    for side, index in (("b", 1), ("t", 2)):
+        for k, segment in enumerate(segments):
+            level = 0 if side == "b" else segment[3]
+            previous = groups[side][-1] if groups[side] else None
+            if previous and previous["net"] == segment[index] and previous["level"] == level:
+                previous["members"].append(k)
+            else:
+                groups[side].append(dict(net=segment[index], level=level, members=[k]))
+    count = {}
+    for side in groups:
+        for group in groups[side]:
+            count[group["net"]] = count.get(group["net"], 0) + 1
+    inner = {f"{name}_{k}" for name, *_ in RESISTORS for k in range(10)}
+    inner |= {f"{name}_{k}" for name in DIVIDER for k in range(10)}
+    for side in groups:
+        for group in groups[side]:
+            group["track"] = group["net"] not in inner or count[group["net"]] > 1
+    bottom = list(dict.fromkeys(g["net"] for g in groups["b"] if g["track"]))
+    top = list(dict.fromkeys(g["net"] for g in groups["t"] if g["track"]))
+
+    longest = max(segment[3] for segment in segments)
+    stripe = Stripe(y, longest + 2 * RES_HEAD, bottom, top)
+    body = stripe.diff_y + RES_HEAD
+    for x, segment in zip(xs, segments):
+        resistor_segment(x, body, 0.35, segment[3])
+    for side in groups:
+        for group in groups[side]:
+            first, last = xs[group["members"][0]], xs[group["members"][-1]]
+            if side == "b":
+                low, high = body - 2.05, body + 0.055
+            else:
+                low, high = body + group["level"] - 0.055, body + group["level"] + 2.05
+            if last > first:
+                rect("met1", first - 0.125, low, last + 0.125, high)
+            if group["track"]:
+                if side == "b":
+                    run_to_track(stripe, first, low, low + 0.5, group["net"], "b")
+                else:
+                    run_to_track(stripe, first, high - 0.5, high, group["net"], "t")
+    x_end = xs[-1] + 0.635
+    rect("rpm", 0, body - RES_HEAD, x_end, body + longest + RES_HEAD)
+    rect("psdm", 0.18, body - 2.19, x_end - 0.18, body + longest + 2.19)
+    print(f"crest_bias: {len(segments)} resistor segments, V0 divider in units of {DIVIDER_UNIT:g} um "
+          f"({', '.join(f'{name} {units[name]}' for name in DIVIDER)})")
+    return stripe
+
+
+# MIM column right of the devices, each top plate strapped in met4 to its trunk
+def mim_column(x0, y0):
+    straps = []
+    y = y0
+    plate_x1 = x0 + max(size for _, _, size in MIMS) + 0.4
+    for _, net, size in MIMS:
+        cx0, cy0 = x0 + 0.2, y + 0.2
+        mim(cx0, cy0, size)
+        straps.append((net, snap(cy0 + size / 2), cx0 + 0.2))
+        y += size + 0.4 + MIM_GAP
+    rect("met3", x0, y0, plate_x1, y - MIM_GAP)
+
+    # bottom plate strap in the gap above the first MIM
+    vy = snap(y0 + MIMS[0][2] + 0.4 + MIM_GAP / 2)
+    for vx in cut_positions(x0 + 0.3, plate_x1 - 0.3, 0.2, 0.2):
+        via3(vx, vy)
+    straps.append(("vss", vy, plate_x1))
+    return straps
+
+
+# Assembly
+def build():
+    y = 0.0
+    field = resistor_field(y)
+    y = field.y1 + STRIPE_GAP
+
+    # beta-multiplier NMOS and the K-branch cascodes, in pockets
+    groups = [(("ring",), [("tap", "p", "vdd", False)]),
+              (("hole", "r2 left"), tapped("n", "r2", False, (XN2_HALF, {"b2"}))),
+              (("hole", "vss"), tapped("n", "vss", False, (XN1, {"vbn"}))),
+              (("hole", "r2 right"), tapped("n", "r2", False, (XN2_HALF, {"b2"}))),
+              (("hole", "b2"), tapped("n", "b2", False, device("xn2c", ["d"]))),
+              (("hole", "b3"), tapped("n", "b3", False, device("xn2c2", ["d"])))]
+    y = place_stripe(y, groups).y1 + STRIPE_GAP
+
+    # replicas, diode stacks and the start-up device, in pockets
+    groups = []
+    for name in ("xm3rep", "xm3c", "xnc3c", "xn2u", "xn3u", "xmst"):
+        spec = DEVICES[name]
+        groups.append((("hole", spec["s"]), tapped("n", spec["s"], False, device(name, ["d"]))))
+    y = place_stripe(y, groups).y1 + STRIPE_GAP
+
+    # deep n-well over every pocket, its n-well ring on vdd, and the holes
+    pocket_boxes = {net: bounding(boxes, HOLE_MARGIN) for net, boxes in holes.items()}
+    dn = bounding(list(pocket_boxes.values()), DNWELL_HOLE)
+    dn = (min(dn[0], min(b[0] for b in ring_taps) - 1.0),) + dn[1:]
+    rect("dnwell", *dn)
+    ring = gdstk.rectangle((dn[0] - DNWELL_RING, dn[1] - DNWELL_RING),
+                           (dn[2] + DNWELL_RING, dn[3] + DNWELL_RING))
+    cut = [gdstk.rectangle(b[:2], b[2:]) for b in pocket_boxes.values()]
+    shapes["nwell"] += gdstk.boolean(ring, cut, "not", layer=LAYERS["nwell"][0],
+                                     datatype=LAYERS["nwell"][1])
+
+    # substrate NMOS: tap sinks and diodes, start-up pull-down, disable
+    y = max(y, dn[3] + DNWELL_RING + 1.0)
+    names = ("xn2l", "xn3l", "xnc1", "xnc3", "xmkd", "xmkill", "xmdn", "xntd", "xndd")
+    devices = [device(name, ["s"]) for name in names]
+    y = place_stripe(y, [(("substrate",), tapped("n", "vss", True, *devices))]).y1 + STRIPE_GAP
+
+    # PMOS: the mirror on vdd, cascodes and replicas in wells on their sources
+    groups = [(("nwell", "vdd"), tapped("p", "vdd", True, *[(unit, {"vdd"}) for unit in MIRROR]))]
+    for name in ("xp1c", "xp1d", "xpc1rep", "xpc3rep", "xptc", "xptd", "xp2c", "xp3c", "xp4c", "xp4d",
+                 "xpdc", "xpdd", "xpc3r", "xmku"):
+        spec = DEVICES[name]
+        groups.append((("nwell", spec["s"]), tapped("p", spec["s"], True, device(name, ["s"]))))
+    stripe = place_stripe(y, groups)
+    if stripe.diff_y - WELL_MARGIN < dn[3] + DNWELL_TO_NWELL:
+        raise SystemExit("crest_bias: PMOS well too close to the deep n-well")
+    y = stripe.y1 + STRIPE_GAP
+
+    # weak PMOS from vmid, in one well over two rows
+    for names in (("xp1k", "xptk", "xp4k", "xpdk", "xmdp"), ("xptr", "xpdr", "xpc1r", "xmdq")):
+        devices = [device(name, ["s"]) for name in names]
+        y = place_stripe(y, [(("nwell", "vmid"), tapped("p", "vmid", True, *devices))]).y1 + STRIPE_GAP
+    for net, boxes in wells.items():
+        rect("nwell", *bounding(boxes, WELL_MARGIN))
+    right = max(max(p.bounding_box()[1][0] for p in polygons) for polygons in shapes.values())
+
+    # decoupling plates right of the devices
+    straps = mim_column(snap(right + MIM_CLEARANCE), 0.0)
+
+    # trunks in a channel left of everything
+    for net, ty, _ in straps:
+        extra_trunk_points[net].append(ty)
+    trunk_x = trunks(TRUNK_ORDER)
+    for net, ty, x1 in straps:
+        tx = trunk_x[net]
+        rect("met4", tx - 0.3, ty - 0.3, x1 + 0.5, ty + 0.3)
+        via3(tx, ty)
+    print(f"crest_bias: {len(holes)} p-well pockets in one deep n-well, {len(wells)} PMOS wells, "
+          f"{len(trunk_x)} trunks")
+
+    label_tracks("crest_bias", LABELS, trunk_x)
+
+
+if __name__ == "__main__":
+    build()
+    finish("crest_bias", sys.argv[1] if len(sys.argv) > 1 else "build/gds/crest_bias.gds")
