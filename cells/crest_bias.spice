@@ -97,7 +97,7 @@ xpdr vcd vss vmid vmid sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1
 * (2.42 to 2.86 V over the corners). The divider is stiff (20 kOhm seen from V0), so the 3 uA of the
 * vcp3 replica costs the same 60 mV that 0.5 uA did on the earlier 120 kOhm one. The resistor from
 * vlogic to vss draws more than the divider feeds in, so the logic rail only sources.
-* The three resistors are drawn as interleaved 16.5 um units (2, 3 and 3), so the ratio is exact.
+* The three resistors are drawn as interleaved units of 16.5 um, which hold the ratio exactly.
 xr0a vdd v0 vss sky130_fd_pr__res_high_po w=0.35 l=33
 xr0b v0 vlogic vss sky130_fd_pr__res_high_po w=0.35 l=49.5
 xr0c vlogic vss vss sky130_fd_pr__res_high_po w=0.35 l=49.5
