@@ -100,6 +100,7 @@ LABELS = ["vdd", "vss", "vlogic", "vmid", "ena", "dis", "vbn", "vbp", "vct", "vc
 RES_PITCH = 0.83
 RES_HEAD = 2.28
 MIM_GAP = 3.0
+MIM_ROWS = 5
 MIM_CLEARANCE = 3.0
 
 
@@ -182,24 +183,26 @@ def resistor_field(y):
     return stripe
 
 
-# MIM column right of the devices, each top plate strapped in met4 to its trunk
-def mim_column(x0, y0):
+# MIM plates in two columns on one vss bottom plate. Each top plate is strapped in met4 to its trunk:
+# the inner column's straps leave at the middle of each plate, the outer column's run through the
+# gaps between the inner plates.
+def mim_block(x0, y0):
+    pitch = max(size for _, _, size in MIMS) + 0.4
+    inner, outer = MIMS[:MIM_ROWS], MIMS[MIM_ROWS:]
     straps = []
-    y = y0
-    plate_x1 = x0 + max(size for _, _, size in MIMS) + 0.4
-    for _, net, size in MIMS:
-        cx0, cy0 = x0 + 0.2, y + 0.2
+    for row, (_, net, size) in enumerate(inner):
+        cx0, cy0 = x0 + 0.2, y0 + row * (pitch + MIM_GAP) + 0.2
         mim(cx0, cy0, size)
         straps.append((net, snap(cy0 + size / 2), cx0 + 0.2))
-        y += size + 0.4 + MIM_GAP
-    rect("met3", x0, y0, plate_x1, y - MIM_GAP)
-
-    # bottom plate strap in the gap above the first MIM
-    vy = snap(y0 + MIMS[0][2] + 0.4 + MIM_GAP / 2)
-    for vx in cut_positions(x0 + 0.3, plate_x1 - 0.3, 0.2, 0.2):
-        via3(vx, vy)
-    straps.append(("vss", vy, plate_x1))
-    return straps
+    for row, (_, net, size) in enumerate(outer, start=MIM_ROWS - len(outer)):
+        cx0, cy0 = x0 + pitch + MIM_GAP + 0.2, y0 + row * (pitch + MIM_GAP) + 0.2
+        mim(cx0, cy0, size)
+        gap = snap(cy0 - 0.2 - MIM_GAP / 2)
+        rect("met4", cx0 + 0.2, gap - 0.3, cx0 + 0.8, cy0 + 0.7)
+        straps.append((net, gap, cx0 + 0.8))
+    top = y0 + MIM_ROWS * (pitch + MIM_GAP) - MIM_GAP
+    rect("met3", x0, y0, x0 + 2 * pitch + MIM_GAP, top)
+    return straps, top
 
 
 # Assembly
@@ -241,6 +244,13 @@ def build():
     devices = [device(name, ["s"]) for name in names]
     y = place_stripe(y, [(("substrate",), tapped("n", "vss", True, *devices))]).y1 + STRIPE_GAP
 
+    # decoupling plates right of the NMOS and the resistors, bottom plate joined to the vss trunk
+    right = max(max(p.bounding_box()[1][0] for p in polygons) for polygons in shapes.values())
+    straps, mim_top = mim_block(snap(right + MIM_CLEARANCE), 0.0)
+    plate_y = snap(mim_top / 2)
+    extra_trunk_points["vss"].append(plate_y)
+    y = max(y, mim_top + STRIPE_GAP)
+
     # PMOS: the mirror on vdd, cascodes and replicas in wells on their sources
     groups = [(("nwell", "vdd"), tapped("p", "vdd", True, *[(unit, {"vdd"}) for unit in MIRROR]))]
     for name in ("xp1c", "xp1d", "xpc1rep", "xpc3rep", "xptc", "xptd", "xp2c", "xp3c", "xp4c", "xp4d",
@@ -258,15 +268,14 @@ def build():
         y = place_stripe(y, [(("nwell", "vmid"), tapped("p", "vmid", True, *devices))]).y1 + STRIPE_GAP
     for net, boxes in wells.items():
         rect("nwell", *bounding(boxes, WELL_MARGIN))
-    right = max(max(p.bounding_box()[1][0] for p in polygons) for polygons in shapes.values())
-
-    # decoupling plates right of the devices
-    straps = mim_column(snap(right + MIM_CLEARANCE), 0.0)
 
     # trunks in a channel left of everything
     for net, ty, _ in straps:
         extra_trunk_points[net].append(ty)
     trunk_x = trunks(TRUNK_ORDER)
+    if min(trunk_x, key=lambda net: -trunk_x[net]) != "vss":
+        raise SystemExit("crest_bias: the vss trunk must be the innermost one")
+    rect("met3", trunk_x["vss"] - 0.2, plate_y - 0.5, snap(right + MIM_CLEARANCE), plate_y + 0.5)
     for net, ty, x1 in straps:
         tx = trunk_x[net]
         rect("met4", tx - 0.3, ty - 0.3, x1 + 0.5, ty + 0.3)
