@@ -19,13 +19,13 @@ DEVICES = {
     "xmpo": dict(kind="p", w=10, l=1, fingers=20, d="vss", g="pb", s="vmid"),
 }
 
-# Divider strings: name, top end, bottom end; each is cut into equal straight segments
+# Divider strings: name, top end, bottom end; each is cut into an even number of equal straight segments
 STRINGS = [("xrtop", "vdd", "na"), ("xrbot", "nm", "vss"), ("xrpt", "vdd", "pt"), ("xrpb", "pb", "vss")]
 RES_W = 0.35
 RES_L = 980
 SEGMENTS = 8
 
-# Segment order across the field: every string has the same centroid and the same neighbours
+# Segment order across the field, so that all four strings share one centroid
 PATTERN = [0, 1, 2, 3, 3, 2, 1, 0] * (SEGMENTS // 2)
 
 MIM_SIZE = 22
@@ -55,11 +55,15 @@ def segment_nets(string, k):
 def resistor_field(y):
     head = 2.28
     length = RES_L / SEGMENTS
+
+    # place the segments in pattern order
     count = [0] * len(STRINGS)
     slots = []
     for position, string in enumerate(PATTERN):
         slots.append((0.635 + position * RES_PITCH, string, count[string]))
         count[string] += 1
+
+    # give every head net a track, joins below and ends above
     top, bottom = [], []
     for _, string, k in slots:
         up, down = segment_nets(string, k)
@@ -67,11 +71,15 @@ def resistor_field(y):
         bottom += [down] if down not in bottom else []
     stripe = Stripe(y, length + 2 * head, bottom, top)
     body = stripe.diff_y + head
+
+    # draw the segments and run each head to its track
     for x, string, k in slots:
         up, down = segment_nets(string, k)
         resistor_segment(x, body, RES_W, length)
         run_to_track(stripe, x, body + length + 1.55, body + length + 2.05, up, "t")
         run_to_track(stripe, x, body - 2.05, body - 1.55, down, "b")
+
+    # cover the field with the resistor implants
     x_end = slots[-1][0] + 0.635
     rect("rpm", 0, body - head, x_end, body + length + head)
     rect("psdm", 0.18, body - 2.19, x_end - 0.18, body + length + 2.19)
@@ -101,6 +109,7 @@ def mim_stack(x0, y0):
 
 # Assembly
 def build():
+    # divider field with the decoupling plates over its bodies
     field, body, length = resistor_field(0.0)
     stack = MIM_COUNT * (MIM_SIZE + 0.4) + (MIM_COUNT - 1) * MIM_GAP
     straps = mim_stack(0.2, body + (length - stack) / 2)
