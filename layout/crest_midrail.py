@@ -7,7 +7,7 @@ import gdstk
 from draw import (BAND_MARGIN, DNWELL_HOLE, DNWELL_RING, DNWELL_TO_NWELL, HOLE_MARGIN, LAYERS, MIM_GAP,
                   RES_PITCH, STRIPE_GAP, TRACK_PITCH, WELL_MARGIN, bounding, cut_positions, extra_trunk_points,
                   finish, holes, label_tracks, mim, place_stripe, rect, resistor_segment, ring_taps,
-                  run_to_track, shapes, simple as fingers, Stripe, tapped, trunks, via3, wells)
+                  run_to_track, shapes, simple as fingers, snap, Stripe, tapped, trunks, via3, wells)
 
 # Sizes are per finger. The followers use the finger width of the diodes they copy.
 DEVICES = {
@@ -84,7 +84,7 @@ def resistor_field(y):
     rect("rpm", 0, body - head, x_end, body + length + head)
     rect("psdm", 0.18, body - 2.19, x_end - 0.18, body + length + 2.19)
     print(f"crest_midrail: {len(slots)} resistor segments of {length:g} um")
-    return stripe, body, length
+    return stripe, body, length, x_end
 
 
 def mim_stack(x0, y0):
@@ -109,10 +109,11 @@ def mim_stack(x0, y0):
 
 # Assembly
 def build():
-    # divider field with the decoupling plates over its bodies
-    field, body, length = resistor_field(0.0)
+    # divider field with the decoupling plates centred over its bodies, so that the plates cover
+    # the two halves of each string alike
+    field, body, length, width = resistor_field(0.0)
     stack = MIM_COUNT * (MIM_SIZE + 0.4) + (MIM_COUNT - 1) * MIM_GAP
-    straps = mim_stack(0.2, body + (length - stack) / 2)
+    straps = mim_stack(snap((width - MIM_SIZE - 0.4) / 2), body + (length - stack) / 2)
     y = field.y1 + STRIPE_GAP
 
     # NMOS diodes and follower, each in a p-well pocket on its source
