@@ -32,8 +32,8 @@ NULLING = [("xrz", "o1", "cz", 0.69, 8, 1)]
 MILLER = dict(size=32, top="cz", bottom="out", rows=2, columns=2)
 DIS2_CAP = dict(size=20, top="dis2", bottom="vss")
 
-# Channel order from the block outwards; o1 sits nearest the block, out and vdd furthest from it
-TRUNK_ORDER = ["o1", "cz", "dis2", "vss", "ena", "x", "vmid", "vdd", "out"]
+# Channel order from the block outwards: o1 nearest the block, away from out and vdd
+TRUNK_ORDER = ["o1", "cz", "dis2", "vss", "x", "vmid", "vdd", "out"]
 
 # Nets labelled in the top cell: the ports, then the nodes that benches probe
 LABELS = ["vdd", "vss", "vlogic", "o1", "out", "vmid", "ena", "vbp", "vcn3", "vcp3", "x", "cs"]
@@ -133,11 +133,16 @@ def miller_array(x0, y0):
 def build():
     straps = []
 
-    # PMOS: load and cascode side by side in their own wells, x on one track between them; clamp pull-ups
+    # dis2 inverter next to the channel, then load and cascode side by side in their own wells with x on
+    # one track between them
+    # The inverter's ena gates go to the top band and its dis2 drains to the bottom one. A disable edge
+    # coupled from ena pushes dis2 under vss, which adds to the gate-drain voltage of xmiq.
     groups = [
+        (("substrate",), tapped("n", "vss", True, (device("xmin"), {"vss", "ena"}))),
+        (("nwell", "vmid"), tapped("p", "vmid", True, (device("xmiq"), {"vmid"}),
+                                   (device("xmip"), {"vmid", "ena"}))),
         (("nwell", "vdd"), tapped("p", "vdd", False, (device("xmps"), {"x"}))),
         (("nwell", "x"), tapped("p", "x", True, (device("xmpc"), {"x"}))),
-        (("nwell", "vmid"), tapped("p", "vmid", True, (device("xmip"), {"vmid"}), (device("xmiq"), {"vmid"}))),
     ]
     pmos = place_stripe(0.0, groups)
     for net, boxes in wells.items():
@@ -157,11 +162,10 @@ def build():
     straps.append((DIS2_CAP["top"], body + NULLING[0][4] / 2, cap[0] + 0.4))
     y = max(nulling.y1, cap[3]) + STRIPE_GAP
 
-    # NMOS: clamp and common source on the substrate, the cascode in its pocket on cs
+    # NMOS: o1 clamp and common source on the substrate, the cascode in its pocket on cs
     n_up = {"vss", "cs", "out"}
     groups = [
-        (("substrate",), tapped("n", "vss", True, (device("xmin"), n_up), (device("xmcl"), n_up),
-                                (device("xmcs"), n_up))),
+        (("substrate",), tapped("n", "vss", True, (device("xmcl"), n_up), (device("xmcs"), n_up))),
         (("ring",), [("tap", "p", "vdd", True)]),
         (("hole", "cs"), tapped("n", "cs", True, (device("xmcn"), n_up))),
     ]
