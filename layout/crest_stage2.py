@@ -41,6 +41,7 @@ LABELS = ["vdd", "vss", "vlogic", "o1", "out", "vmid", "ena", "vbp", "vcn3", "vc
 RES_PITCH = 0.83
 RES_WIDE_PITCH = 1.1
 MIM_GAP = 3.0
+CAPM_TO_METAL3 = 1.34    # Magic's capm.11, from a capm to met3 of another net
 HEAD = 2.28
 
 
@@ -156,8 +157,14 @@ def build():
     y = max(field.y1, box[3]) + STRIPE_GAP
 
     # nulling resistor above the o1 end of the plates, and the dis2 capacitor beside it
-    nulling, body, nulling_end = resistor_field(y, NULLING, ends="t")
-    vy, cap = plate(nulling_end + 2.0, body - HEAD, DIS2_CAP["size"], "b")
+    # Align xrz with the top of the capacitor, which is taller, so that the spare height goes into cz
+    # and o1 stays short.
+    _, a, b, _, length, _ = NULLING[0]
+    cap_y = max(y, box[3] - 0.2 + CAPM_TO_METAL3)
+    cap_top = cap_y + DIS2_CAP["size"] + 0.8 + MIM_GAP
+    shift = max(0.0, cap_top - Stripe(y, length + 2 * HEAD, [b], [a]).y1)
+    nulling, body, nulling_end = resistor_field(y + shift, NULLING, ends="t")
+    vy, cap = plate(nulling_end + 2.0, cap_y, DIS2_CAP["size"], "b")
     straps.append((DIS2_CAP["bottom"], vy, cap[2]))
     straps.append((DIS2_CAP["top"], body + NULLING[0][4] / 2, cap[0] + 0.4))
     y = max(nulling.y1, cap[3]) + STRIPE_GAP
