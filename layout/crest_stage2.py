@@ -159,14 +159,14 @@ def build():
     # nulling resistor above the o1 end of the plates, and the dis2 capacitor beside it
     # Align xrz with the top of the capacitor, which is taller, so that the spare height goes into cz
     # and o1 stays short.
-    _, a, b, _, length, _ = NULLING[0]
+    _, top_net, bottom_net, _, length, _ = NULLING[0]
     cap_y = max(y, box[3] - 0.2 + CAPM_TO_METAL3)
     cap_top = cap_y + DIS2_CAP["size"] + 0.8 + MIM_GAP
-    shift = max(0.0, cap_top - Stripe(y, length + 2 * HEAD, [b], [a]).y1)
+    shift = max(0.0, cap_top - Stripe(y, length + 2 * HEAD, [bottom_net], [top_net]).y1)
     nulling, body, nulling_end = resistor_field(y + shift, NULLING, ends="t")
     vy, cap = plate(nulling_end + 2.0, cap_y, DIS2_CAP["size"], "b")
     straps.append((DIS2_CAP["bottom"], vy, cap[2]))
-    straps.append((DIS2_CAP["top"], body + NULLING[0][4] / 2, cap[0] + 0.4))
+    straps.append((DIS2_CAP["top"], body + length / 2, cap[0] + 0.4))
     y = max(nulling.y1, cap[3]) + STRIPE_GAP
 
     # NMOS: o1 clamp and common source on the substrate, the cascode in its pocket on cs
@@ -176,7 +176,7 @@ def build():
         (("ring",), [("tap", "p", "vdd", True)]),
         (("hole", "cs"), tapped("n", "cs", True, (device("xmcn"), n_up))),
     ]
-    nmos = place_stripe(y, groups)
+    place_stripe(y, groups)
 
     # deep n-well over the pocket, its n-well ring, and the hole
     pocket_boxes = {net: bounding(boxes, HOLE_MARGIN) for net, boxes in holes.items()}
