@@ -125,13 +125,18 @@ def chain(name, a, b, count):
 
 # Resistor field
 def resistor_field(y):
-    segments = [("xrs",) + end + (6.5,) for end in chain("xrs", "r2", "vss", 1)]
+    def straight(name, a, b, total, count):
+        return [(name,) + end + (total / count,) for end in chain(name, a, b, count)]
+
+    # xrs at the left end, under the xn2 pockets, then the divider units and the long resistors
+    segments = straight(*RESISTORS[0])
     units = {name: DIVIDER_ORDER.count(name) for name in DIVIDER}
     divider_ends = {name: chain(name, *DIVIDER[name], units[name]) for name in DIVIDER}
     for name in DIVIDER_ORDER:
         segments.append((name,) + divider_ends[name].pop(0) + (DIVIDER_UNIT,))
-    for name, a, b, total, count in RESISTORS[1:]:
-        segments += [(name,) + end + (total / count,) for end in chain(name, a, b, count)]
+    for resistor in RESISTORS[1:]:
+        segments += straight(*resistor)
+    inner = {net for name, *ends, _ in segments for net in ends if net.startswith(name + "_")}
 
     # heads shared with the next segment are joined in met1; every other head runs to a track
     xs = [0.635 + k * RES_PITCH for k in range(len(segments))]
@@ -148,8 +153,6 @@ def resistor_field(y):
     for side in groups:
         for group in groups[side]:
             count[group["net"]] = count.get(group["net"], 0) + 1
-    inner = {f"{name}_{k}" for name, *_ in RESISTORS for k in range(10)}
-    inner |= {f"{name}_{k}" for name in DIVIDER for k in range(10)}
     for side in groups:
         for group in groups[side]:
             group["track"] = group["net"] not in inner or count[group["net"]] > 1
