@@ -86,12 +86,17 @@ RESISTORS = [
     ("xr3r", "vcn2", "vcn3", 196, 4),
 ]
 
-# MIM capacitors (cap_mim_m3_1): name, top plate, side; bottom plates on vss
-MIMS = [("xcdis", "dis", 14), ("xckick", "kick", 14), ("xcct", "vct", 22), ("xcc2", "vcn2", 22),
-        ("xccd", "vcd", 22), ("xcc1", "vcp1", 22), ("xcc3", "vcp3", 22), ("xcc3n", "vcn3", 22),
+# MIM capacitors (cap_mim_m3_1): name, top plate, side; bottom plates on vss. The first five fill the
+# inner column from the bottom, the rest the outer one. dis and kick sit in the top row, next to their
+# devices, to keep their trunks short.
+MIMS = [("xcct", "vct", 22), ("xcc2", "vcn2", 22), ("xccd", "vcd", 22), ("xckick", "kick", 14),
+        ("xcdis", "dis", 14), ("xcc1", "vcp1", 22), ("xcc3", "vcp3", 22), ("xcc3n", "vcn3", 22),
         ("xcc4", "vcp2", 22)]
 
-TRUNK_ORDER = ["vss", "vdd", "vmid", "vbn", "vbp", "vlogic", "v0", "r2", "b2", "b3", "dis", "kick", "ena",
+# Channel order from the block outwards. dis and kick each run between two supply trunks, and ena
+# between vlogic and vmid, because the ena edge coupled into dis along neighbouring trunks pulled dis
+# 50 mV under vss and put 1.94 V on xmdq.
+TRUNK_ORDER = ["vss", "dis", "vdd", "kick", "vlogic", "ena", "vmid", "vbn", "vbp", "v0", "r2", "b2", "b3",
                "vct", "vcn2", "vcn3", "vcd", "vcp1", "vcp2", "vcp3"]
 
 LABELS = ["vdd", "vss", "vlogic", "vmid", "ena", "dis", "vbn", "vbp", "vct", "vcn2", "vcn3", "vcd", "vcp1",
@@ -243,7 +248,7 @@ def build():
 
     # substrate NMOS: tap sinks and diodes, start-up pull-down, disable
     y = max(y, dn[3] + DNWELL_RING + 1.0)
-    names = ("xn2l", "xn3l", "xnc1", "xnc3", "xmkd", "xmkill", "xmdn", "xntd", "xndd")
+    names = ("xmdn", "xmkill", "xmkd", "xn2l", "xn3l", "xnc1", "xnc3", "xntd", "xndd")
     devices = [device(name, ["s"]) for name in names]
     y = place_stripe(y, [(("substrate",), tapped("n", "vss", True, *devices))]).y1 + STRIPE_GAP
 
@@ -256,8 +261,8 @@ def build():
 
     # PMOS: the mirror on vdd, cascodes and replicas in wells on their sources
     groups = [(("nwell", "vdd"), tapped("p", "vdd", True, *[(unit, {"vdd"}) for unit in MIRROR]))]
-    for name in ("xp1c", "xp1d", "xpc1rep", "xpc3rep", "xptc", "xptd", "xp2c", "xp3c", "xp4c", "xp4d",
-                 "xpdc", "xpdd", "xpc3r", "xmku"):
+    for name in ("xmku", "xpc3r", "xp1c", "xp1d", "xpc1rep", "xpc3rep", "xptc", "xptd", "xp2c", "xp3c", "xp4c",
+                 "xp4d", "xpdc", "xpdd"):
         spec = DEVICES[name]
         groups.append((("nwell", spec["s"]), tapped("p", spec["s"], True, device(name, ["s"]))))
     stripe = place_stripe(y, groups)
@@ -266,7 +271,7 @@ def build():
     y = stripe.y1 + STRIPE_GAP
 
     # weak PMOS from vmid, in one well over two rows
-    for names in (("xp1k", "xptk", "xp4k", "xpdk", "xmdp"), ("xptr", "xpdr", "xpc1r", "xmdq")):
+    for names in (("xmdp", "xp1k", "xptk", "xp4k", "xpdk"), ("xmdq", "xptr", "xpdr", "xpc1r")):
         devices = [device(name, ["s"]) for name in names]
         y = place_stripe(y, [(("nwell", "vmid"), tapped("p", "vmid", True, *devices))]).y1 + STRIPE_GAP
     for net, boxes in wells.items():
