@@ -64,14 +64,14 @@ XN2_HALF = dict(kind="n", w=8, l=1, strips=["r2", "r2", "b2", "r2", "r2"], gates
 XN1 = dict(kind="n", w=8, l=1, strips=["vss", "vss", "vbn", "vbn"], gates=["vss", "vbn", "vbn"])
 
 # PMOS mirror on vdd: xp1 and xp2 one W 10 finger each on a shared source, the finger of the stage-2
-# sources, and the W 2.5 tap sources two to a diffusion, with a dummy at every diffusion end. xp2 in
-# W 2.5 units lifted vbp by 30 mV (the narrow-width shift of VSG), which took 0.36 V of margin off
-# the fold sources at the falling input step.
+# sources, with a dummy at each end. xp2 in W 2.5 units lifted vbp by 25 to 30 mV (the narrow-width
+# shift of VSG), which took 0.36 V of margin off the fold sources at the falling input step. The W 2.5
+# tap sources follow, two to a diffusion on a shared source.
 MIRROR = [
     dict(kind="p", w=10, l=1, strips=["a1", "a1", "vdd", "vbp", "vbp"], gates=["a1", "vbp", "vbp", "vbp"]),
-    dict(kind="p", w=2.5, l=1, strips=["at", "at", "vdd", "a2", "a2"], gates=["at", "vbp", "vbp", "a2"]),
-    dict(kind="p", w=2.5, l=1, strips=["a3", "a3", "vdd", "a4", "a4"], gates=["a3", "vbp", "vbp", "a4"]),
-    dict(kind="p", w=2.5, l=1, strips=["ad", "ad", "vdd", "vdd"], gates=["ad", "vbp", "vdd"]),
+    dict(kind="p", w=2.5, l=1, strips=["at", "vdd", "a2"], gates=["vbp", "vbp"]),
+    dict(kind="p", w=2.5, l=1, strips=["a3", "vdd", "a4"], gates=["vbp", "vbp"]),
+    dict(kind="p", w=2.5, l=1, strips=["ad", "vdd"], gates=["vbp"]),
 ]
 
 # V0 divider in unit segments, in the order drawn; each resistor's units form its chain from end a to
