@@ -89,15 +89,15 @@ RESISTORS = [
 ]
 
 # MIM capacitors (cap_mim_m3_1): name, top plate, side; bottom plates on vss. The first five fill the
-# inner column from the bottom, the rest the outer one. dis and kick sit in the top row, next to their
-# devices, to keep their trunks short.
+# inner column from the bottom, the rest the outer one. kick and dis take the two top rows of the inner
+# column, next to their devices, to keep their trunks short.
 MIMS = [("xcct", "vct", 22), ("xcc2", "vcn2", 22), ("xccd", "vcd", 22), ("xckick", "kick", 14),
         ("xcdis", "dis", 14), ("xcc1", "vcp1", 22), ("xcc3", "vcp3", 22), ("xcc3n", "vcn3", 22),
         ("xcc4", "vcp2", 22)]
 
 # Channel order from the block outwards. dis and kick each run between two supply trunks, and ena
-# between vlogic and vmid, because the ena edge coupled into dis along neighbouring trunks pulled dis
-# 50 mV under vss and put 1.94 V on xmdq.
+# between vlogic and vmid. The devices on ena and dis also sit at the start of their rows: with their
+# tracks side by side across a row, the ena edge pulled dis 50 mV under vss and put 1.94 V on xmdq.
 TRUNK_ORDER = ["vss", "dis", "vdd", "kick", "vlogic", "ena", "vmid", "vbn", "vbp", "v0", "r2", "b2", "b3",
                "vct", "vcn2", "vcn3", "vcd", "vcp1", "vcp2", "vcp3"]
 
