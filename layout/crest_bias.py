@@ -63,13 +63,15 @@ DEVICES = {
 XN2_HALF = dict(kind="n", w=8, l=1, strips=["r2", "r2", "b2", "r2", "r2"], gates=["r2", "vbn", "vbn", "r2"])
 XN1 = dict(kind="n", w=8, l=1, strips=["vss", "vss", "vbn", "vbn"], gates=["vss", "vbn", "vbn"])
 
-# PMOS mirror on vdd in units of W 2.5: xp1 and xp2 four units each (xp1 outside, xp2 inside), the tap
-# sources one each at the diffusion ends, dummies tied to the end strips
+# PMOS mirror on vdd: xp1 and xp2 one W 10 finger each on a shared source, the finger of the stage-2
+# sources, with a dummy at each end. xp2 in W 2.5 units lifted vbp by 25 to 30 mV (the narrow-width
+# shift of VSG), which took 0.36 V of margin off the fold sources at the falling input step. The W 2.5
+# tap sources follow, two to a diffusion on a shared source.
 MIRROR = [
-    dict(kind="p", w=2.5, l=1, strips=["at", "at", "vdd", "a1", "vdd", "vbp", "vdd", "vbp", "vdd", "a1", "vdd",
-                                       "a2", "a2"], gates=["at"] + ["vbp"] * 10 + ["a2"]),
-    dict(kind="p", w=2.5, l=1, strips=["a3", "a3", "vdd", "a4", "a4"], gates=["a3", "vbp", "vbp", "a4"]),
-    dict(kind="p", w=2.5, l=1, strips=["ad", "ad", "vdd", "vdd"], gates=["ad", "vbp", "vdd"]),
+    dict(kind="p", w=10, l=1, strips=["a1", "a1", "vdd", "vbp", "vbp"], gates=["a1", "vbp", "vbp", "vbp"]),
+    dict(kind="p", w=2.5, l=1, strips=["at", "vdd", "a2"], gates=["vbp", "vbp"]),
+    dict(kind="p", w=2.5, l=1, strips=["a3", "vdd", "a4"], gates=["vbp", "vbp"]),
+    dict(kind="p", w=2.5, l=1, strips=["ad", "vdd"], gates=["vbp"]),
 ]
 
 # V0 divider in unit segments, in the order drawn; each resistor's units form its chain from end a to
@@ -86,12 +88,17 @@ RESISTORS = [
     ("xr3r", "vcn2", "vcn3", 196, 4),
 ]
 
-# MIM capacitors (cap_mim_m3_1): name, top plate, side; bottom plates on vss
-MIMS = [("xcdis", "dis", 14), ("xckick", "kick", 14), ("xcct", "vct", 22), ("xcc2", "vcn2", 22),
-        ("xccd", "vcd", 22), ("xcc1", "vcp1", 22), ("xcc3", "vcp3", 22), ("xcc3n", "vcn3", 22),
+# MIM capacitors (cap_mim_m3_1): name, top plate, side; bottom plates on vss. The first five fill the
+# inner column from the bottom, the rest the outer one. kick and dis take the two top rows of the inner
+# column, next to their devices, to keep their trunks short.
+MIMS = [("xcct", "vct", 22), ("xcc2", "vcn2", 22), ("xccd", "vcd", 22), ("xckick", "kick", 14),
+        ("xcdis", "dis", 14), ("xcc1", "vcp1", 22), ("xcc3", "vcp3", 22), ("xcc3n", "vcn3", 22),
         ("xcc4", "vcp2", 22)]
 
-TRUNK_ORDER = ["vss", "vdd", "vmid", "vbn", "vbp", "vlogic", "v0", "r2", "b2", "b3", "dis", "kick", "ena",
+# Channel order from the block outwards. dis and kick each run between two supply trunks, and ena
+# between vlogic and vmid. The devices on ena and dis also sit at the start of their rows: with their
+# tracks side by side across a row, the ena edge pulled dis 50 mV under vss and put 1.94 V on xmdq.
+TRUNK_ORDER = ["vss", "dis", "vdd", "kick", "vlogic", "ena", "vmid", "vbn", "vbp", "v0", "r2", "b2", "b3",
                "vct", "vcn2", "vcn3", "vcd", "vcp1", "vcp2", "vcp3"]
 
 LABELS = ["vdd", "vss", "vlogic", "vmid", "ena", "dis", "vbn", "vbp", "vct", "vcn2", "vcn3", "vcd", "vcp1",
@@ -125,13 +132,18 @@ def chain(name, a, b, count):
 
 # Resistor field
 def resistor_field(y):
-    segments = [("xrs",) + end + (6.5,) for end in chain("xrs", "r2", "vss", 1)]
+    def straight(name, a, b, total, count):
+        return [(name,) + end + (total / count,) for end in chain(name, a, b, count)]
+
+    # xrs at the left end, under the xn2 pockets, then the divider units and the long resistors
+    segments = straight(*RESISTORS[0])
     units = {name: DIVIDER_ORDER.count(name) for name in DIVIDER}
     divider_ends = {name: chain(name, *DIVIDER[name], units[name]) for name in DIVIDER}
     for name in DIVIDER_ORDER:
         segments.append((name,) + divider_ends[name].pop(0) + (DIVIDER_UNIT,))
-    for name, a, b, total, count in RESISTORS[1:]:
-        segments += [(name,) + end + (total / count,) for end in chain(name, a, b, count)]
+    for resistor in RESISTORS[1:]:
+        segments += straight(*resistor)
+    inner = {net for name, *ends, _ in segments for net in ends if net.startswith(name + "_")}
 
     # heads shared with the next segment are joined in met1; every other head runs to a track
     xs = [0.635 + k * RES_PITCH for k in range(len(segments))]
@@ -148,8 +160,6 @@ def resistor_field(y):
     for side in groups:
         for group in groups[side]:
             count[group["net"]] = count.get(group["net"], 0) + 1
-    inner = {f"{name}_{k}" for name, *_ in RESISTORS for k in range(10)}
-    inner |= {f"{name}_{k}" for name in DIVIDER for k in range(10)}
     for side in groups:
         for group in groups[side]:
             group["track"] = group["net"] not in inner or count[group["net"]] > 1
@@ -240,7 +250,7 @@ def build():
 
     # substrate NMOS: tap sinks and diodes, start-up pull-down, disable
     y = max(y, dn[3] + DNWELL_RING + 1.0)
-    names = ("xn2l", "xn3l", "xnc1", "xnc3", "xmkd", "xmkill", "xmdn", "xntd", "xndd")
+    names = ("xmdn", "xmkill", "xmkd", "xn2l", "xn3l", "xnc1", "xnc3", "xntd", "xndd")
     devices = [device(name, ["s"]) for name in names]
     y = place_stripe(y, [(("substrate",), tapped("n", "vss", True, *devices))]).y1 + STRIPE_GAP
 
@@ -253,8 +263,8 @@ def build():
 
     # PMOS: the mirror on vdd, cascodes and replicas in wells on their sources
     groups = [(("nwell", "vdd"), tapped("p", "vdd", True, *[(unit, {"vdd"}) for unit in MIRROR]))]
-    for name in ("xp1c", "xp1d", "xpc1rep", "xpc3rep", "xptc", "xptd", "xp2c", "xp3c", "xp4c", "xp4d",
-                 "xpdc", "xpdd", "xpc3r", "xmku"):
+    for name in ("xmku", "xpc3r", "xp1c", "xp1d", "xpc1rep", "xpc3rep", "xptc", "xptd", "xp2c", "xp3c", "xp4c",
+                 "xp4d", "xpdc", "xpdd"):
         spec = DEVICES[name]
         groups.append((("nwell", spec["s"]), tapped("p", spec["s"], True, device(name, ["s"]))))
     stripe = place_stripe(y, groups)
@@ -263,7 +273,7 @@ def build():
     y = stripe.y1 + STRIPE_GAP
 
     # weak PMOS from vmid, in one well over two rows
-    for names in (("xp1k", "xptk", "xp4k", "xpdk", "xmdp"), ("xptr", "xpdr", "xpc1r", "xmdq")):
+    for names in (("xmdp", "xp1k", "xptk", "xp4k", "xpdk"), ("xmdq", "xptr", "xpdr", "xpc1r")):
         devices = [device(name, ["s"]) for name in names]
         y = place_stripe(y, [(("nwell", "vmid"), tapped("p", "vmid", True, *devices))]).y1 + STRIPE_GAP
     for net, boxes in wells.items():
