@@ -2,12 +2,10 @@
 
 import sys
 
-import gdstk
-
-from draw import (DNWELL_HOLE, DNWELL_RING, DNWELL_TO_NWELL, HOLE_MARGIN, LAYERS, STRIPE_GAP, WELL_MARGIN,
-                  bounding, cut_positions, extra_trunk_points, finish, holes, label_tracks, mim, place_stripe,
-                  rect, resistor_segment, ring_taps, run_to_track, shapes, simple as fingers, snap, Stripe,
-                  tapped, trunks, via3, wells)
+from draw import (DNWELL_RING, DNWELL_TO_NWELL, STRIPE_GAP, WELL_MARGIN, deep_nwell,
+                  extra_trunk_points, finish, holes, label_tracks, mim, place_stripe, pmos_wells,
+                  rect, resistor_segment, run_to_track, shapes, simple as fingers, snap,
+                  strap_trunks, Stripe, tapped, wells)
 
 # Sizes are per finger
 DEVICES = {
@@ -238,15 +236,7 @@ def build():
     y = place_stripe(y, groups).y1 + STRIPE_GAP
 
     # deep n-well over every pocket, its n-well ring on vdd, and the holes
-    pocket_boxes = {net: bounding(boxes, HOLE_MARGIN) for net, boxes in holes.items()}
-    dn = bounding(list(pocket_boxes.values()), DNWELL_HOLE)
-    dn = (min(dn[0], min(b[0] for b in ring_taps) - 1.0),) + dn[1:]
-    rect("dnwell", *dn)
-    ring = gdstk.rectangle((dn[0] - DNWELL_RING, dn[1] - DNWELL_RING),
-                           (dn[2] + DNWELL_RING, dn[3] + DNWELL_RING))
-    cut = [gdstk.rectangle(b[:2], b[2:]) for b in pocket_boxes.values()]
-    shapes["nwell"] += gdstk.boolean(ring, cut, "not", layer=LAYERS["nwell"][0],
-                                     datatype=LAYERS["nwell"][1])
+    dn = deep_nwell()
 
     # substrate NMOS: tap sinks and diodes, start-up pull-down, disable
     y = max(y, dn[3] + DNWELL_RING + 1.0)
@@ -276,20 +266,13 @@ def build():
     for names in (("xmdp", "xp1k", "xptk", "xp4k", "xpdk"), ("xmdq", "xptr", "xpdr", "xpc1r")):
         devices = [device(name, ["s"]) for name in names]
         y = place_stripe(y, [(("nwell", "vmid"), tapped("p", "vmid", True, *devices))]).y1 + STRIPE_GAP
-    for net, boxes in wells.items():
-        rect("nwell", *bounding(boxes, WELL_MARGIN))
+    pmos_wells()
 
     # trunks in a channel left of everything
-    for net, ty, _ in straps:
-        extra_trunk_points[net].append(ty)
-    trunk_x = trunks(TRUNK_ORDER)
+    trunk_x = strap_trunks(TRUNK_ORDER, straps)
     if min(trunk_x, key=lambda net: -trunk_x[net]) != "vss":
         raise SystemExit("crest_bias: the vss trunk must be the innermost one")
     rect("met3", trunk_x["vss"] - 0.2, plate_y - 0.5, snap(right + MIM_CLEARANCE), plate_y + 0.5)
-    for net, ty, x1 in straps:
-        tx = trunk_x[net]
-        rect("met4", tx - 0.3, ty - 0.3, x1 + 0.5, ty + 0.3)
-        via3(tx, ty)
     print(f"crest_bias: {len(holes)} p-well pockets in one deep n-well, {len(wells)} PMOS wells, "
           f"{len(trunk_x)} trunks")
 

@@ -2,13 +2,11 @@
 
 import sys
 
-import gdstk
-
-from draw import (BAND_MARGIN, DNWELL_HOLE, DNWELL_RING, DNWELL_TO_NWELL, ENDCAP, HOLE_MARGIN, LAYERS,
-                  SD, STRIPE_GAP, TAP_W, TRACK_PITCH, WELL_MARGIN, bounding, cut_positions, extra_trunk_points,
-                  finish, hits, holes, interdigitated, label_tracks, metal_line, mim, place_stripe, rect,
-                  resistor_segment, ring_taps, run_to_track, shapes, simple as fingers, snap, square,
-                  Stripe, tapped, trunks, via1, via2, via3, wells)
+from draw import (BAND_MARGIN, DNWELL_RING, DNWELL_TO_NWELL, ENDCAP, SD, STRIPE_GAP, TAP_W,
+                  TRACK_PITCH, WELL_MARGIN, cut_positions, deep_nwell, extra_trunk_points, finish,
+                  hits, holes, interdigitated, label_tracks, metal_line, mim, place_stripe,
+                  pmos_wells, rect, resistor_segment, run_to_track, simple as fingers, snap, square,
+                  strap_trunks, Stripe, tapped, via1, via2, via3, wells)
 
 # Sizes are per finger; fingers are drawn as one diffusion with shared source and drain strips.
 DEVICES = {
@@ -388,15 +386,7 @@ def build():
     y = place_stripe(y, groups).y1 + STRIPE_GAP
 
     # deep n-well over every pocket, its n-well ring, and the holes
-    pocket_boxes = {net: bounding(boxes, HOLE_MARGIN) for net, boxes in holes.items()}
-    dn = bounding(list(pocket_boxes.values()), DNWELL_HOLE)
-    dn = (min(dn[0], min(b[0] for b in ring_taps) - 1.0),) + dn[1:]
-    rect("dnwell", *dn)
-    ring = gdstk.rectangle((dn[0] - DNWELL_RING, dn[1] - DNWELL_RING),
-                           (dn[2] + DNWELL_RING, dn[3] + DNWELL_RING))
-    cut = [gdstk.rectangle(b[:2], b[2:]) for b in pocket_boxes.values()]
-    shapes["nwell"] += gdstk.boolean(ring, cut, "not", layer=LAYERS["nwell"][0],
-                                     datatype=LAYERS["nwell"][1])
+    dn = deep_nwell()
 
     # substrate NMOS: tail sink, mirror, switches that stop the tail and the DAC, bleed limiter
     y = max(y, dn[3] + DNWELL_RING + 1.0)
@@ -426,27 +416,20 @@ def build():
         up = {spec["s"]} if name.startswith("xpc1") else {spec["d"]}
         groups.append((("nwell", spec["s"]), tapped("p", spec["s"], spec["s"] in up, (simple(name), up))))
     place_stripe(y, groups)
-    for net, boxes in wells.items():
-        rect("nwell", *bounding(boxes, WELL_MARGIN))
+    pmos_wells()
     if q1.diff_y - WELL_MARGIN < dn[3] + DNWELL_TO_NWELL:
         raise SystemExit("crest_core: PMOS well too close to the deep n-well")
 
     # trunks in a channel left of everything
-    for net, ty, _ in straps:
-        extra_trunk_points[net].append(ty)
     for low, high in dac_bars:
         extra_trunk_points["vss"].append((low + high) / 2)
-    trunk_x = trunks(TRUNK_ORDER)
+    trunk_x = strap_trunks(TRUNK_ORDER, straps)
     for low, high in dac_bars:
         tx, ty = trunk_x["vss"], snap((low + high) / 2)
         rect("met1", tx - 0.3, low, 0, high)
         via1(tx, ty)
         rect("met2", tx - 0.2, ty - 0.2, tx + 0.2, ty + 0.2)
         via2(tx, ty)
-    for net, ty, x1 in straps:
-        tx = trunk_x[net]
-        rect("met4", tx - 0.3, ty - 0.3, x1 + 0.5, ty + 0.3)
-        via3(tx, ty)
     print(f"crest_core: {len(holes)} p-well pockets in one deep n-well, {len(wells)} PMOS wells, "
           f"{len(trunk_x)} trunks")
 

@@ -2,12 +2,10 @@
 
 import sys
 
-import gdstk
-
-from draw import (BAND_MARGIN, DNWELL_HOLE, DNWELL_RING, DNWELL_TO_NWELL, HOLE_MARGIN, LAYERS, MIM_GAP,
-                  RES_PITCH, STRIPE_GAP, TRACK_PITCH, WELL_MARGIN, bounding, cut_positions, extra_trunk_points,
-                  finish, holes, label_tracks, mim, place_stripe, rect, resistor_segment, ring_taps,
-                  run_to_track, shapes, simple as fingers, snap, Stripe, tapped, trunks, via3, wells)
+from draw import (BAND_MARGIN, DNWELL_TO_NWELL, MIM_GAP, RES_PITCH, STRIPE_GAP, TRACK_PITCH,
+                  WELL_MARGIN, cut_positions, deep_nwell, finish, holes, label_tracks, mim,
+                  place_stripe, pmos_wells, rect, resistor_segment, run_to_track, simple as fingers,
+                  snap, strap_trunks, Stripe, tapped, via3, wells)
 
 # Sizes are per finger. The followers use the finger width of the diodes they copy.
 DEVICES = {
@@ -126,15 +124,7 @@ def build():
     y = place_stripe(y, groups).y1 + STRIPE_GAP
 
     # deep n-well over the pockets, its n-well ring, and the holes
-    pocket_boxes = {net: bounding(boxes, HOLE_MARGIN) for net, boxes in holes.items()}
-    dn = bounding(list(pocket_boxes.values()), DNWELL_HOLE)
-    dn = (min(dn[0], min(b[0] for b in ring_taps) - 1.0),) + dn[1:]
-    rect("dnwell", *dn)
-    ring = gdstk.rectangle((dn[0] - DNWELL_RING, dn[1] - DNWELL_RING),
-                           (dn[2] + DNWELL_RING, dn[3] + DNWELL_RING))
-    cut = [gdstk.rectangle(b[:2], b[2:]) for b in pocket_boxes.values()]
-    shapes["nwell"] += gdstk.boolean(ring, cut, "not", layer=LAYERS["nwell"][0],
-                                     datatype=LAYERS["nwell"][1])
+    dn = deep_nwell()
 
     # PMOS diodes and follower, each in an n-well on its source, beside a substrate tap
     bottom_tracks = 3
@@ -146,19 +136,12 @@ def build():
         (("nwell", "p1"), tapped("p", "p1", False, (simple("xmp2"), {"pb"}))),
     ]
     stripe = place_stripe(y, groups)
-    for net, boxes in wells.items():
-        rect("nwell", *bounding(boxes, WELL_MARGIN))
+    pmos_wells()
     if stripe.diff_y - WELL_MARGIN < dn[3] + DNWELL_TO_NWELL:
         raise SystemExit("crest_midrail: PMOS well too close to the deep n-well")
 
     # trunks in a channel left of everything
-    for net, ty, _ in straps:
-        extra_trunk_points[net].append(ty)
-    trunk_x = trunks(TRUNK_ORDER)
-    for net, ty, x1 in straps:
-        tx = trunk_x[net]
-        rect("met4", tx - 0.3, ty - 0.3, x1 + 0.5, ty + 0.3)
-        via3(tx, ty)
+    trunk_x = strap_trunks(TRUNK_ORDER, straps)
     print(f"crest_midrail: {len(holes)} p-well pockets in one deep n-well, {len(wells)} PMOS wells, "
           f"{len(trunk_x)} trunks")
 

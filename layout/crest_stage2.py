@@ -2,12 +2,9 @@
 
 import sys
 
-import gdstk
-
-from draw import (DNWELL_HOLE, DNWELL_RING, DNWELL_TO_NWELL, HOLE_MARGIN, LAYERS, STRIPE_GAP, WELL_MARGIN,
-                  Stripe, bounding, cut_positions, extra_trunk_points, finish, holes, label_tracks, mim,
-                  place_stripe, rect, resistor_segment, ring_taps, run_to_track, shapes, simple, tapped,
-                  trunks, via3, wells)
+from draw import (DNWELL_TO_NWELL, STRIPE_GAP, WELL_MARGIN, cut_positions, deep_nwell, finish,
+                  label_tracks, mim, place_stripe, pmos_wells, rect, resistor_segment, run_to_track,
+                  simple, strap_trunks, Stripe, tapped, via3, wells)
 
 # Sizes are per finger; fingers are drawn as one diffusion with shared source and drain strips.
 DEVICES = {
@@ -146,8 +143,7 @@ def build():
         (("nwell", "x"), tapped("p", "x", True, (device("xmpc"), {"x"}))),
     ]
     pmos = place_stripe(0.0, groups)
-    for net, boxes in wells.items():
-        rect("nwell", *bounding(boxes, WELL_MARGIN))
+    pmos_wells()
     y = pmos.y1 + STRIPE_GAP
 
     # X bleed and park resistor, with the Miller plates beside them
@@ -179,27 +175,13 @@ def build():
     place_stripe(y, groups)
 
     # deep n-well over the pocket, its n-well ring, and the hole
-    pocket_boxes = {net: bounding(boxes, HOLE_MARGIN) for net, boxes in holes.items()}
-    dn = bounding(list(pocket_boxes.values()), DNWELL_HOLE)
-    dn = (min(dn[0], min(b[0] for b in ring_taps) - 1.0),) + dn[1:]
-    rect("dnwell", *dn)
-    ring = gdstk.rectangle((dn[0] - DNWELL_RING, dn[1] - DNWELL_RING),
-                           (dn[2] + DNWELL_RING, dn[3] + DNWELL_RING))
-    cut = [gdstk.rectangle(b[:2], b[2:]) for b in pocket_boxes.values()]
-    shapes["nwell"] += gdstk.boolean(ring, cut, "not", layer=LAYERS["nwell"][0],
-                                     datatype=LAYERS["nwell"][1])
+    dn = deep_nwell()
     pmos_top = max(b[3] for boxes in wells.values() for b in boxes) + WELL_MARGIN
     if dn[1] - pmos_top < DNWELL_TO_NWELL:
         raise SystemExit("crest_stage2: PMOS wells too close to the deep n-well")
 
     # trunks in a channel left of everything, met4 straps from the plates onto them
-    for net, ty, _ in straps:
-        extra_trunk_points[net].append(ty)
-    trunk_x = trunks(TRUNK_ORDER)
-    for net, ty, x1 in straps:
-        tx = trunk_x[net]
-        rect("met4", tx - 0.3, ty - 0.3, x1 + 0.5, ty + 0.3)
-        via3(tx, ty)
+    trunk_x = strap_trunks(TRUNK_ORDER, straps)
     print(f"crest_stage2: {sum(r[5] for r in BLEEDS + NULLING)} resistor segments, "
           f"{MILLER['rows'] * MILLER['columns']} Miller plates of {MILLER['size']} um, {len(trunk_x)} trunks")
 

@@ -317,6 +317,28 @@ def bounding(boxes, margin):
 
 
 
+# Wells
+def deep_nwell():
+    """Deep n-well over every p-well pocket and the ring taps, its n-well ring, and a hole for each
+    pocket. Returns the deep n-well's box."""
+    pocket_boxes = {net: bounding(boxes, HOLE_MARGIN) for net, boxes in holes.items()}
+    dn = bounding(list(pocket_boxes.values()), DNWELL_HOLE)
+    dn = (min(dn[0], min(b[0] for b in ring_taps) - 1.0),) + dn[1:]
+    rect("dnwell", *dn)
+    ring = gdstk.rectangle((dn[0] - DNWELL_RING, dn[1] - DNWELL_RING),
+                           (dn[2] + DNWELL_RING, dn[3] + DNWELL_RING))
+    cut = [gdstk.rectangle(b[:2], b[2:]) for b in pocket_boxes.values()]
+    shapes["nwell"] += gdstk.boolean(ring, cut, "not", layer=LAYERS["nwell"][0],
+                                     datatype=LAYERS["nwell"][1])
+    return dn
+
+
+def pmos_wells():
+    """One n-well around the devices of each PMOS well."""
+    for boxes in wells.values():
+        rect("nwell", *bounding(boxes, WELL_MARGIN))
+
+
 def resistor_segment(x, y, w, length):
     half = w / 2
     rect("poly", x - half, y - 2.08, x + half, y + length + 2.08)
@@ -370,6 +392,19 @@ def trunks(order, extra=None):
     for net, x in trunk_x.items():
         points = nets_tracks[net] + extra[net]
         rect("met3", x - TRUNK_W / 2, min(points) - 0.3, x + TRUNK_W / 2, max(points) + 0.3)
+    return trunk_x
+
+
+def strap_trunks(order, straps):
+    """Trunks as trunks() draws them, with a met4 strap from each MIM plate onto its trunk; straps
+    holds (net, y, x where the strap leaves the plate)."""
+    for net, ty, _ in straps:
+        extra_trunk_points[net].append(ty)
+    trunk_x = trunks(order)
+    for net, ty, x1 in straps:
+        tx = trunk_x[net]
+        rect("met4", tx - 0.3, ty - 0.3, x1 + 0.5, ty + 0.3)
+        via3(tx, ty)
     return trunk_x
 
 
