@@ -31,9 +31,9 @@ typical: logic
 	signoff sim signoff/crest.toml function --corner tt
 
 signoff: logic layout
-	signoff run signoff/crest.toml
-	signoff run signoff/crest_schematic.toml
-	signoff run signoff/crest_core.toml
+	for config in crest crest_schematic crest_core crest_stage2 crest_bias crest_midrail; do \
+	    signoff run signoff/$$config.toml || exit 1; \
+	done
 
 # mismatch record, outside CI: 200 untrimmed and 60 trimmed samples at tt
 mismatch: logic

@@ -13,13 +13,13 @@ crest-stack is a trimmed unity-gain reference buffer, a SKY130 hard macro for a 
       │              │         cascodes, fold)     Miller Cc)    │
       │              │          ▲ fl  fr ▲                       │
       │              │          └ trimdac┘ ◄─ iref 10 µA         │
-      │              │   crest_core (drawn) ▲ sel, selb          │
+      │              │   crest_core         ▲ sel, selb          │
       │              └─ ena ── trim_ctrl ◄── trim[5:0], en  (vlogic)
       │                                                          │
       └──────────── out fed back to the inverting input ◄────────┘
 ```
 
-The first stage and the trim DAC form one drawn cell, crest_core, whose layout is made by `layout/crest_core.py` (`make layout`). The other blocks are simulated from their schematics.
+Each of the four analog blocks is a drawn cell, made by its own gdstk script in `layout/` (`make layout`): crest_midrail, crest_bias, crest_core (the first stage and the trim DAC) and crest_stage2. The trim decoder crest_trim_ctrl is synthesised to standard cells and placed and routed by OpenROAD-flow-scripts, and the benches simulate its gate-level netlist written out in the kit's transistors.
 
 ## Results
 
@@ -92,7 +92,7 @@ You run the tests with
 make test
 ```
 
-Both need the tools listed below. `make signoff` runs the whole sign-off on the three configurations, and `.ci/run` runs what CI runs. Longer records run outside CI: `make crossings` (the crossed corners, `doc/corners.md`), `make mismatch` (200 untrimmed and 60 trimmed samples, `doc/mismatch.md`), `make model-records` (the trim bench on 20 samples with its noise runs, and the model's records of 1,000 drawn parts, `doc/model.md`), `make margins` (VDS - VDSAT of the signal path), `make breakdown` (a gate-to-drain resistor of 1 kOhm to 1 MOhm on each output-stage device at tt, `doc/breakdown.md`) and `make plots`. `make datasheet DATASHEET_SIGNOFF=<run>/build/signoff DATASHEET_RUN="..."` writes `doc/datasheet.md` from the sign-off tables of a run.
+Both need the tools listed below. `make signoff` runs the whole sign-off on the six configurations, and `.ci/run` runs what CI runs. Longer records run outside CI: `make crossings` (the crossed corners, `doc/corners.md`), `make mismatch` (200 untrimmed and 60 trimmed samples, `doc/mismatch.md`), `make model-records` (the trim bench on 20 samples with its noise runs, and the model's records of 1,000 drawn parts, `doc/model.md`), `make margins` (VDS - VDSAT of the signal path), `make breakdown` (a gate-to-drain resistor of 1 kOhm to 1 MOhm on each output-stage device at tt, `doc/breakdown.md`) and `make plots`. `make datasheet DATASHEET_SIGNOFF=<run>/build/signoff DATASHEET_RUN="..."` writes `doc/datasheet.md` from the sign-off tables of a run.
 
 ## Tools
 
@@ -104,8 +104,8 @@ Both need the tools listed below. `make signoff` runs the whole sign-off on the 
 | Icarus Verilog 13 | the logic's testbench and reset test (`make logic-bench`) |
 | OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD | place and route of the logic on sky130hd, timed at slow and fast (`make flow`) |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and the standard cells of the logic |
-| Magic, netgen and KLayout | DRC, LVS and extraction of crest_core, run by `signoff` |
-| Python 3.11, numpy, pytest, gdstk | the measurements, the trim search, the layout script and their tests; matplotlib for the plots and the mismatch record, and the klayout module of `$PYTHON_EXE` for the layout picture |
+| Magic, netgen and KLayout | DRC, LVS and extraction of the four drawn blocks, run by `signoff` |
+| Python 3.11, numpy, pytest, gdstk | the measurements, the trim search, the layout scripts and their tests; matplotlib for the plots and the mismatch record, and the klayout module of `$PYTHON_EXE` for the layout picture |
 
 ## Pins
 
@@ -137,11 +137,11 @@ The noise model takes each device's channel noise from the kit's own form with i
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block (`crest_midrail`, `crest_bias`, `crest_core`, `crest_stage2`), and `crest.spice`, which only wires them; `crest_trimdac.spice` is written by `crest/dac_netlist.py` (`make dac`) |
-| `layout/` | the gdstk script of crest_core (`make layout`) and its picture (`make layout-png`) |
+| `layout/` | one gdstk script a drawn block and `draw.py`, the device drawing that they share (`make layout`), and the pictures (`make layout-png`) |
 | `rtl/`, `synth/` | the trim logic and its Yosys script; `crest/logic_netlist.py` turns the gate netlist into kit transistors (`make logic`) |
 | `flow/` | the logic's flow settings, constraints and timing report, run by `crest/flow.py` (`make flow`) |
 | `benches/` | the sign-off decks, `harness.inc` with the pin drive and load of `pins.inc`, the block benches (`make blocks`), the plot decks and the logic's testbenches (`benches/logic/`) |
 | `crest/` | gm/ID tables (`make gmid`), corners read from the locked limits, stress measurement, the libngspice session, trim search and bench, the error and noise model and its records, mismatch record, crossings, breakdown record, plots and datasheet |
-| `signoff/` | the three configurations, the locked limits and the pending list |
+| `signoff/` | the six configurations, the locked limits and the pending list |
 | `doc/` | the datasheet, design notes, the design-review table, the corner, mismatch, model and breakdown records, and the plots |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` (two circuit, one layout, one logic) |
