@@ -100,6 +100,14 @@ def library_section(lines, section, path):
     raise StressError(f"{path}: no complete .lib section {section}")
 
 
+def kit_file(name, origin):
+    """True for a file of the process kit under PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise StressError(f"{origin}: PDK_ROOT is not set, so the kit's model files cannot be told from {name}")
+    return Path(name).resolve().is_relative_to(Path(root).resolve())
+
+
 def expand_includes(lines, folder, model_files, depth=0):
     if depth > 20:
         raise StressError("includes nested more than 20 deep")
@@ -119,9 +127,9 @@ def expand_includes(lines, folder, model_files, depth=0):
         if not arguments or (keyword != ".lib" and len(arguments) != 1) or len(arguments) > 2:
             raise StressError(f"{line.origin}: cannot read '{line.text}'")
 
-        # Leave absolute paths alone, as they name the PDK's model files
+        # Leave the kit's model files alone; signoff includes the project's own files by absolute path too
         name = os.path.expanduser(os.path.expandvars(arguments[0]))
-        if os.path.isabs(name):
+        if os.path.isabs(name) and kit_file(name, line.origin):
             model_files.append(name)
             continue
 

@@ -254,7 +254,7 @@ def find_bleeds(core):
 
 
 def core_devices(folder, values):
-    # The netlist reader leaves absolute includes alone, so give it the cells inline
+    # Give the netlist reader the cells and the top cell inline, with the bench's own instance
     listing = folder / "devices.sp"
     parts = [Path(values[name]).read_text() for name in ("SIGNOFF_NETLIST", "TOP")]
     listing.write_text("* crest trim bench devices\n" + "\n".join(parts)

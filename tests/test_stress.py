@@ -15,9 +15,11 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$")
 
 
-def measure(*arguments, folder=None):
+def measure(*arguments, folder=None, drop=()):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
+    for name in drop:
+        environment.pop(name, None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     result = subprocess.run([sys.executable, "-m", "crest.stress", *arguments], cwd=ROOT,
@@ -100,6 +102,20 @@ def test_extracted_blocks(benches):
     start = lines.index("stress: worst 2 of 2 devices")
     worst = [line.split()[1:5] for line in lines[start + 1:start + 3]]
     assert worst == [["1.7000", "V", "vgs", "xdut.xa.x0"], ["1.2000", "V", "vgs", "xdut.xb.x0"]]
+
+
+def test_absolute_include_outside_the_kit(benches, tmp_path):
+    # signoff includes a configuration's other cells by absolute path
+    folder = benches["forward"]
+    deck = (folder / "run.sp").read_text().replace(".include cells.spice", f".include {folder / 'cells.spice'}")
+    (tmp_path / "run.sp").write_text(deck)
+    result = measure("--netlist", str(tmp_path / "run.sp"), "--raw", str(folder / "stress_tran.raw"))
+    assert abs(figure(result) - 1.7) < 1e-3
+    assert "stress: 2 MOSFETs in 2 subcircuit definitions, 0 other PDK devices and 1 model file skipped" in result.stdout
+
+    # without PDK_ROOT the kit's files cannot be told apart, which must fail
+    assert_failed(measure("--netlist", str(tmp_path / "run.sp"), "--raw", str(folder / "stress_tran.raw"),
+                          drop=("PDK_ROOT",)))
 
 
 def test_ascii_matches_binary(benches):

@@ -65,9 +65,20 @@ The run took 1,514 s of wall time and 10,832 s of user plus system time (`.ci/ru
 | commit b053e69, before the pair-source bleed | 8 | 2,426 s | | |
 | commit 0145875, before the model bench, the logic bench and the flow were added | 2 (`taskset -c 0,1`) | 7,807 s | | |
 
-The first stage and its trim DAC are drawn as crest_core, 66,052 um2 (signoff's area figure). The input pair is a common-centroid array with dummies beside its tracking cascodes, the fold sources and the mirror are interdigitated, and the DAC units and its 144 reference units share one array with a ring of dummies. Every NMOS whose body is its own source has a p-well pocket, and the 18 pockets share one deep n-well.
+The four analog blocks are drawn, and their areas (signoff's area figure of each cell) sum to 109,824 um2.
 
-![crest_core layout](doc/img/crest_core_layout.png)
+| Block | Area | Drawing |
+|---|---|---|
+| crest_core | 66,052 um2 | The input pair is a common-centroid array with dummies beside its tracking cascodes, the fold sources and the mirror are interdigitated, and the DAC units and its 144 reference units share one array with a ring of dummies. |
+| crest_bias | 23,619 um2 | xn1 sits between two pairs of xn2 fingers with dummies, the V0 divider is eight interleaved 16.5 um units, and nine MIM plates decouple the taps. |
+| crest_stage2 | 11,198 um2 | The load and its cascode lie side by side in their own wells, the four Miller plates have their bottom plate on out, and o1 runs 3 um of trunk. |
+| crest_midrail | 8,955 um2 | The four divider resistors are 32 segments of 122.5 um in the order ABCD DCBA, and each follower's fingers have the width of its diodes. |
+
+Every NMOS whose body is its own source has a p-well pocket, and the pockets of each block share one deep n-well whose ring is on vdd.
+
+| crest_core | crest_bias | crest_stage2 | crest_midrail |
+|---|---|---|---|
+| ![crest_core layout](doc/img/crest_core_layout.png) | ![crest_bias layout](doc/img/crest_bias_layout.png) | ![crest_stage2 layout](doc/img/crest_stage2_layout.png) | ![crest_midrail layout](doc/img/crest_midrail_layout.png) |
 
 The plots below come from `make plots` (schematic, ngspice 45, no mismatch) on commit 9f10c6c, which differs from the current design by the tail keeper and the pair-source bleed, devices that act only while the buffer is disabled, and by the pair-drain tie, which moves the typical error by 0.4 uV.
 

@@ -293,6 +293,34 @@ The first form of the model added a supply slope and an input term taken at 27 C
 
 **Model agreement, second attempt.** The model bench now also sweeps the error at code 0 over the grid (in 1.0, 1.65 and 2.3 V by vdd 3.0, 3.3 and 3.6 V) at each temperature, and the model reads the stage's own error from that surface, quadratic in each axis, so that only the trim term is predicted. On slow sample 17, run again by hand from the same header and netlist as the CI run, the largest difference fell from 0.2911 to 0.0765 mV, still at 125 C, 3.0 V and in 2.3 V, where the loop gain is lower than at the point where the fold gains are measured. The clean-clone CI run of commit b053e69 then read model_agreement at most 0.1404 mV over all 60 samples (slow sample 6, code -4, again at 125 C, 3.0 V, in 2.3 V), so the row is met. Note that a sample which trims to code 0 now reads 0 by construction, because the model then returns the measured grid, so the row tests only the trim term (the DAC bit currents and fold gains) and not the stage's own error. The planted V0 divider fault, run again against this model on a patched copy (`signoff sim signoff/crest.toml model --corner tt --samples 4`), read 0, 0.805, 0.502 and 0.709 mV on samples 1 to 4 (codes 0, -2, +1 and +2), so it is still caught. The largest difference is again at 125 C, 3.0 V and in 2.3 V, where the low V0 leaves the output stage without room, the loop gain falls and a trim step moves out several times further than the fold gains predict (sample 2 read -0.911 mV on the transistors against -0.106 mV in the model). A part trimmed to code 0 hides the fault, as sample 1 shows. A port-order slip that swaps the sel lines of bits 1 and 2 at the core's instance was tried on a copy in the same way and read at most 0.038 mV, because every one of the four samples trimmed to a code whose bits 1 and 2 agree, so it was not planted.
 
+## Drawn blocks
+
+Each analog block is drawn by its own gdstk script (`layout/crest_BLOCK.py`), and `layout/draw.py` holds what the four share: MOSFETs of fingers on stripes between bands of met2 tracks, body taps, p-well pockets in one deep n-well with its n-well ring on vdd, PMOS wells, res_high_po segments, MIM plates and the met3 trunks in a channel left of the block. Long resistors are few, long, straight segments joined in metal, because every segment is a node in every run: the mid-rail's 3.92 mm are 32 segments of 122.5 um. Each block has a configuration of its own (`signoff/crest_BLOCK.toml`) that checks its DRC, its LVS and its locked row with the other blocks from their schematics, and `signoff/crest.toml` takes all four from their layouts.
+
+| Block | Size | Area | Extracted devices | Its row, schematic and extracted (tt / slow / fast) |
+|---|---|---|---|---|
+| crest_stage2 | 86.94 x 128.80 um | 11,198 um2 | 46 MOSFETs, 11 resistor segments, 5 MIMs | phase margin 79.93 / 83.71 / 76.61 deg and 81.32 / 84.94 / 78.20 deg |
+| crest_bias | 129.52 x 182.36 um | 23,619 um2 | 63 MOSFETs (8 dummies), 19 resistor segments, 9 MIMs | start-up 2.203 / 2.910 / 1.985 us and 2.228 / 2.942 / 2.026 us |
+| crest_midrail | 51.45 x 174.05 um | 8,955 um2 | 44 MOSFETs, 32 resistor segments, 3 MIMs | supply-ramp stress 1.841 / 1.868 / 1.910 V and 1.845 / 1.874 / 1.910 V |
+
+The row figures come from `signoff sim signoff/crest_BLOCK.toml BENCH --corner C`, with `--schematic` for the first triple. The rest of this section keeps the failures that extraction showed, each found by running the stress benches of `signoff/crest.toml` with the block drawn.
+
+**Bias mirror drawn in W 2.5 units.** The first bias layout drew xp1 and xp2 as four W 2.5 fingers each, the width of the tap sources, which LVS merges into the schematic's W 10. Extracted, vbp sat 25 to 30 mV higher at the same bias current (2.3711 against 2.3456 V at slow), because the narrower fingers need less VSG. The fold sources and the stage-2 load, W 10 fingers themselves, then carried less current, the 40 uA tail emptied a fold node in the slew, and stress_enabled read 2.195 V at slow on a fold source at the falling input step (1.831 V on the schematic). With all four blocks drawn the same layout read 2.110 V at tt, -40 C. The same split typed into a copy of the schematic read 2.196 V, so the cause is the finger width and not the wiring. xp1 and xp2 are one W 10 finger each, as in the schematic, and stress_enabled at slow reads 1.831 V again.
+
+**ena coupled into dis in the bias.** stress_disabled at fast read 1.941 V on xmdq (gate to drain) with the bias drawn, against 1.914 V on the schematic. The falling ena pulled dis to -51 mV through 12.6 fF, mostly along met2 tracks of the two nets that ran side by side to devices at the far ends of their rows. The disable devices now sit at the start of their rows, dis and kick run between supply trunks and their plates sit beside their devices. ena to dis is 1.1 fF, and the figure reads 1.915 V.
+
+**ena coupled into dis2 in the second stage.** The same edge, through 9.0 fF of neighbouring tracks and a 110 um pair of trunks, pulled dis2 to -33 mV, and xmiq read 1.923 V gate to drain at fast (1.903 V on the schematic). The dis2 inverter now sits next to the channel, with its ena gates and dis2 drains in opposite bands, so ena needs no trunk. The coupling is 0.23 fF and xmiq reads 1.903 V. A first try that moved only the ena trunk to the outside of the channel cut the coupling to 2.8 fF but added 11.8 fF from ena to out, so it was dropped.
+
+**Mid-rail followers drawn at the diodes' width.** xmno and xmpo are drawn as 20 fingers of W 2.5 and W 10, the widths of the diodes whose shift they take back, so that the narrow-width shift of VGS is the same in diode and follower. vmid then sits 13.3 mV over vdd/2 instead of 17.6 mV (the mid-rail load bench read 1.81332 V extracted and 1.81333 V on a schematic with the fingers typed, against 1.81764 V before), and the fold-source stress in the disabled ramp rose by 4 to 6 mV. The schematic now types the followers as these fingers.
+
+**The stress post skipped the other blocks.** crest.stress took every include with an absolute path for a kit model file, and signoff writes a configuration's `[spice] include` entries as absolute paths. A block configuration that includes the other blocks so, as crest_core.toml does, failed every post of the ramp bench ("subcircuit crest_trim_ctrl is not defined"). Listing the blocks in `[library]` instead made the post run, but signoff then judges the row as run on blocks with no layout, and the clean-clone run of commit 1948bb2 failed crest_midrail's spec check on it. The reader now skips only the files under PDK_ROOT and fails when PDK_ROOT is not set, so every block configuration includes the other blocks, and the ramp post of crest_midrail reads all 600 MOSFETs.
+
+**capm spacing to other met3.** Magic refuses a capm closer than 1.34 um to met3 of another net (capm.11), where the layout note on this kit gives 0.5 um. The second stage keeps its dis2 plate 1.34 um from the Miller plates.
+
+**Planted faults.** The Miller-plate and V0-divider faults once typed the wrong value into the schematic alone. With the blocks drawn that only breaks LVS, and the row the fault must fail never runs on a wrong circuit. Each patch now changes the layout script and the schematic alike, so LVS matches and the drawn circuit is wrong: the Miller fault reads 25.2 / 28.3 / 23.1 deg at tt, slow and fast with the second stage drawn (`signoff sim signoff/crest_stage2.toml loop` on a patched copy).
+
+**DAC cascode after vlogic returns.** With the bias drawn, stress_disabled at slow reads about 1.925 V on xcaul of the core's DAC (1.901 V on the schematic), 26 us into the vlogic run. The bias starts about 90 ns later once vlogic returns, because kick and vbn carry 24 to 51 fF of extracted wiring, and the fold node fl overshoots to 2.735 V instead of 2.722 V before the cascode midpoint follows. The figure is within its limit by 23 to 25 mV, and no change was made.
+
 ## Figures of the sizing runs
 
 These figures were taken on the schematic before the push-pull mid-rail, the logic edge filters and the edge-resolved stress benches were merged, so the gain and stress_off rows below describe the earlier mid-rail and benches. The README gives the figures of the current design.
