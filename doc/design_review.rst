@@ -207,7 +207,7 @@ These findings come from reading the netlists, benches and model of the buffer w
      - Only crest_core is drawn. The other blocks hold eight more isolated pockets and the worst stress figures, and their wires are estimates.
      - high
      - crest_stage2, crest_bias and crest_midrail are drawn, each by its own gdstk script, with the Miller plates' bottom plate on out and the V0 divider and mid-rail strings as interleaved unit segments. Extraction showed three faults, mended in the layouts and the mid-rail schematic: the bias mirror drawn in narrow fingers, and ena coupled into dis and into dis2 (design notes, Drawn blocks).
-     - every row of crest.toml with the four analog blocks extracted; crest_stage2.toml, crest_bias.toml and crest_midrail.toml, DRC, LVS and the block's row at tt, slow and fast (clean-clone CI run of commit 1948bb2)
+     - every row of crest.toml with the four analog blocks extracted; crest_stage2.toml, crest_bias.toml and crest_midrail.toml, DRC, LVS and the block's row at tt, slow and fast (clean-clone CI run of commit 1bf07dd)
    * - DR-28
      - The model's largest differences and the output cascode's worst margin sit at the same point (125 C, 3.0 V, in 2.3 V), where the loop gain falls and a trim step moves out further than fold gains taken elsewhere predict.
      - medium

@@ -303,7 +303,7 @@ Each analog block is drawn by its own gdstk script (`layout/crest_BLOCK.py`), an
 | crest_bias | 129.52 x 182.36 um | 23,619 um2 | 63 MOSFETs (8 dummies), 19 resistor segments, 9 MIMs | start-up 2.203 / 2.910 / 1.985 us and 2.228 / 2.942 / 2.026 us |
 | crest_midrail | 51.45 x 174.05 um | 8,955 um2 | 44 MOSFETs, 32 resistor segments, 3 MIMs | supply-ramp stress 1.841 / 1.868 / 1.910 V and 1.845 / 1.874 / 1.910 V |
 
-The row figures come from `signoff sim signoff/crest_BLOCK.toml BENCH --corner C`, with `--schematic` for the first triple. The rest of this section keeps the failures that extraction showed, each found by running the stress benches of `signoff/crest.toml` with the block drawn.
+The row figures come from `signoff sim signoff/crest_BLOCK.toml BENCH --corner C` runs made while each block was drawn, with `--schematic` for the first triple; the mid-rail's schematic triple is from before its followers were typed as the fingers that are drawn. The clean-clone CI run of commit 1bf07dd read 78.2 deg (fast), 2.94 us (slow) and 1.912 V (fast) for the three rows. The rest of this section keeps the failures that extraction showed, each found by running the stress benches of `signoff/crest.toml` with the block drawn.
 
 **Bias mirror drawn in W 2.5 units.** The first bias layout drew xp1 and xp2 as four W 2.5 fingers each, the width of the tap sources, which LVS merges into the schematic's W 10. Extracted, vbp sat 25 to 30 mV higher at the same bias current (2.3711 against 2.3456 V at slow), because the narrower fingers need less VSG. The fold sources and the stage-2 load, W 10 fingers themselves, then carried less current, the 40 uA tail emptied a fold node in the slew, and stress_enabled read 2.195 V at slow on a fold source at the falling input step (1.831 V on the schematic). With all four blocks drawn the same layout read 2.110 V at tt, -40 C. The same split typed into a copy of the schematic read 2.196 V, so the cause is the finger width and not the wiring. xp1 and xp2 are one W 10 finger each, as in the schematic, and stress_enabled at slow reads 1.831 V again.
 
@@ -317,9 +317,9 @@ The row figures come from `signoff sim signoff/crest_BLOCK.toml BENCH --corner C
 
 **capm spacing to other met3.** Magic refuses a capm closer than 1.34 um to met3 of another net (capm.11), where the layout note on this kit gives 0.5 um. The second stage keeps its dis2 plate 1.34 um from the Miller plates.
 
-**Planted faults.** The Miller-plate and V0-divider faults once typed the wrong value into the schematic alone. With the blocks drawn that only breaks LVS, and the row the fault must fail never runs on a wrong circuit. Each patch now changes the layout script and the schematic alike, so LVS matches and the drawn circuit is wrong: the Miller fault reads 25.2 / 28.3 / 23.1 deg at tt, slow and fast with the second stage drawn (`signoff sim signoff/crest_stage2.toml loop` on a patched copy).
+**Planted faults.** The Miller-plate and V0-divider faults once typed the wrong value into the schematic alone. With the blocks drawn that only breaks LVS, and the row the fault must fail never runs on a wrong circuit. Each patch now changes the layout script and the schematic alike, so LVS matches and the drawn circuit is wrong: the Miller fault reads 25.2 / 28.3 / 23.1 deg at tt, slow and fast with the second stage drawn (`signoff sim signoff/crest_stage2.toml loop` on a patched copy), and the fault check of crest.toml caught it at 17.4 deg (fast) in the clean-clone CI run of commit 1bf07dd.
 
-**DAC cascode after vlogic returns.** With the bias drawn, stress_disabled at slow reads about 1.925 V on xcaul of the core's DAC (1.901 V on the schematic), 26 us into the vlogic run. The bias starts about 90 ns later once vlogic returns, because kick and vbn carry 24 to 51 fF of extracted wiring, and the fold node fl overshoots to 2.735 V instead of 2.722 V before the cascode midpoint follows. The figure is within its limit by 23 to 25 mV, and no change was made.
+**DAC cascode after vlogic returns.** With the bias drawn, stress_disabled at slow reads 1.925 V on xcaul of the core's DAC (1.901 V on the schematic), 26 us into the vlogic run. The bias starts about 90 ns later once vlogic returns, because kick and vbn carry 24 to 51 fF of extracted wiring, and the fold node fl overshoots to 2.735 V instead of 2.722 V before the cascode midpoint follows. With all four blocks drawn the clean-clone CI run of commit 1bf07dd reads 1.927 V there, the worst stress figure of the design, 23 mV within its limit, and no change was made.
 
 ## Figures of the sizing runs
 
@@ -345,7 +345,7 @@ The DAC reference is 144 units, which gives a 137 nA LSB current at tt (136 to 1
 
 ## Known misses
 
-**Whole-run time.** The plan gives a whole run 30 minutes on 8 cores. The clean-clone run of commit 94f4e9a took 6,418 s on 8 cores with 48,655 s of user plus system time, and the summed run time of the benches of crest was 41,320 s (model 17,328 s, trim 8,363 s, stress_off 6,963 s, ramp 3,918 s, stress_on 3,671 s). The clean-clone run of commit 562039a took 1,924 s with 13,877 s of user plus system time, and crest's benches summed 11,576 s (trim with the model 4,094 s, stress_off 3,378 s, stress_on 1,679 s, ramp 731 s, untrimmed 684 s). The clean-clone run of commit 42b09c6, with the same figures, took 1,514 s with 10,832 s, and crest's benches summed 9,151 s. That CPU time alone needs 1,354 to 1,735 s a core on 8 cores, so the run is bound by it, and a 2-core machine would need 5,400 to 6,900 s if each run cost there what it cost here. No 2-core run has been made since commit 0145875. Five cuts are recorded:
+**Whole-run time.** The plan gives a whole run 30 minutes on 8 cores. The clean-clone run of commit 94f4e9a took 6,418 s on 8 cores with 48,655 s of user plus system time, and the summed run time of the benches of crest was 41,320 s (model 17,328 s, trim 8,363 s, stress_off 6,963 s, ramp 3,918 s, stress_on 3,671 s). The clean-clone run of commit 562039a took 1,924 s with 13,877 s of user plus system time, and crest's benches summed 11,576 s (trim with the model 4,094 s, stress_off 3,378 s, stress_on 1,679 s, ramp 731 s, untrimmed 684 s). The clean-clone run of commit 42b09c6, with the same figures, took 1,514 s with 10,832 s, and crest's benches summed 9,151 s. With all four analog blocks drawn, the clean-clone run of commit 1bf07dd took 1,884 s with 13,320 s, and crest's benches summed 11,140 s, 22 % more. That CPU time alone needs 1,354 to 1,735 s a core on 8 cores, so the run is bound by it, and a 2-core machine would need 5,400 to 6,900 s if each run cost there what it cost here. No 2-core run has been made since commit 0145875. Five cuts are recorded:
 
 | Attempt | Change | Result |
 |---|---|---|
