@@ -23,42 +23,44 @@ Each of the four analog blocks is a drawn cell, made by its own gdstk script in 
 
 ## Results
 
-The table below comes from one `.ci/run` on a clean clone of commit 42b09c6 (26 December 2026) on 8 cores, with an empty HOME. Every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with crest_core extracted from its layout by Magic (capacitance only) and crest_midrail, crest_bias and crest_stage2 from their schematics. signoff's own table calls such a netlist "schematic", because not every block is drawn. The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md), made from the same run.
+The table below comes from one `.ci/run` on a clean clone of commit 1bf07dd (26 December 2026) on 8 cores, with an empty HOME. Every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with the four analog blocks (crest_midrail, crest_bias, crest_core and crest_stage2) extracted from their layouts by Magic (capacitance only), and with the trim decoder's gate-level netlist in the kit's transistors. Because that one cell has no layout to extract, signoff's own table calls the stretch rows "on the schematic". The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md), made from the same run.
 
 | Row | Limit | Worst | Where | Extracted | Status |
 |---|---|---|---|---|---|
-| Stress, enabled (stress_enabled) | at most 1.95 V | 1.893 V | fast | crest_core | met |
-| Stress, enabled, cold (stress_enabled_cold) | at most 1.95 V | 1.895 V | fast | crest_core | met |
-| Stress, disabled (stress_disabled) | at most 1.95 V | 1.919 V | tt | crest_core | met |
-| Stress, disabled, cold (stress_disabled_cold) | at most 1.95 V | 1.901 V | fast | crest_core | met |
-| Stress, supply ramp (stress_ramp) | at most 1.95 V | 1.910 V | fast, disabled | crest_core | met |
-| Stress, supply ramp, cold (stress_ramp_cold) | at most 1.95 V | 1.891 V | slow | crest_core | met |
-| Offset before trim | -12 to 12 mV | -2.82 mV (range -2.82 to 1.88) | fast, sample 13 | crest_core | met |
-| Trimmed offset over supply | at most 1.0 mV | 0.284 mV | slow, sample 1 | crest_core | met |
-| Trimmed offset over temperature | at most 2.0 mV | 0.434 mV | slow, sample 16 | crest_core | met |
-| Model agreement, chosen code and code 0 | at most 0.2 mV | 0.061 mV (least 0.007) | fast, sample 17 | model against crest_core extracted | met |
-| Open-loop gain | at least 80 dB | 121.3 dB | fast | crest_core | met |
-| Phase margin | at least 55 deg | 73.6 deg | fast | crest_core (crest and crest_core) | met |
-| Settling to 1 mV | at most 1000 ns | 357 ns | slow | crest_core | met |
-| Supply current | at most 450 uA | 302.5 uA | tt | crest_core | met |
-| Function, typical | at most 2 mV | 0.224 mV | tt | crest_core | met |
-| Function, every corner | at most 5 mV | 0.246 mV | slow | crest_core | met |
-| Start-up | at most 10 us | 3.31 us | slow | crest_core | met |
-| Input noise at 10 kHz (stretch) | at most 30 nV/rtHz | 51.5 nV/rtHz (45.6 at tt, 42.4 at slow) | fast | crest_core | missed, on the pending list (a stretch row gates nothing) |
-| PSRR at 100 kHz (stretch) | at least 40 dB | 74.4 dB | slow | crest_core | met |
+| Stress, enabled (stress_enabled) | at most 1.95 V | 1.893 V | fast | all four blocks | met |
+| Stress, enabled, cold (stress_enabled_cold) | at most 1.95 V | 1.895 V | fast | all four blocks | met |
+| Stress, disabled (stress_disabled) | at most 1.95 V | 1.927 V | slow | all four blocks | met |
+| Stress, disabled, cold (stress_disabled_cold) | at most 1.95 V | 1.901 V | fast | all four blocks | met |
+| Stress, supply ramp (stress_ramp) | at most 1.95 V | 1.913 V | fast, disabled | all four blocks (crest); crest_midrail (crest_midrail) | met |
+| Stress, supply ramp, cold (stress_ramp_cold) | at most 1.95 V | 1.891 V | slow | all four blocks | met |
+| Offset before trim | -12 to 12 mV | -2.57 mV (range -2.57 to 2.09) | fast, sample 14 | all four blocks | met |
+| Trimmed offset over supply | at most 1.0 mV | 0.285 mV | tt, sample 5 | all four blocks | met |
+| Trimmed offset over temperature | at most 2.0 mV | 0.342 mV | tt, sample 11 | all four blocks | met |
+| Model agreement, chosen code and code 0 | at most 0.2 mV | 0.066 mV (least 0.010) | fast, sample 16 | model against all four blocks | met |
+| Open-loop gain | at least 80 dB | 121.5 dB | fast | all four blocks | met |
+| Phase margin | at least 55 deg | 75.3 deg | fast | all four blocks (crest); crest_core (crest_core); crest_stage2 (crest_stage2) | met |
+| Settling to 1 mV | at most 1000 ns | 374 ns | slow | all four blocks | met |
+| Supply current | at most 450 uA | 301.9 uA | tt | all four blocks | met |
+| Function, typical | at most 2 mV | 0.224 mV | tt | all four blocks | met |
+| Function, every corner | at most 5 mV | 0.246 mV | slow | all four blocks | met |
+| Start-up | at most 10 us | 3.38 us | slow | all four blocks (crest); crest_bias (crest_bias) | met |
+| Input noise at 10 kHz (stretch) | at most 30 nV/rtHz | 51.4 nV/rtHz (45.6 at tt, 42.4 at slow) | fast | all four blocks | missed, on the pending list (a stretch row gates nothing) |
+| PSRR at 100 kHz (stretch) | at least 40 dB | 73.9 dB | slow | all four blocks | met |
 | Logic bench failures, unknown outputs after reset | 0 and 0 | 0 and 0 | no corner | RTL in Icarus | met |
 | Logic setup and hold slack, 5 % derate | at least 0 ns | 2.52 ns and 6.22 ns | slow and fast Liberty | routed logic | met |
 | Logic routing and antenna violations | 0 | 0 | | routed logic | met |
 
-The same run ended SIGNOFF PASS for `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads: stress_enabled 1.893 V (fast), stress_disabled 1.919 V (tt), stress_ramp 1.910 V (fast, disabled), their cold rows 1.895, 1.901 and 1.890 V, and supply current 302.4 uA. It ended SIGNOFF PASS for `signoff/crest_core.toml` too: DRC clean in KLayout and Magic, LVS matched, and phase margin 73.6 deg at fast with the extracted core in the loop. Three planted faults ran and were caught: the Miller plates typed a quarter of their area (by phase margin), the sign bit of the trim code (by the logic bench), and the steering pair's gates swapped in the layout (by LVS). The fourth, the V0 divider with its resistors swapped, runs with `--release` only, because it reruns the trim bench on 60 samples. No stress run of either configuration fell back to ngspice's transient operating point.
+Each drawn block also has a configuration of its own, which checks its DRC (KLayout and Magic) and LVS and holds its locked row with that block extracted and the others from their schematics. All four ended SIGNOFF PASS in the same run: crest_core phase margin 73.6 deg (fast, 381 devices and 27 ports matched), crest_stage2 phase margin 78.2 deg (fast, 53 devices and 10 ports), crest_bias start-up 2.94 us (slow, 68 devices and 15 ports), and crest_midrail supply-ramp stress 1.912 V (fast, disabled, 51 devices and 3 ports). `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads, ended SIGNOFF PASS too: stress_enabled 1.893 V (fast), stress_disabled 1.914 V (fast), stress_ramp 1.912 V (fast, disabled), their cold rows 1.895, 1.901 and 1.890 V, and supply current 302.5 uA. Three planted faults ran and were caught: the Miller plates drawn and typed at a quarter of their area (phase margin 17.4 deg at fast), the sign bit of the trim code (by the logic bench), and the steering pair's gates swapped in the core's layout (by LVS). The fourth, the V0 divider drawn and typed with two resistors swapped, runs with `--release` only, because it reruns the trim bench on 60 samples. No stress run of any configuration fell back to ngspice's transient operating point.
 
-The run took 1,514 s of wall time and 10,832 s of user plus system time (`.ci/run` prints both). The spec check of crest took 1,160 s, and the summed run time of its benches, read from the file times of each run folder, is 9,151 s: trim, which also measures and compares the model, 3,252 s over 60 runs (longest 91 s), stress_off 2,625 s over 5 (longest 535 s), stress_on 1,352 s over 5, ramp 598 s over 20, untrimmed 501 s over 60, and the other eleven benches 823 s. crest_schematic took 1,512 s and crest_core 50 s by the same count. The clean-clone run of commit 562039a, whose tree differs only in two changes to the model's bleed and cascode terms, read the same figures to the printed digit (model agreement 0.0608 mV) in 1,924 s and 13,877 s. On 2 cores the same CPU time would take 5,400 to 6,900 s of wall time if each run cost there what it cost here, against CI's 7,200 s, so that time stays on the pending list until a 2-core run is made.
+The run took 1,884 s of wall time and 13,320 s of user plus system time (`.ci/run` prints both), against CI's stop at 7,200 s. The spec check of crest took 1,414 s, and the summed run time of its benches, read from the file times of each run folder, is 11,140 s: trim, which also measures and compares the model, 4,112 s over 60 runs (longest 111 s), stress_off 3,185 s over 5 (longest 694 s), stress_on 1,517 s over 5, ramp 663 s over 20, untrimmed 606 s over 60, and the other benches 1,057 s. By the same count crest_schematic took 1,706 s, crest_core 58 s, crest_bias 108 s, crest_midrail 136 s and crest_stage2 24 s. The extracted blocks cost crest 22 % more than the run of commit 42b09c6, which had only the core drawn (9,151 s). The clean-clone run of commit 1948bb2, whose tree differs, besides documents, only in how crest_midrail.toml takes the other blocks and in how the stress reader tells the kit's files apart, read the same figures to the printed digit in 1,738 s and 12,283 s, and failed crest_midrail's spec check because the other blocks were listed there as cells with no layout (design notes, Drawn blocks). On 2 cores the same CPU time would take 6,600 to 8,500 s of wall time if each run cost there what it cost here, against CI's 7,200 s, so that time stays on the pending list until a 2-core run is made.
 
-`signoff run signoff/crest.toml --release` on a clean clone of commit 562039a passed its spec check (22 of 22 rows) and failed its fault check in 3,644 s. Under the planted V0 divider fault the trim bench stopped on 6 of its 60 samples, on two faults of the model's own, and 45 of the 54 that ran read over 0.2 mV, up to 9.29 mV. Both model faults are mended (design notes, Error model), and on patched copies every slow and fast sample then ran, 18 of 18 at slow and 8 of 15 at fast over 0.2 mV. A release run of the whole configuration with the mended model has not been made.
+`signoff run signoff/crest.toml --release` on a clean clone of commit 562039a, with only the core drawn, passed its spec check (22 of 22 rows) and failed its fault check in 3,644 s. Under the planted V0 divider fault the trim bench stopped on 6 of its 60 samples, on two faults of the model's own, and 45 of the 54 that ran read over 0.2 mV, up to 9.29 mV. Both model faults are mended (design notes, Error model). The same command on the clean clone of commit 1bf07dd, with the four blocks drawn, ended SIGNOFF PASS in 3,599 s (15,656 s of user plus system time): spec 22 of 22 rows with the same figures as the table above, and all three faults caught. Under the V0 divider fault every one of the 60 trim runs ran, and 55 read over 0.2 mV, up to 12.05 mV (slow sample 13).
 
 | CI run | Cores | Wall time | User plus system time | Summed run time of crest |
 |---|---|---|---|---|
-| commit 42b09c6 (this table) | 8 | 1,514 s | 10,832 s | 9,151 s |
+| commit 1bf07dd (this table), four blocks drawn | 8 | 1,884 s | 13,320 s | 11,140 s |
+| commit 1948bb2, the same figures, crest_midrail failed | 8 | 1,738 s | 12,283 s | |
+| commit 42b09c6, the core drawn | 8 | 1,514 s | 10,832 s | 9,151 s |
 | commit 562039a, the same figures before two changes to the model | 8 | 1,924 s | 13,877 s | 11,576 s |
 | commit 94f4e9a, before the trim bench took over the model and the stress windows were cut | 8 | 6,418 s | 48,655 s | 41,320 s |
 | commit d745daf, beside a release run of the same commit | 8, shared | 6,310 s | | |

@@ -283,7 +283,7 @@ What is left is 0.01 to 0.04 mV of one sign a sample. With every matched group o
 - At slow samples 2, 9, 17 and 18, fl sat within 1 mV of vmid at one grid point, and the model divided a Kirchhoff estimate of the bleed current by that span to get the bleed's conductance. It now takes each bleed's conductance from the bleed current that the trim bench measures, as the slope through the origin over the nine points of one code and temperature, so a point on vmid carries no weight.
 - At fast samples 5 and 15, the model told the first fold cascodes from the second ones by their VDS and found none on the left. The record already keeps the two in groups of their own, and the model now takes the first ones as recorded.
 
-On patched copies, `signoff sim signoff/crest.toml trim --corner slow --samples 18` (the model of commit 9898f6d, with the first change) and `--corner fast --samples 15` (commit 42b09c6, with both) then ran every sample, and model_error_mv read over 0.2 mV on 18 of 18 at slow (0.66 to 9.29 mV) and on 8 of 15 at fast (up to 0.64 mV). On the unpatched design tt samples 1 and 2 read 0.0356 and 0.0183 mV before and after both changes. A release run of the whole configuration with these changes has not been made.
+On patched copies, `signoff sim signoff/crest.toml trim --corner slow --samples 18` (the model of commit 9898f6d, with the first change) and `--corner fast --samples 15` (commit 42b09c6, with both) then ran every sample, and model_error_mv read over 0.2 mV on 18 of 18 at slow (0.66 to 9.29 mV) and on 8 of 15 at fast (up to 0.64 mV). On the unpatched design tt samples 1 and 2 read 0.0356 and 0.0183 mV before and after both changes. `signoff run signoff/crest.toml --release` on the clean clone of commit 1bf07dd, with both changes and the four blocks drawn (the fault now swaps the resistors in the bias layout and its schematic alike), ended SIGNOFF PASS in 3,599 s on 8 cores: spec 22 of 22 rows, and all three faults caught. Under the V0 fault every one of the 60 trim runs ran, and 55 read over 0.2 mV, up to 12.05 mV (slow sample 13).
 
 ### Earlier forms
 
