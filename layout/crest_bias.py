@@ -2,10 +2,10 @@
 
 import sys
 
-from draw import (DNWELL_RING, DNWELL_TO_NWELL, STRIPE_GAP, WELL_MARGIN, deep_nwell,
-                  extra_trunk_points, finish, holes, label_tracks, mim, place_stripe, pmos_wells,
-                  rect, resistor_segment, run_to_track, shapes, simple as fingers, snap,
-                  strap_trunks, Stripe, tapped, wells)
+from draw import (DNWELL_RING, DNWELL_TO_NWELL, MIM_GAP, RES_HEAD, RES_PITCH, STRIPE_GAP,
+                  WELL_MARGIN, deep_nwell, extra_trunk_points, finish, holes, label_tracks, mim,
+                  place_stripe, pmos_wells, rect, resistor_segment, run_to_track, shapes, simple as
+                  fingers, snap, strap_trunks, Stripe, tapped, wells)
 
 # Sizes are per finger
 DEVICES = {
@@ -102,9 +102,6 @@ TRUNK_ORDER = ["vss", "dis", "vdd", "kick", "vlogic", "ena", "vmid", "vbn", "vbp
 LABELS = ["vdd", "vss", "vlogic", "vmid", "ena", "dis", "vbn", "vbp", "vct", "vcn2", "vcn3", "vcd", "vcp1",
           "vcp2", "vcp3", "v0"]
 
-RES_PITCH = 0.83
-RES_HEAD = 2.28
-MIM_GAP = 3.0
 MIM_ROWS = 5
 MIM_CLEARANCE = 3.0
 

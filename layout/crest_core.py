@@ -2,11 +2,12 @@
 
 import sys
 
-from draw import (BAND_MARGIN, DNWELL_RING, DNWELL_TO_NWELL, ENDCAP, SD, STRIPE_GAP, TAP_W,
-                  TRACK_PITCH, WELL_MARGIN, cut_positions, deep_nwell, extra_trunk_points, finish,
-                  hits, holes, interdigitated, label_tracks, metal_line, mim, place_stripe,
-                  pmos_wells, rect, resistor_segment, run_to_track, simple as fingers, snap, square,
-                  strap_trunks, Stripe, tapped, via1, via2, via3, wells)
+from draw import (BAND_MARGIN, DNWELL_RING, DNWELL_TO_NWELL, ENDCAP, RES_HEAD, RES_PITCH,
+                  RES_WIDE_PITCH, SD, STRIPE_GAP, TAP_W, TRACK_PITCH, WELL_MARGIN, cut_positions,
+                  deep_nwell, extra_trunk_points, finish, hits, holes, interdigitated, label_tracks,
+                  metal_line, mim_stack, place_stripe, pmos_wells, rect, resistor_segment,
+                  run_to_track, simple as fingers, snap, square, strap_trunks, Stripe, tapped, via1,
+                  via2, wells)
 
 # Sizes are per finger; fingers are drawn as one diffusion with shared source and drain strips.
 DEVICES = {
@@ -69,12 +70,6 @@ TRUNK_ORDER = ["vss", "fl", "vdd", "fr", "vmid", "yl", "vbnt", "yr", "iref", "da
 LABELS = ["vdd", "vss", "in", "inn", "o1", "vbn", "vbp", "vct", "vcp1", "vcp2", "vmid", "dis", "iref",
           "vcd", "vcn2"] + [f"sel{b}" for b in range(6)] + [f"selb{b}" for b in range(6)] + [
           "s", "t", "da", "db", "fl", "fr", "yl", "yr", "mt", "ml", "vbnt"]
-
-
-# Pitches of this block's resistor field and MIM column (um)
-RES_PITCH = 0.83
-RES_WIDE_PITCH = 1.1
-MIM_GAP = 3.0
 
 
 def simple(name):
@@ -283,14 +278,13 @@ dac_bars = []
 # Resistors and MIMs
 def resistor_field(y):
     segment = max(total / count for _, _, _, _, total, count in RESISTORS)
-    head = 2.28
     top = [a for _, a, _, _, _, _ in RESISTORS]
     top += [b for _, _, b, _, _, count in RESISTORS if count % 2 == 0]
     bottom = [b for _, _, b, _, _, count in RESISTORS if count % 2]
     top = list(dict.fromkeys(top))
     bottom = list(dict.fromkeys(bottom))
-    stripe = Stripe(y, segment + 2 * head, bottom, top)
-    body = stripe.diff_y + head
+    stripe = Stripe(y, segment + 2 * RES_HEAD, bottom, top)
+    body = stripe.diff_y + RES_HEAD
     x = 0.635
     previous_wide = False
     for index, (_, a, b, w, total, count) in enumerate(RESISTORS):
@@ -317,31 +311,12 @@ def resistor_field(y):
         else:
             run_to_track(stripe, xs[-1], body - 2.05, body - 1.55, b, "b")
     x_end = x + 0.635
-    rect("rpm", 0, body - head, x_end, body + segment + head)
+    rect("rpm", 0, body - RES_HEAD, x_end, body + segment + RES_HEAD)
     rect("psdm", 0.635 - 0.455, body - 2.19, x_end - 0.635 + 0.455, body + segment + 2.19)
     print(f"crest_core: {sum(r[5] for r in RESISTORS)} resistor segments of up to {segment:g} um")
     return stripe, body
 
 
-
-def mim_stack(x0, y0):
-    """MIMs above each other on one vss bottom plate; met4 straps run to the channel."""
-    straps = []
-    y = y0
-    plate_x1 = x0 + max(size for _, _, size in MIMS) + 0.4
-    for _, net, size in MIMS:
-        cx0, cy0 = x0 + 0.2, y + 0.2
-        mim(cx0, cy0, size)
-        straps.append((net, cy0 + size / 2, cx0 + 0.2))
-        y += size + 0.4 + MIM_GAP
-    plate_y1 = y - MIM_GAP
-    rect("met3", x0, y0, plate_x1, plate_y1)
-    # bottom plate strap between the MIMs
-    vy = y0 + MIMS[0][2] + 0.4 + MIM_GAP / 2
-    for vx in cut_positions(x0 + 0.3, plate_x1 - 0.3, 0.2, 0.2):
-        via3(vx, vy)
-    straps.append(("vss", vy, plate_x1))
-    return straps
 
 
 # Assembly
@@ -349,7 +324,7 @@ def build():
     y = 0.0
     res, body = resistor_field(y)
     y = res.y1 + STRIPE_GAP
-    straps = mim_stack(0.2, body - 2.0)
+    straps = mim_stack(0.2, body - 2.0, [(net, size) for _, net, size in MIMS])
     y = dac_array(y) + STRIPE_GAP
 
     # pair rows with their tracking cascodes

@@ -2,10 +2,10 @@
 
 import sys
 
-from draw import (BAND_MARGIN, DNWELL_TO_NWELL, MIM_GAP, RES_PITCH, STRIPE_GAP, TRACK_PITCH,
-                  WELL_MARGIN, cut_positions, deep_nwell, finish, holes, label_tracks, mim,
+from draw import (BAND_MARGIN, DNWELL_TO_NWELL, MIM_GAP, RES_HEAD, RES_PITCH, STRIPE_GAP,
+                  TRACK_PITCH, WELL_MARGIN, deep_nwell, finish, holes, label_tracks, mim_stack,
                   place_stripe, pmos_wells, rect, resistor_segment, run_to_track, simple as fingers,
-                  snap, strap_trunks, Stripe, tapped, via3, wells)
+                  snap, strap_trunks, Stripe, tapped, wells)
 
 # Sizes are per finger. The followers use the finger width of the diodes they copy.
 DEVICES = {
@@ -51,7 +51,6 @@ def segment_nets(string, k):
 
 # Resistor field
 def resistor_field(y):
-    head = 2.28
     length = RES_L / SEGMENTS
 
     # place the segments in pattern order
@@ -67,8 +66,8 @@ def resistor_field(y):
         up, down = segment_nets(string, k)
         top += [up] if up not in top else []
         bottom += [down] if down not in bottom else []
-    stripe = Stripe(y, length + 2 * head, bottom, top)
-    body = stripe.diff_y + head
+    stripe = Stripe(y, length + 2 * RES_HEAD, bottom, top)
+    body = stripe.diff_y + RES_HEAD
 
     # draw the segments and run each head to its track
     for x, string, k in slots:
@@ -79,30 +78,11 @@ def resistor_field(y):
 
     # cover the field with the resistor implants
     x_end = slots[-1][0] + 0.635
-    rect("rpm", 0, body - head, x_end, body + length + head)
+    rect("rpm", 0, body - RES_HEAD, x_end, body + length + RES_HEAD)
     rect("psdm", 0.18, body - 2.19, x_end - 0.18, body + length + 2.19)
     print(f"crest_midrail: {len(slots)} resistor segments of {length:g} um")
     return stripe, body, length, x_end
 
-
-def mim_stack(x0, y0):
-    """MIMs above each other on one vss bottom plate; met4 straps run to the channel."""
-    straps = []
-    y = y0
-    for _ in range(MIM_COUNT):
-        cx0, cy0 = x0 + 0.2, y + 0.2
-        mim(cx0, cy0, MIM_SIZE)
-        straps.append(("vmid", cy0 + MIM_SIZE / 2, cx0 + 0.2))
-        y += MIM_SIZE + 0.4 + MIM_GAP
-    plate_x1 = x0 + MIM_SIZE + 0.4
-    rect("met3", x0, y0, plate_x1, y - MIM_GAP)
-
-    # bottom plate strap between the first two plates
-    vy = y0 + MIM_SIZE + 0.4 + MIM_GAP / 2
-    for vx in cut_positions(x0 + 0.3, plate_x1 - 0.3, 0.2, 0.2):
-        via3(vx, vy)
-    straps.append(("vss", vy, plate_x1))
-    return straps
 
 
 # Assembly
@@ -111,7 +91,8 @@ def build():
     # the two halves of each string alike
     field, body, length, width = resistor_field(0.0)
     stack = MIM_COUNT * (MIM_SIZE + 0.4) + (MIM_COUNT - 1) * MIM_GAP
-    straps = mim_stack(snap((width - MIM_SIZE - 0.4) / 2), body + (length - stack) / 2)
+    straps = mim_stack(snap((width - MIM_SIZE - 0.4) / 2), body + (length - stack) / 2,
+                       [("vmid", MIM_SIZE)] * MIM_COUNT)
     y = field.y1 + STRIPE_GAP
 
     # NMOS diodes and follower, each in a p-well pocket on its source

@@ -2,9 +2,10 @@
 
 import sys
 
-from draw import (DNWELL_TO_NWELL, STRIPE_GAP, WELL_MARGIN, cut_positions, deep_nwell, finish,
-                  label_tracks, mim, place_stripe, pmos_wells, rect, resistor_segment, run_to_track,
-                  simple, strap_trunks, Stripe, tapped, via3, wells)
+from draw import (DNWELL_TO_NWELL, MIM_GAP, RES_HEAD, RES_PITCH, RES_WIDE_PITCH, STRIPE_GAP,
+                  WELL_MARGIN, cut_positions, deep_nwell, finish, label_tracks, mim, place_stripe,
+                  pmos_wells, rect, resistor_segment, run_to_track, simple, strap_trunks, Stripe,
+                  tapped, via3, wells)
 
 # Sizes are per finger; fingers are drawn as one diffusion with shared source and drain strips.
 DEVICES = {
@@ -35,11 +36,7 @@ TRUNK_ORDER = ["o1", "cz", "dis2", "vss", "x", "vmid", "vdd", "out"]
 # Nets labelled in the top cell: the ports, then the nodes that benches probe
 LABELS = ["vdd", "vss", "vlogic", "o1", "out", "vmid", "ena", "vbp", "vcn3", "vcp3", "x", "cs"]
 
-RES_PITCH = 0.83
-RES_WIDE_PITCH = 1.1
-MIM_GAP = 3.0
 CAPM_TO_METAL3 = 1.34    # Magic's capm.11, from a capm to met3 of another net
-HEAD = 2.28
 
 
 def device(name):
@@ -55,8 +52,8 @@ def resistor_field(y, resistors, x=0.635, ends="t"):
     for _, a, b, _, _, count in resistors:
         bands[ends].append(a)
         bands[ends if count % 2 == 0 else other].append(b)
-    stripe = Stripe(y, segment + 2 * HEAD, list(dict.fromkeys(bands["b"])), list(dict.fromkeys(bands["t"])))
-    body = stripe.diff_y + HEAD
+    stripe = Stripe(y, segment + 2 * RES_HEAD, list(dict.fromkeys(bands["b"])), list(dict.fromkeys(bands["t"])))
+    body = stripe.diff_y + RES_HEAD
     x0 = x
     previous_wide = False
     for index, (_, a, b, w, total, count) in enumerate(resistors):
@@ -85,7 +82,7 @@ def resistor_field(y, resistors, x=0.635, ends="t"):
             else:
                 run_to_track(stripe, px, low[0], low[0] + 0.5, net, "b")
     x_end = x + 0.635
-    rect("rpm", x0 - 0.635, body - HEAD, x_end, body + segment + HEAD)
+    rect("rpm", x0 - 0.635, body - RES_HEAD, x_end, body + segment + RES_HEAD)
     rect("psdm", x0 - 0.455, body - 2.19, x_end - 0.635 + 0.455, body + segment + 2.19)
     return stripe, body, x_end
 
@@ -148,7 +145,7 @@ def build():
 
     # X bleed and park resistor, with the Miller plates beside them
     field, body, field_end = resistor_field(y, BLEEDS, ends="b")
-    miller, box = miller_array(field_end + 2.0, body - HEAD)
+    miller, box = miller_array(field_end + 2.0, body - RES_HEAD)
     straps += miller
     y = max(field.y1, box[3]) + STRIPE_GAP
 
@@ -158,7 +155,7 @@ def build():
     _, top_net, bottom_net, _, length, _ = NULLING[0]
     cap_y = max(y, box[3] - 0.2 + CAPM_TO_METAL3)
     cap_top = cap_y + DIS2_CAP["size"] + 0.8 + MIM_GAP
-    shift = max(0.0, cap_top - Stripe(y, length + 2 * HEAD, [bottom_net], [top_net]).y1)
+    shift = max(0.0, cap_top - Stripe(y, length + 2 * RES_HEAD, [bottom_net], [top_net]).y1)
     nulling, body, nulling_end = resistor_field(y + shift, NULLING, ends="t")
     vy, cap = plate(nulling_end + 2.0, cap_y, DIS2_CAP["size"], "b")
     straps.append((DIS2_CAP["bottom"], vy, cap[2]))

@@ -37,6 +37,7 @@ CHANNEL_GAP = 2.0
 RES_PITCH = 0.83
 RES_WIDE_PITCH = 1.1
 MIM_GAP = 3.0
+RES_HEAD = 2.28     # resistor body end to the edge of its rpm
 
 LAYERS = dict(nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20),
               polyres=(66, 13), licon=(66, 44), li=(67, 20), mcon=(67, 44), met1=(68, 20),
@@ -369,6 +370,25 @@ def mim(x0, y0, size):
     for vx in cut_positions(x0 + 0.3, x0 + size - 0.3, 0.2, 0.2):
         for vy in cut_positions(y0 + 0.3, y0 + size - 0.3, 0.2, 0.2):
             via3(vx, vy)
+
+
+def mim_stack(x0, y0, plates):
+    """MIMs of (net, size) above each other on one vss bottom plate. Returns the met4 straps that run
+    from each top plate, and from a via3 row on the bottom plate between the first two, to the channel."""
+    straps = []
+    y = y0
+    plate_x1 = x0 + max(size for _, size in plates) + 0.4
+    for net, size in plates:
+        cx0, cy0 = x0 + 0.2, y + 0.2
+        mim(cx0, cy0, size)
+        straps.append((net, cy0 + size / 2, cx0 + 0.2))
+        y += size + 0.4 + MIM_GAP
+    rect("met3", x0, y0, plate_x1, y - MIM_GAP)
+    vy = y0 + plates[0][1] + 0.4 + MIM_GAP / 2
+    for vx in cut_positions(x0 + 0.3, plate_x1 - 0.3, 0.2, 0.2):
+        via3(vx, vy)
+    straps.append(("vss", vy, plate_x1))
+    return straps
 
 
 # Trunks: each net with more than one track, or with other connections, gets a vertical met3 line
