@@ -74,7 +74,7 @@ Findings of the first review
      - The whole verification may exceed the CI time on a 2-core machine.
      - CI may time out
      - The trim search reads DC operating points in one ngspice process a sample.
-     - the CI times recorded in the README (run). The clean-clone runs of commits 562039a and 42b09c6 took 1,924 s and 1,514 s on 8 cores with 13,877 s and 10,832 s of user plus system time, 5,400 to 6,900 s on 2 cores at the same cost a run, and 7,807 s on 2 cores were measured on commit 0145875, so this finding stays open on the pending list (ci_time) until a 2-core run is made
+     - the CI times recorded in the README (run). The clean-clone run of commit 1bf07dd, with the four analog blocks drawn, took 1,884 s on 8 cores with 13,320 s of user plus system time, 6,600 to 8,500 s on 2 cores at the same cost a run, and 7,807 s on 2 cores were measured on commit 0145875, so this finding stays open on the pending list (ci_time) until a 2-core run is made
 
 Cases of the second review
 --------------------------
@@ -194,7 +194,7 @@ These findings come from reading the netlists, benches and model of the buffer w
      - Each device's channel noise from the kit's own form (BSIM4 thermal noise model 1) with its gm, gmbs, gds, ID and VDSAT; flicker with the kit's slopes (EF), its level from .noise at 1 kHz.
      - ``make model-records``, model against .noise at 1, 10 and 100 kHz on 20 samples (``doc/model.md``)
    * - DR-25
-     - Input noise at 10 kHz is 45.6 nV/rtHz at tt and 51.5 at fast (clean-clone CI run of commit 42b09c6), against the 30 nV/rtHz stretch row.
+     - Input noise at 10 kHz is 45.6 nV/rtHz at tt and 51.4 at fast (clean-clone CI run of commit 1bf07dd, four analog blocks extracted), against the 30 nV/rtHz stretch row.
      - medium (stretch row)
      - *pending*: source degeneration of the fold sources and the mirror, and a chopped input stage on the same stack for the fast corner, are not built.
      - noise stretch row; ``noise_stretch`` and ``chopped_input_stage`` on the pending list

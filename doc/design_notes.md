@@ -363,7 +363,7 @@ A first keeper, an NMOS from cl to vcn2 with its gate on dis, did not hold: dis 
 
 The core's tail cascode (xmtc) read up to 1.939 V in the sign-off cold conditions and 2.016 V at the crossing of ff with high R and C, -40 C and 3.6 V, about 1 us after the enable edge at in 2.3 V, because s rested near in while t fell to its running level. The pair-source bleed (see Mid-rail and edges) mends it. The same cause gave 2.02 V on xmt at ss, 125 C, 3.6 V in an earlier `make crossings` run, and that crossing has not been run again with the bleed.
 
-The input noise at 10 kHz is 45.7 nV/rtHz at tt (42.4 and 51.8 at slow and fast) against the 30 nV/rtHz stretch row. The three recorded sizings above show that the pair and fold sources that meet it break the stress rows.
+The input noise at 10 kHz is 45.6 nV/rtHz at tt (42.4 and 51.4 at slow and fast) against the 30 nV/rtHz stretch row, in the clean-clone CI run of commit 1bf07dd with the four analog blocks extracted. The three recorded sizings above show that the pair and fold sources that meet it break the stress rows.
 
 Not every signal-path device keeps 100 mV of VDS - VDSAT over the corners and crossings (`make margins`, see Saturation margins). The pair misses at every condition, because its VDS is VGS1 - VGS3 with one threshold for both devices.
 
