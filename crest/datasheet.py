@@ -162,7 +162,7 @@ def build(runs, run_name, verdicts):
              "power-management block. It copies a 1.0 to 2.3 V reference onto a 10 pF on-die load, and a 6-bit "
              "code set in production trims its offset to within 1.0 mV. It runs from the 3.0 to 3.6 V I/O rail "
              "with thin-oxide nfet_01v8 and pfet_01v8 devices only, every one stacked so that no terminal pair "
-             "sees more than 1.95 V, running, disabled or in a supply ramp.", "",
+             "sees more than 1.95 V, running, disabled or in a 10 us supply ramp with vlogic rising with vdd.", "",
              DIAGRAM, "", "## Pins", "", PINS, "", "## Operating conditions", "",
              "| Corner | Process | R and C | vdd | Temperature | vlogic |", "|---|---|---|---|---|---|"]
     for name, corner in corners.load().items():
@@ -171,6 +171,10 @@ def build(runs, run_name, verdicts):
                      f"{corner.vlogic:g} V |")
     lines += ["", "Stress rows run at 3.6 V on every corner, and again at -40 C with vlogic 1.89 V on the slow "
               "and fast processes. Offset, trim and model rows run 20 mismatch samples a corner.", "",
+              "While vdd ramps, vlogic must rise with it, never below the lower of vdd and its own level, and en must "
+              "be set low before vlogic is removed. A 10 us vdd ramp with vlogic absent or lagging, a 1 us ramp, and "
+              "removing vlogic while the buffer is enabled each put more than 1.95 V across devices of the bias, the "
+              "core or the output stage.", "",
               "## Characteristics", "",
               "Typical is the tt figure (the first sample where mismatch is drawn). Worst is the figure nearest its "
               "limit over every corner, sample and condition that the sign-off ran.", "",

@@ -172,7 +172,7 @@ These findings come from runs of the first circuit (schematic) at the three corn
 Findings of the review of the signed-off buffer
 -----------------------------------------------
 
-These findings come from reading the netlists, benches and model of the buffer with its core drawn, and from a clean-clone CI run. The figures of the covering runs are in ``doc/design_notes.md`` and the README.
+These findings come from reading the netlists, benches and model of the buffer with its core drawn, and from a clean-clone CI run; SEQ-1 comes from supply and logic-rail sequences that no bench makes. The figures of the covering runs are in ``doc/design_notes.md`` and the README.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +223,8 @@ These findings come from reading the netlists, benches and model of the buffer w
      - medium
      - The pair drain db rested on leakage alone, with xm1b and its tracking cascode both off. A 1 MOhm res_high_po ties db to da in crest_core, drawn in its layout.
      - stress_on, stress_off and ramp logs of crest and crest_schematic at every corner, with no transient operating point
+   * - SEQ-1
+     - vlogic absent or lagging in a 10 us ramp, a 1 us ramp, or vlogic removed while enabled overstresses devices.
+     - medium
+     - Conditions of use in the README and datasheet; circuit unchanged.
+     - no bench (design notes, Mid-rail and edges)

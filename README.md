@@ -1,6 +1,6 @@
 # crest-stack
 
-crest-stack is a trimmed unity-gain reference buffer, a SKY130 hard macro for a processor's power-management block. It copies a 1.0 to 2.3 V reference from its input pin onto a 10 pF on-die load, and a 6-bit code set in production trims its offset to within 1.0 mV. It runs from the 3.0 to 3.6 V I/O rail with thin-oxide nfet_01v8 and pfet_01v8 devices rated 1.95 V. Every device sits in a stack whose intermediate nodes are pinned by cascode gates, and every NMOS above ground sits in an isolated p-well tied to its source, so that no oxide sees more than 1.95 V while the buffer runs, while it is disabled and while the supply ramps.
+crest-stack is a trimmed unity-gain reference buffer, a SKY130 hard macro for a processor's power-management block. It copies a 1.0 to 2.3 V reference from its input pin onto a 10 pF on-die load, and a 6-bit code set in production trims its offset to within 1.0 mV. It runs from the 3.0 to 3.6 V I/O rail with thin-oxide nfet_01v8 and pfet_01v8 devices rated 1.95 V. Every device sits in a stack whose intermediate nodes are pinned by cascode gates, and every NMOS above ground sits in an isolated p-well tied to its source, so that no oxide sees more than 1.95 V while the buffer runs, while it is disabled and while vdd ramps from 0 to 3.6 V in 10 us with vlogic rising with it.
 
 ```
  vdd ─┬──────────────┬─────────────────┬──────────────────────┬──────────
@@ -133,7 +133,7 @@ Both need the tools listed below. `make signoff` runs the whole sign-off on the 
 | trim[5:0] | input | vlogic | two's-complement trim code, -32 to +31; a higher code raises out |
 | en | input | vlogic | high enables the buffer |
 
-en and trim[5:0] have pull-downs of about 3.8 uA, so a floating pin reads as 0. With en low, en floating or vlogic absent, the bias stops, out is parked at vmid through 200 kOhm, and o1 is clamped to vss. The logic pins reach the standard cells through 100 kOhm filters, which keep the cells' edges slow enough for the 1.95 V rating.
+en and trim[5:0] have pull-downs of about 3.8 uA, so a floating pin reads as 0. With en low, en floating or vlogic absent, the bias stops, out is parked at vmid through 200 kOhm, and o1 is clamped to vss. While vdd ramps, vlogic must rise with it, never below the lower of vdd and its own level, and en must be set low before vlogic is removed. A 10 us vdd ramp with vlogic absent or lagging, a 1 us ramp, and removing vlogic while the buffer is enabled each put more than 1.95 V across devices of the bias, the core or the output stage. The logic pins reach the standard cells through 100 kOhm filters, which keep the cells' edges slow enough for the 1.95 V rating.
 
 ## Trimming
 

@@ -148,6 +148,8 @@ Over the 21 crossings of `make crossings` the largest move is 22.8 mV. In the wh
 
 **Stress benches under-sampled the edges.** The old benches ran each transient at one maximum step (50 ns in stress_off), and DR-18 showed that 2 ps steps read higher. Each stress bench now keeps its coarse transients for the settled stretches (20 ns steps) and adds short runs from the operating point of the state before each edge. Every input, enable, code and logic-rail edge is run at 10 ps steps for 30 to 80 ns, and the 1 to 2 us after it at 500 ps, which covers the slewing and the start of the bias core. The logic rail falls and returns in 50 ns. The ramp bench has no edge faster than the 10 us supply ramp itself (in, en and vlogic rise with the supply) and runs at a 5 ns maximum step. The stress measurement reads every stress_*.raw file of the run.
 
+**Logic-rail sequencing and fast ramps (SEQ-1).** The ramp bench raises vlogic with vdd at vdd's own rate, no bench ramps vdd faster than 10 us, and stress_off removes vlogic in 50 ns at in 2.3 V with en driven from it. Runs outside the benches, with the four analog blocks extracted, put more than 1.95 V across devices in sequences that the benches do not make. With vlogic ramping from 0 over the same 10 us, the start-up, which is fed from vlogic, starts the bias only near the end of the ramp while out still lags vmid, and the stage-2 PMOS cascode takes the difference when the load starts. Disabled, or with vlogic absent or late, the nodes between the top devices of the bias tap legs and their vmid-gated cascodes have no DC path while the bias is stopped, and the cascodes' well capacitance holds them low while vdd rises; the schematic lacks that capacitance. A 1 us ramp overstresses a fold source or the stage-2 PMOS cascode. Removing vlogic over a fraction of a microsecond while the buffer is enabled lets V0, which follows vlogic, drag the fold nodes down while the fold sources still run. The specification fixes vdd's ramp and sets no sequencing for vlogic, and every stress row is met under the benches' sequencing, so the circuit is unchanged. The README and the datasheet give the sequencing as a condition of use: vlogic rises with vdd, never below the lower of vdd and its own level, and en is set low before vlogic is removed. No bench of the project runs these sequences, and no figure of them is quoted here.
+
 **The stress benches ran too long for CI on the extracted core.** With 10 ps over 100 to 300 ns, 100 ps after each edge and the extracted core, one stress_off condition took 28.5 minutes (slow, 3.6 V, `signoff sim signoff/crest.toml stress_off --corner slow`), against 270 to 290 s on the schematic, because the extracted core adds about 1,100 coupling capacitors and doubles the cost of a time step. The fine windows were cut to the length of each edge's own transient and the runs after each edge went to 500 ps. At the same condition the bench then read the same worst device at 2.0614 V (against 2.0614 V) and 2.0784 V cold (against 2.0783 V), in 15 minutes for both conditions side by side, before the last cut of the fine windows to 30 to 80 ns.
 
 A rerun at half the step was made once on the schematic, with every maximum step of the bench halved (5 ps over the edges, 50 ps after them, 5 ns in the coarse runs, against the 100 ps after each edge that the bench had then), at ss, -40 C, 3.6 V and vlogic 1.89 V. stress_off read 2.1125 V against 2.1128 V (the same xpdc, 289 ns after the enable edge), and the ramp at enable 1 and in 1.0 V read 1.9435 V against 1.9435 V (`signoff sim` on a copy of each deck with the steps halved, in build/halfstep).
