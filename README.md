@@ -23,7 +23,7 @@ Each of the four analog blocks is a drawn cell, made by its own gdstk script in 
 
 ## Results
 
-The table below comes from one `.ci/run` on a clean clone of commit 1bf07dd (26 December 2026) on 8 cores, with an empty HOME. Every configuration ended SIGNOFF PASS. Every row of `signoff/crest.toml` ran with the four analog blocks (crest_midrail, crest_bias, crest_core and crest_stage2) extracted from their layouts by Magic (capacitance only), and with the trim decoder's gate-level netlist in the kit's transistors. Because that one cell has no layout to extract, signoff's own table calls the stretch rows "on the schematic". The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md), made from the same run.
+The table below comes from one `.ci/run` on a clean clone of commit 1bf07dd (26 December 2026) on 8 cores, with an empty HOME. Every configuration ended SIGNOFF PASS. The last whole run, a `.ci/run` on a clean clone of commit 6a0b3b2 (27 December 2026) on 8 cores with an empty HOME and the lock compared, has the same circuits and benches. Every configuration ended SIGNOFF PASS there too, and the datasheet rebuilt from its sign-off tables is the same file, so every figure of this table and of the datasheet reads the same to the printed digit. Every row of `signoff/crest.toml` ran with the four analog blocks (crest_midrail, crest_bias, crest_core and crest_stage2) extracted from their layouts by Magic (capacitance only), and with the trim decoder's gate-level netlist in the kit's transistors. Because that one cell has no layout to extract, signoff's own table calls the stretch rows "on the schematic". The corners are tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, high R and C) and fast (ff, 3.6 V, 125 C, low R and C). Stress rows run at 3.6 V, and the cold rows at -40 C and vlogic 1.89 V on the slow and fast processes. Offset, trim and model rows run 20 mismatch samples a corner. The full table, with typical figures, is in the [datasheet](doc/datasheet.md), made from the same run.
 
 | Row | Limit | Worst | Where | Extracted | Status |
 |---|---|---|---|---|---|
@@ -52,12 +52,13 @@ The table below comes from one `.ci/run` on a clean clone of commit 1bf07dd (26 
 
 Each drawn block also has a configuration of its own, which checks its DRC (KLayout and Magic) and LVS and holds its locked row with that block extracted and the others from their schematics. All four ended SIGNOFF PASS in the same run: crest_core phase margin 73.6 deg (fast, 381 devices and 27 ports matched), crest_stage2 phase margin 78.2 deg (fast, 53 devices and 10 ports), crest_bias start-up 2.94 us (slow, 68 devices and 15 ports), and crest_midrail supply-ramp stress 1.912 V (fast, disabled, 51 devices and 3 ports). `signoff/crest_schematic.toml`, every block from its schematic with estimated wire loads, ended SIGNOFF PASS too: stress_enabled 1.893 V (fast), stress_disabled 1.914 V (fast), stress_ramp 1.912 V (fast, disabled), their cold rows 1.895, 1.901 and 1.890 V, and supply current 302.5 uA. Three planted faults ran and were caught: the Miller plates drawn and typed at a quarter of their area (phase margin 17.4 deg at fast), the sign bit of the trim code (by the logic bench), and the steering pair's gates swapped in the core's layout (by LVS). The fourth, the V0 divider drawn and typed with two resistors swapped, runs with `--release` only, because it reruns the trim bench on 60 samples. No stress run of any configuration fell back to ngspice's transient operating point.
 
-The run took 1,884 s of wall time and 13,320 s of user plus system time (`.ci/run` prints both), against CI's stop at 7,200 s. The spec check of crest took 1,414 s, and the summed run time of its benches, read from the file times of each run folder, is 11,140 s: trim, which also measures and compares the model, 4,112 s over 60 runs (longest 111 s), stress_off 3,185 s over 5 (longest 694 s), stress_on 1,517 s over 5, ramp 663 s over 20, untrimmed 606 s over 60, and the other benches 1,057 s. By the same count crest_schematic took 1,706 s, crest_core 58 s, crest_bias 108 s, crest_midrail 136 s and crest_stage2 24 s. The extracted blocks cost crest 22 % more than the run of commit 42b09c6, which had only the core drawn (9,151 s). The clean-clone run of commit 1948bb2, whose tree differs, besides documents, only in how crest_midrail.toml takes the other blocks and in how the stress reader tells the kit's files apart, read the same figures to the printed digit in 1,738 s and 12,283 s, and failed crest_midrail's spec check because the other blocks were listed there as cells with no layout (design notes, Drawn blocks). On 2 cores the same CPU time would take 6,600 to 8,500 s of wall time if each run cost there what it cost here, against CI's 7,200 s, so that time stays on the pending list until a 2-core run is made.
+The run of commit 1bf07dd took 1,884 s of wall time and 13,320 s of user plus system time (`.ci/run` prints both), against CI's stop at 7,200 s, and the run of commit 6a0b3b2 took 2,475 s and 17,795 s. The bench times below come from the run of commit 1bf07dd. The spec check of crest took 1,414 s, and the summed run time of its benches, read from the file times of each run folder, is 11,140 s: trim, which also measures and compares the model, 4,112 s over 60 runs (longest 111 s), stress_off 3,185 s over 5 (longest 694 s), stress_on 1,517 s over 5, ramp 663 s over 20, untrimmed 606 s over 60, and the other benches 1,057 s. By the same count crest_schematic took 1,706 s, crest_core 58 s, crest_bias 108 s, crest_midrail 136 s and crest_stage2 24 s. The extracted blocks cost crest 22 % more than the run of commit 42b09c6, which had only the core drawn (9,151 s). The clean-clone run of commit 1948bb2, whose tree differs, besides documents, only in how crest_midrail.toml takes the other blocks and in how the stress reader tells the kit's files apart, read the same figures to the printed digit in 1,738 s and 12,283 s, and failed crest_midrail's spec check because the other blocks were listed there as cells with no layout (design notes, Drawn blocks). On 2 cores the same CPU time would take 6,600 to 8,500 s of wall time if each run cost there what it cost here, against CI's 7,200 s, so that time stays on the pending list until a 2-core run is made.
 
 `signoff run signoff/crest.toml --release` on a clean clone of commit 562039a, with only the core drawn, passed its spec check (22 of 22 rows) and failed its fault check in 3,644 s. Under the planted V0 divider fault the trim bench stopped on 6 of its 60 samples, on two faults of the model's own, and 45 of the 54 that ran read over 0.2 mV, up to 9.29 mV. Both model faults are mended (design notes, Error model). The same command on the clean clone of commit 1bf07dd, with the four blocks drawn, ended SIGNOFF PASS in 3,599 s (15,656 s of user plus system time): spec 22 of 22 rows with the same figures as the table above, and all three faults caught. Under the V0 divider fault every one of the 60 trim runs ran, and 55 read over 0.2 mV, up to 12.05 mV (slow sample 13).
 
 | CI run | Cores | Wall time | User plus system time | Summed run time of crest |
 |---|---|---|---|---|
+| commit 6a0b3b2, the same circuits, benches and figures | 8 | 2,475 s | 17,795 s | |
 | commit 1bf07dd (this table), four blocks drawn | 8 | 1,884 s | 13,320 s | 11,140 s |
 | commit 1948bb2, the same figures, crest_midrail failed | 8 | 1,738 s | 12,283 s | |
 | commit 42b09c6, the core drawn | 8 | 1,514 s | 10,832 s | 9,151 s |
